@@ -1,6 +1,5 @@
 * alyservoldo top level
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .subckt alyservoldo vin vss vref vout en clk tm_start
 + tm_count7 tm_count6 tm_count5 tm_count4 tm_count3 tm_count2 tm_count1 tm_count0
