@@ -33,9 +33,20 @@ set settled = 0
 set vb_previous = 0
 set current_previous = 0
 
+* probe of the replica gate and vset, which dc currents set at once
+reset
+save v(vout) v(xldo.vset) v(replica_gate)
+tran 10n 1u
+meas tran vout_probe find v(vout) at=1u
+meas tran vset_probe find v(xldo.vset) at=1u
+meas tran replica_probe find v(replica_gate) at=1u
+let vg_start = vout_probe + replica_probe - 1.8
+alterparam vg0 = $&vg_start
+alterparam vb0 = $&vset_probe
+
 while $settle_pass < $settle_limit
   reset
-  save v(vout) v(xldo.vb) v(xldo.vset) v(xldo.vg) v(xldo.vpump) v(replica_gate) $servo_up $servo_start $servo_down
+  save v(vout) v(xldo.vb) v(xldo.vset) v(xldo.vg) v(xldo.vpump) $servo_up $servo_start $servo_down
   tran $settle_step $settle_length
   let servo_net = $servo_up + $servo_start - $servo_down
 
@@ -49,7 +60,6 @@ while $settle_pass < $settle_limit
   meas tran vb_last find v(xldo.vb) at=$settle_length
   meas tran vg_last find v(xldo.vg) at=$settle_length
   meas tran vout_last find v(vout) at=$settle_length
-  meas tran replica_vgs find v(replica_gate) at=$settle_length
 
   * servo transconductance from the last two passes, else the design value
   let servo_gm = $servo_gm_design
@@ -77,12 +87,6 @@ while $settle_pass < $settle_limit
     alterparam vb0 = $&vb_last
     alterparam vpump0 = $&vpump_end
     break
-  end
-
-  * the first pass takes its gate from the replica, the later ones from the last pass
-  if $settle_pass = 1
-    let vg_last = vout_last + replica_vgs - 1.8
-    let residual = 0
   end
 
   * C_off loses the residual, and VOUT and the gate rise by its share through the EA
