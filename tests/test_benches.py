@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import clamp, dropout, function, mismatch, psrr, quiescent, ripple, settle
+from measure import clamp, dropout, fb_step, function, mismatch, psrr, quiescent, ripple, settle
 from measure import stability_heavy, stability_light, startup, undershoot
 from measure.waveform import MeasureError, load
 from tests.helpers import ring, write_settle, write_wave
@@ -251,3 +251,38 @@ def test_psrr_from_both_amplitudes(run):
     vout = 1.8 + 0.5e-3 * np.sin(2 * np.pi * 100e3 * time - 1.0) + 1e-3 * np.sin(2 * np.pi * 230e3 * time)
     write_wave(run / "psrr.dat", {"time": time, "v(vout)": vout, "v(vin)": vin})
     assert psrr.measure(run)["psrr_db"] == pytest.approx(40, abs=0.1)
+
+
+def write_fb_step(run, ratio, stray_shift, select_from=2.5e-6):
+    time = grid(18e-6, 36001)
+    edge = 11e-6
+    sel0 = np.where(time >= select_from, 1.8, 0.0)
+    sel1 = np.zeros_like(time)
+    precharge = np.where(time >= select_from, 2e-3 * np.exp(-np.clip(time - select_from, 0, None) / 2e-6), 0.0)
+    quiet = 1.8 + precharge + 0.5e-3 * np.sin(2 * np.pi * 230e3 * time)
+    load_current = steps(time, [edge], 49e-3, 50e-3, 100e-9)
+    common = {"time": time, "v(lset)": load_current, "v(xldo.sel0)": sel0, "v(xldo.sel1)": sel1}
+    write_wave(run / "fb_step_quiet.dat", {**common, "v(vout)": quiet, "v(lset)": np.full_like(time, 49e-3)})
+    write_wave(run / "fb_step.dat", {**common, "v(vout)": quiet + ring(time, edge, 0.3e-3, ratio, 1.1e6)})
+    stray = 1.8 + np.where(time >= select_from, stray_shift * (1 - np.exp(-np.clip(time - select_from, 0, None) / 1e-6)), 0.0)
+    write_wave(run / "fb_stray.dat", {"time": time, "v(vout)": stray, "v(xldo.sel0)": sel0, "v(xldo.sel1)": sel1})
+
+
+@pytest.mark.parametrize("ratio, shift", [(0.45, 15e-3), (0.15, -25e-3)])
+def test_fb_step_ratio_and_stray_force(run, ratio, shift):
+    write_fb_step(run, ratio, shift)
+    figures = fb_step.measure(run)
+    assert figures["peak_ratio"] == pytest.approx(ratio, abs=0.05)
+    assert figures["stray_error_mv"] == pytest.approx(1e3 * abs(shift), rel=0.01)
+
+
+def test_fb_step_needs_the_fb_select(run):
+    write_fb_step(run, 0.3, 10e-3, select_from=20e-6)
+    with pytest.raises(MeasureError, match="never starts"):
+        fb_step.measure(run)
+
+
+def test_fb_step_load_step_inside_the_fb_step(run):
+    write_fb_step(run, 0.3, 10e-3, select_from=10e-6)
+    with pytest.raises(MeasureError, match="not inside"):
+        fb_step.measure(run)
