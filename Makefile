@@ -2,6 +2,9 @@ CELLS := ldo_bias ldo_ea ldo_servo ldo_pump ldo_core ldo_mux
 BENCHES := function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/alyservoldo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RECORDS := build/records.toml
+CROSSINGS := ss_cold_high ff_hot_low ff_cold_passives_high ss_hot_passives_low sf fs
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 comma := ,
@@ -11,7 +14,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SEQUENCER := build/rtl/ldo_seq_cosim.so
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: build schematics typ corners mc test core model seq clean FORCE
+.PHONY: build schematics typ corners mc test crossings clock_stop core model seq clean FORCE
 
 build: $(NETLISTS) $(SEQUENCER)
 
@@ -53,9 +56,27 @@ mc: build
 	@grep -E '^row' build/mc/mc.log
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/mc/mc.log
 
+# every configuration runs even when one fails, and any failure fails the target
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# runs recorded outside CI use the configuration with the records' benches and corners
+$(RECORDS): $(CONFIG) benches/records.toml
+	@mkdir -p build
+	cat $^ > $@
+
+crossings: build $(RECORDS)
+	@mkdir -p build/crossings
+	signoff sim $(RECORDS) function --at iload=0.0,0.05 --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out build/crossings/function > build/crossings/function.log 2>&1 || true
+	signoff sim $(RECORDS) undershoot startup --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out build/crossings/runs > build/crossings/runs.log 2>&1 || true
+	@grep -h -E '^(row|[a-z_]+ [a-z_]+)' build/crossings/function.log build/crossings/runs.log | cut -c1-400
+
+clock_stop: build $(RECORDS)
+	@mkdir -p build/clock_stop
+	signoff sim $(RECORDS) clock_stop --corner tt,ss_cold --samples 0 --out build/clock_stop/runs > build/clock_stop/clock_stop.log 2>&1 || true
+	@grep -h -E '^clock_stop' build/clock_stop/clock_stop.log | cut -c1-400
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/clock_stop/clock_stop.log
 
 core model seq:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import clamp, dropout, fb_step, function, mismatch, psrr, quiescent, ripple, settle
+from measure import clamp, clock_stop, dropout, fb_step, function, mismatch, psrr, quiescent, ripple, settle
 from measure import stability_heavy, stability_light, startup, undershoot
 from measure.waveform import MeasureError, load
 from tests.helpers import ring, write_settle, write_wave
@@ -286,3 +286,28 @@ def test_fb_step_load_step_inside_the_fb_step(run):
     write_fb_step(run, 0.3, 10e-3, select_from=10e-6)
     with pytest.raises(MeasureError, match="not inside"):
         fb_step.measure(run)
+
+
+def write_clock_stop(run, stop_length, droop, dip):
+    time = grid(130e-6, 130001)
+    start = 5e-6
+    running = (time < start) | (time > start + stop_length)
+    clock = np.where(running & (np.sin(2 * np.pi * 2e6 * time) > 0), 1.8, 0.0)
+    stopped = (time >= start) & (time <= start + stop_length)
+    vpump = 4.9 - droop * 1e3 * np.clip(time - start, 0, stop_length)
+    vout = 1.8 - np.where(stopped, dip, 0.0)
+    write_wave(run / "clock_stop.dat", {"time": time, "v(vout)": vout, "v(xldo.vpump)": vpump, "v(clk)": clock})
+
+
+def test_clock_stop_droop_and_excursion(run):
+    write_clock_stop(run, 100e-6, 5.0, 0.4e-3)
+    figures = clock_stop.measure(run)
+    assert figures["stop_us"] == pytest.approx(100, abs=0.5)
+    assert figures["vpump_droop_mv_per_us"] == pytest.approx(5.0, rel=0.03)
+    assert figures["vout_excursion_mv"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_clock_stop_needs_a_stop(run):
+    write_clock_stop(run, 5e-6, 5.0, 0.4e-3)
+    with pytest.raises(MeasureError, match="never stops"):
+        clock_stop.measure(run)
