@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut at the typical corner, with its cause and the fix that was taken.
+Each entry is a failure met while building the circuit, with its cause and the fix that was taken. The first cut was built at the typical corner, and the later entries come from the corners, the crossings and the drawn core.
 
 ## Charge pump (ldo_pump)
 
@@ -26,6 +26,10 @@ Each entry is a failure met while building the first cut at the typical corner, 
 
 **Sense gate body effect.** With its PMOS well at VOUT, the sense gate measured 2.5 kOhm at 1.0 V at ss and -40 C. Fix: the well is switched to isns while the gate is selected, which gives 470 Ohm.
 
+**fb leakage with ATEST above VOUT.** With the mux open and ATEST at VOUT + 0.3 V, the fb gate's PMOS saw 0.3 V of source-gate voltage, and 0.50 uA flowed into fb_tap at ff and 125 C (mux bench). Through fb's 13.3 kOhm that moves VOUT by about 10 mV. Fix: each of the fb and rail gates became two gates in series with an NMOS shunt to vss at their middle while open, so the pin side's leakage goes to vss. The leakage fell to 0.14 nA.
+
+**fb and rail gates too resistive at ss and -40 C.** The gates of W = 2 and 4 um measured 116 and 166 kOhm near 1.0 V at ss and -40 C. Fix: low-threshold devices on the pin side and W = 8 and 16 um on the tap side, 40 and 42 kOhm there (mux bench).
+
 **Well diode on.** Tying that well straight to isns forward-biased the drain junction, and 4 mA flowed with isns at 0 V and atest at 1.2 V in the fb step. Fix: the well is switched to VOUT while the gate is open.
 
 ## Benches
@@ -37,6 +41,8 @@ Each entry is a failure met while building the first cut at the typical corner, 
 **No-load correction did not converge.** At no load the loop's crossover is near 1 kHz and only the divider discharges VOUT, so a gate set too low shows up as a vb error of a few millivolts, and twelve correction passes of 40 us left vb 2 to 10 mV from the servo's balance at tt, ss_hot and ss_cold. Fix: each pass starts from the last pass's end values rather than its averages, and the first correction takes the gate from a bench copy of the pass array, diode connected at the load and divider current of the corner. ss_cold at no load then converged in four passes.
 
 **Sense current read 4% low.** The 20 mA window of the mismatch bench reached into the 20 to 50 mA load ramp. Fix: the window ends before the ramp starts.
+
+**Correction passes spent on a poor first guess.** The first correction pass always ran a whole 30 to 40 us from the bench's guessed gate and vb, and only then took the gate from the pass-array replica, so most benches needed three to five passes. Fix: a 1 us probe reads the replica's gate voltage and vset, which DC currents set at once, and the first pass starts from them. At tt the undershoot bench then needed one pass instead of five and 39 CPU-s instead of 128, with the same figure.
 
 ## Loop (ldo_ea, ldo_servo, ldo_core)
 
