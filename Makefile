@@ -13,7 +13,10 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
 .PHONY: build schematics typ corners mc test core model seq clean FORCE
 
-build: $(NETLISTS) $(SEQUENCER)
+LAYOUTS := build/layout/ldo_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build: $(NETLISTS) $(SEQUENCER) $(LAYOUTS)
 
 # schematics from their device lists
 schematics:
@@ -24,6 +27,14 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
+
+# Magic writes every subcell beside the GDS, so each layout gets a clean folder
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
+	grep -E '^strap' build/layout/$*/magic.log
+	test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # vlnggen names its library after a .v source only, so the .sv build is renamed
 $(SEQUENCER): rtl/ldo_seq_cosim.sv rtl/ldo_seq.sv
