@@ -433,12 +433,13 @@ puts [format "strap vout metal4 plate with drain holes: %.1f x %.1f um, %.2f squ
 puts [format "strap via stacks: %.2f Ohm drain and %.2f Ohm source a finger, %.4f Ohm over %d fingers" $via_drain $via_source $r_via $fingers]
 puts [format "strap total: %.3f Ohm to the farthest finger, %.3f Ohm for a spread load" [expr {$r_vin + $r_out + $r_via}] [expr {($r_vin + $r_out) / 3.0 + $r_via}]]
 
-# ports
+# ports, in the schematic's order
 label_on vin m5 [fmt [expr {$NX1 + 2}]] [fmt [expr {$VIN_Y2 - 2}]] [fmt [expr {$NX2 - 2}]] [fmt $VIN_Y2]
+label_on vss m3 [fmt $CLAMP_X1] [fmt [expr {$track(vss) - 0.2}]] [fmt [expr {$CLAMP_X1 + 0.4}]] [fmt [expr {$track(vss) + 0.2}]]
 label_on vout m4 [fmt [expr {$PLATE_X1 + 2}]] [fmt $PLATE_Y1] [fmt [expr {$PLATE_X2 - 2}]] [fmt [expr {$PLATE_Y1 + 0.5}]]
 label_on vg m2 [fmt $VGX] [fmt [expr {$PY + 3.0}]] [fmt [expr {$VGX + 1.0}]] [fmt [expr {$PY + 4.0}]]
 label_on vb m4 {*}[lmap v $vb_bar {fmt $v}]
-foreach net {vss ib_clamp isns enable} {
+foreach net {isns ib_clamp enable} {
     label_on $net m3 [fmt $CLAMP_X1] [fmt [expr {$track($net) - 0.2}]] [fmt [expr {$CLAMP_X1 + 0.4}]] [fmt [expr {$track($net) + 0.2}]]
 }
 
