@@ -16,7 +16,7 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 LAYOUTS := build/layout/ldo_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build: $(NETLISTS) $(SEQUENCER) $(LAYOUTS)
+build: $(NETLISTS) $(SEQUENCER) $(LAYOUTS) $(LAYOUTS:%.gds=%_merged.spice)
 
 # schematics from their device lists
 schematics:
@@ -35,6 +35,12 @@ build/layout/%.gds: layout/%.tcl
 	grep -E '^strap' build/layout/$*/magic.log
 	test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# identical parallel fingers merged into one line; mult keeps the kit's mismatch of m separate fingers
+build/layout/%_merged.spice: build/layout/%.gds layout/%_merge.tcl
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*_merge.tcl) > merge.log 2>&1 < /dev/null
+	test -s build/layout/$*/$*_merged.spice || { echo "magic wrote no $*_merged.spice"; exit 1; }
+	sed -E 's/ M=([0-9]+)$$/ M=\1 mult=\1/' build/layout/$*/$*_merged.spice > $@
 
 # vlnggen names its library after a .v source only, so the .sv build is renamed
 $(SEQUENCER): rtl/ldo_seq_cosim.sv rtl/ldo_seq.sv

@@ -433,6 +433,14 @@ puts [format "strap vout metal4 plate with drain holes: %.1f x %.1f um, %.2f squ
 puts [format "strap via stacks: %.2f Ohm drain and %.2f Ohm source a finger, %.4f Ohm over %d fingers" $via_drain $via_source $r_via $fingers]
 puts [format "strap total: %.3f Ohm to the farthest finger, %.3f Ohm for a spread load" [expr {$r_vin + $r_out + $r_via}] [expr {($r_vin + $r_out) / 3.0 + $r_via}]]
 
+# inner nets keep their schematic names in the extraction
+foreach net {nb tail p1 p2 q o} {
+    box values [fmt [expr {$CLAMP_X1 + 0.5}]]um [fmt [expr {$track($net) - 0.2}]]um [fmt [expr {$CLAMP_X1 + 0.9}]]um [fmt [expr {$track($net) + 0.2}]]um
+    label $net FreeSans 0.5um 0 0 0 c m3
+}
+box values [fmt [expr {$CLAMP_X2 + 1.0}]]um [fmt [expr {$SENSE_Y - 0.3}]]um [fmt [expr {$CLAMP_X2 + 1.4}]]um [fmt [expr {$SENSE_Y + 0.3}]]um
+label sense FreeSans 0.5um 0 0 0 c m3
+
 # ports, in the schematic's order
 label_on vin m5 [fmt [expr {$NX1 + 2}]] [fmt [expr {$VIN_Y2 - 2}]] [fmt [expr {$NX2 - 2}]] [fmt $VIN_Y2]
 label_on vss m3 [fmt $CLAMP_X1] [fmt [expr {$track(vss) - 0.2}]] [fmt [expr {$CLAMP_X1 + 0.4}]] [fmt [expr {$track(vss) + 0.2}]]
