@@ -74,7 +74,19 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
-core model seq:
+# the core drawn and signed off alone, then the specification's rows on its extraction at tt
+core: build
+	signoff run signoff/ldo_core.toml
+	@mkdir -p build/core
+	signoff sim $(CONFIG) dropout undershoot ripple --corner tt --samples 0 --out build/core/runs > build/core/core.log 2>&1 || true
+	signoff sim $(CONFIG) mismatch --corner tt --samples 16 --out build/core/mc > build/core/mc.log 2>&1 || true
+	@grep -h -E '^row' build/core/core.log build/core/mc.log
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/core/core.log build/core/mc.log
+
+doc/ldo_core.png: build/layout/ldo_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+model seq:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:
