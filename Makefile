@@ -41,6 +41,7 @@ build/layout/%_merged.spice: build/layout/%.gds layout/%_merge.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*_merge.tcl) > merge.log 2>&1 < /dev/null
 	test -s build/layout/$*/$*_merged.spice || { echo "magic wrote no $*_merged.spice"; exit 1; }
 	sed -E 's/ M=([0-9]+)$$/ M=\1 mult=\1/' build/layout/$*/$*_merged.spice > $@
+	$(PYTHON) layout/fingers.py $@ || { rm -f $@; exit 1; }
 
 # vlnggen names its library after a .v source only, so the .sv build is renamed
 $(SEQUENCER): rtl/ldo_seq_cosim.sv rtl/ldo_seq.sv
