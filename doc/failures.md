@@ -55,3 +55,13 @@ Each entry is a failure met while building the first cut at the typical corner, 
 **Comparator leak.** The first version of that comparator leaked about 10 nA into the start path through its diode load and moved vb - vset to -28 mV. Fix: a 0.5 uA current-sink load, so that its output swings to a logic level.
 
 **Slow recovery after a large step.** After a 1 to 50 mA step VOUT stays about 27 mV low for milliseconds, until the servo has recharged C_off. This is not fixed. The start path comparator shortens it only while vb is more than 0.3 V above vset.
+
+## Core layout (ldo_core)
+
+**Latch-up distance.** With p-well taps only in a ring round the array, Magic's full rules reported 1,518 places where a finger's diffusion lay more than 15 um from a tap in the deep n-well (LU.2.1). Fix: a p-tap strip in every band between rows, so every finger has the same tap above and below it.
+
+**Compensation capacitor open.** LVS found four MIM groups where the schematic has two, and the clamp's o net apart from the capacitor. The plate straps were placed for a unit 31.6 um tall, but a single row of units is 30.4 um tall, so the strap ends missed the top plates. Fix: the straps take the capacitor's drawn top edge.
+
+**Nothing merged in the own extraction.** Extracted from the hierarchical Magic cells, every finger had its own body node, and no two fingers merged. Fix: the merged netlist is extracted from the flattened GDS, where the p-well is one net.
+
+**Merged fingers lost their mismatch scaling.** Magic writes a merged device as M=999, while the kit divides a device's threshold mismatch by the square root of its mult parameter, so the merged array would have drawn one finger's mismatch for all 999. Fix: the build adds mult equal to M on every merged line.
