@@ -1,0 +1,79 @@
+# Core cell layout (ldo_core)
+
+ldo_core holds the NMOS pass array with its sense finger, the clamp amplifier that holds the sense finger's source at the Kelvin VOUT, and the offset capacitor C_off. It is drawn by one Magic script, layout/ldo_core.tcl, which places the kit's device generators (sky130::*_draw through magic::gencell) and paints the wells, taps and straps. `make build` writes build/layout/ldo_core.gds and the merged netlist build/layout/ldo_core_merged.spice. Nothing drawn is committed.
+
+![ldo_core](ldo_core.png)
+
+The picture is made by layout/plot.py from the GDS (`make doc/ldo_core.png`). From left to right it shows the compensation capacitor under the clamp amplifier, the pass array in its deep n-well, and C_off.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| vin | metal5 | top edge of the array's vin plate |
+| vss | metal3 | left end of the clamp's vss track |
+| vout | metal4 | bottom edge of the array's vout plate |
+| vg | metal2 | gate bus right of the array |
+| vb | metal4 | bar under C_off |
+| isns, ib_clamp, enable | metal3 | left ends of the clamp's tracks |
+
+The inner nets sense, o, p1, p2, q, nb and tail are labelled too, so that the extraction keeps their schematic names.
+
+## Floorplan
+
+The cell is 698 um wide and 199 um high (138,720 um2). The pass array sits in the middle, the clamp amplifier to its left at the height of the array's centre row, the clamp's 5 pF compensation capacitor (3 units) below the clamp, and C_off (78 units of 30 x 30 um, 13 columns by 6 rows) to the right of the array.
+
+## Pass array
+
+The array is 42 columns by 27 rows of identical nfet_g5v0d10v5 fingers, W = 4.5 um and L = 1 um, at a pitch of 3.2 by 7.0 um. The outer ring of 134 fingers are dummies with drain, gate, source and body on VOUT, which LVS drops. The inner 40 by 25 are the 999 pass fingers and the sense finger, which sits in column 20 of row 13, half a pitch left of the array's centroid. Every finger has the same diffusion, poly, contacts, metal1 to metal3 stack and tap strips round it. The sense finger differs only in having no via3 from its source to the vout plate, and its source's metal3 runs up into the band above it.
+
+The array lies in a deep n-well with an n-well ring tapped to VIN. The p-well is tapped to VOUT by a ring inside the deep n-well and by a p-tap strip in every band between rows, which keeps every finger within the 15 um latch-up distance.
+
+Each finger's gate contact takes via1 to a metal2 line along its band, and the 25 lines run right to the vg bus. C_off's top plates are joined by a metal5 bar, which drops to the vg bus, and its bottom plates by the vb bar on metal4.
+
+## Straps
+
+Each finger's drain and source run up metal1 to metal3 on via columns 4.5 um long. The sources join a metal4 plate over the whole array (VOUT), which has a hole round each drain. Each drain's metal4 island takes via4 to a solid metal5 plate (VIN). The script prints the squares and resistance of each strap, with 0.047 Ohm per square on metal4 and 0.0285 on metal5.
+
+| Strap | Size (um) | Squares | Resistance, pin to farthest finger (Ohm) |
+|---|---|---|---|
+| vin plate, metal5 | 140.3 x 193.3 | 1.38 | 0.039 |
+| vout plate with drain holes, metal4 | 136.6 x 189.5 | 3.09 | 0.145 |
+| via stacks, over 1000 fingers in parallel | | | 0.002 |
+| in all | | | 0.187 |
+
+For a load spread evenly over the array the plates count a third of their end-to-end resistance, 0.064 Ohm in all. Both figures are under the 0.4 Ohm that the dropout budget allows. The resistance extraction in Case C3 below measures it.
+
+## Sense and Kelvin lines
+
+The sense line leaves the sense finger's source on metal3 in the band above row 13 and runs left to the clamp's sense track. The Kelvin line leaves the source of the pass finger beside the sense finger (column 21, row 13) on metal3 in the band below row 13 and runs left to the clamp's vout track, which drives MN1's gates. Both lines carry no load current.
+
+## Clamp amplifier
+
+The clamp's 16 devices stand in one row under 13 metal3 tracks, one for each net. Each device terminal rises on a metal2 stub to its track. The input pair is drawn as four W = 5 um devices in the order MN1, MN2, MN2, MN1, which share one centroid; LVS adds the two halves of each. The PMOS devices on VIN share one n-well with an n-tap strip, MPP has its own n-well tapped to sense, and the NMOS devices share a p-tap strip on vss.
+
+## Checks
+
+`signoff run signoff/ldo_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched, and the planted layout fault (tests/faults/layout_sense_via.patch, the sense finger's source via1 left out) is caught by LVS.
+
+The configuration's own row is the array's on-resistance with VIN at 2.05 V, VOUT at 1.8 V and the gate at VIN + 1.6 V. At the dropout limit of 250 mV at 50 mA the array must be under 5 Ohm. The figures below come from that run, on the extracted layout with capacitance only.
+
+| Corner | On-resistance (Ohm) |
+|---|---|
+| tt | 2.20 |
+| ss_hot | 3.18 |
+| ff_cold | 1.58 |
+
+## Extraction for the whole regulator
+
+The whole-regulator configuration (signoff/alyservoldo.toml) simulates the core from build/layout/ldo_core_merged.spice. layout/ldo_core_merge.tcl reads the GDS, flattens it and extracts it with Magic's `ext2spice merge aggressive`, capacitance only, so the 999 pass fingers become one line with M=999, the 134 dummies one more, and each half of the input pair one line with M=2. The netlist keeps all of Magic's capacitance (20.7 pF of wiring, the same as signoff's flat extraction). The build then checks that it holds exactly 999 pass fingers and one sense finger (layout/fingers.py).
+
+The kit's nfet_g5v0d10v5 divides a device's threshold mismatch by the square root of l * w * mult, and neither nf nor the instance multiplier m enters it. A line with m=999 and mult=1 would therefore draw one finger's mismatch for the whole array, and the array's average error would be as large as the sense finger's. The build adds mult equal to M on every merged line, so the array draws with sigma divided by the square root of 999, the same spread as the schematic's 27 groups of mult=37 averaged together. The merged input pair (two W = 5 um halves with mult=2) has the same sigma as the schematic's one W = 10 um device.
+
+| Run (tt) | Core netlist | iq (uA) | CPU (s) |
+|---|---|---|---|
+| quiescent, `--schematic` | schematic | 111.58 | 51 |
+| quiescent | extracted, merged (98 device lines) | 111.60 | 75 |
+| quiescent | extracted, flat from signoff extract (1,231 device lines) | 111.60 | 269 |
+
+The CPU times are user time of the whole `signoff sim` command. Each of the two extracted runs includes about 30 s in which signoff extracts and matches the layout.
