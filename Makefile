@@ -16,7 +16,10 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
 .PHONY: build schematics typ corners mc test crossings clock_stop core model seq clean FORCE
 
-build: $(NETLISTS) $(SEQUENCER)
+LAYOUTS := build/layout/ldo_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build: $(NETLISTS) $(SEQUENCER) $(LAYOUTS) $(LAYOUTS:%.gds=%_merged.spice)
 
 # schematics from their device lists
 schematics:
@@ -27,6 +30,21 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
+
+# Magic writes every subcell beside the GDS, so each layout gets a clean folder
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
+	grep -E '^strap' build/layout/$*/magic.log
+	test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# identical parallel fingers merged into one line; mult keeps the kit's mismatch of m separate fingers
+build/layout/%_merged.spice: build/layout/%.gds layout/%_merge.tcl
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*_merge.tcl) > merge.log 2>&1 < /dev/null
+	test -s build/layout/$*/$*_merged.spice || { echo "magic wrote no $*_merged.spice"; exit 1; }
+	sed -E 's/ M=([0-9]+)$$/ M=\1 mult=\1/' build/layout/$*/$*_merged.spice > $@
+	$(PYTHON) layout/fingers.py $@ || { rm -f $@; exit 1; }
 
 # vlnggen names its library after a .v source only, so the .sv build is renamed
 $(SEQUENCER): rtl/ldo_seq_cosim.sv rtl/ldo_seq.sv
@@ -78,7 +96,19 @@ clock_stop: build $(RECORDS)
 	@grep -h -E '^clock_stop' build/clock_stop/clock_stop.log | cut -c1-400
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/clock_stop/clock_stop.log
 
-core model seq:
+# the core drawn and signed off alone, then the specification's rows on its extraction at tt
+core: build
+	signoff run signoff/ldo_core.toml
+	@mkdir -p build/core
+	signoff sim $(CONFIG) dropout undershoot ripple --corner tt --samples 0 --out build/core/runs > build/core/core.log 2>&1 || true
+	signoff sim $(CONFIG) mismatch --corner tt --samples 16 --out build/core/mc > build/core/mc.log 2>&1 || true
+	@grep -h -E '^row' build/core/core.log build/core/mc.log
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/core/core.log build/core/mc.log
+
+doc/ldo_core.png: build/layout/ldo_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+model seq:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:
