@@ -130,10 +130,11 @@ At four corners with 16 mismatch samples each, `signoff run` takes about 240 CPU
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells as device lists and the xschem schematics drawn from them by draw.py |
+| layout | the Magic script that draws ldo_core, its merged extraction, the finger count check and the layout picture |
 | spice | the hand-written top level |
 | rtl | the test sequencer and its co-simulation wrapper |
 | benches | ngspice decks, the common fixture and the C_off correction |
 | measure | post scripts of the benches |
-| tests | pytest tests of the post scripts, with written inputs in tests/cases |
+| tests | pytest tests of the post scripts and the finger count, with written inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table and the record of design failures |
+| doc | design review table, the record of design failures and the core layout (core.md) |
