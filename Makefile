@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SEQUENCER := build/rtl/ldo_seq_cosim.so
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: build schematics typ corners mc test core model seq clean FORCE
+.PHONY: build schematics typ corners mc test core core-rc model seq clean FORCE
 
 LAYOUTS := build/layout/ldo_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -83,6 +83,15 @@ core: build
 	signoff sim $(CONFIG) mismatch --corner tt --samples 16 --out build/core/mc > build/core/mc.log 2>&1 || true
 	@grep -h -E '^row' build/core/core.log build/core/mc.log
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/core/core.log build/core/mc.log
+
+# case C3: the array's on-resistance with Magic's resistance extraction of the straps, beside the capacitance-only run
+core-rc: build
+	@mkdir -p build/core_rc
+	sed 's/^\[library\]/[[cell]]\nname = "ldo_core"\nparasitics = "rc"\n\n[library]/' signoff/ldo_core.toml > build/core_rc/ldo_core_rc.toml
+	signoff sim build/core_rc/ldo_core_rc.toml core --corner tt,ss_hot --out build/core_rc/rc > build/core_rc/rc.log 2>&1 || true
+	signoff sim signoff/ldo_core.toml core --corner tt,ss_hot --out build/core_rc/c > build/core_rc/c.log 2>&1 || true
+	@grep -h -E '^core ' build/core_rc/rc.log build/core_rc/c.log
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/core_rc/rc.log build/core_rc/c.log
 
 doc/ldo_core.png: build/layout/ldo_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
