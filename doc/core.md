@@ -77,3 +77,27 @@ The kit's nfet_g5v0d10v5 divides a device's threshold mismatch by the square roo
 | quiescent | extracted, flat from signoff extract (1,231 device lines) | 111.60 | 269 |
 
 The CPU times are user time of the whole `signoff sim` command. Each of the two extracted runs includes about 30 s in which signoff extracts and matches the layout.
+
+## Rows of the specification on the extracted core
+
+These runs simulate the whole regulator with the merged extraction of the core and the other blocks as schematics. signoff labels such a mixed run "on the schematic".
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| dropout at 50 mA | at most 250 mV | 93.0 mV | tt | `signoff sim signoff/alyservoldo.toml dropout undershoot ripple --corner tt --samples 0` |
+| undershoot, 1 to 50 mA in 1 us | at most 80 mV | 24.7 mV | tt | the same run |
+| pump ripple on VOUT at 50 mA | at most 2 mV | 0.0028 mV | tt | the same run |
+| dropout at 50 mA | at most 250 mV | 130.3 mV | ss_hot | `signoff sim signoff/alyservoldo.toml dropout --corner ss_hot --samples 0`, 173 CPU-s |
+
+The schematic gave 94 mV, 24.6 mV and 0.0029 mV at tt and 131 mV at ss_hot (README). The three tt benches took 376 CPU-s together.
+
+## Case C3: resistance of the straps
+
+Magic's resistance extraction of the whole core (`parasitics = "rc"`, in a copy of the whole-regulator configuration under build/) took 19 minutes and gave 137,574 resistors in the netlist that signoff simulates. The dropout bench at ss_hot on that netlist had not finished after 6 CPU-minutes and was stopped, so the straps were measured instead with the core's own on-resistance deck (benches/core_ron.sp), run by hand on that netlist beside the capacitance-only run of signoff/ldo_core.toml.
+
+| Corner | Capacitance only (Ohm) | With resistance (Ohm) | Straps (Ohm) | At 50 mA (mV) |
+|---|---|---|---|---|
+| tt | 2.197 | 2.352 | 0.155 | 7.8 |
+| ss_hot | 3.185 | 3.348 | 0.164 | 8.2 |
+
+The straps take 0.16 Ohm, under the 0.4 Ohm budget and close to the script's 0.187 Ohm to the farthest finger. Added to the capacitance-only dropout at ss_hot (130.3 mV), they give an estimate of about 138.5 mV, not a simulated figure. The row's margin there is 119.7 mV, and 8.2 mV is under a tenth of it, so the straps were not widened. `make core-rc` repeats the comparison through signoff.
