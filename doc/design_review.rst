@@ -47,8 +47,8 @@ Findings of the first review
      - serious
      - 999 pass fingers and one identical sense finger, all 4.5 um at L = 1 um,
        C_off about 140 pF.
-     - mismatch bench, sense rows. The finger count of the extracted netlist
-       waits for the drawn core.
+     - mismatch bench, sense rows. The build checks 999 pass fingers and one
+       sense finger in the core's merged extraction (layout/fingers.py).
      - -0.65% and -0.56% in the nominal sample
    * - R4
      - The sequencer's reset is released before VOUT exists, so a random select
@@ -190,8 +190,10 @@ Cases of the second review
      - The drawn core's netlist must carry the drain, source and Kelvin metal
        resistance, by resistance extraction or resistors computed from the
        straps, and dropout and sense run on it.
-     - not built yet (the core is not drawn)
-     - open, listed
+     - on-resistance of the drawn core with and without Magic's resistance
+       extraction (doc/core.md, make core-rc)
+     - straps 0.155 Ohm at tt and 0.164 Ohm at ss_hot, recorded; the
+       benches' core netlist is capacitance only, open, listed
    * - C4
      - Benches that force vb to vset never see the servo's own offset, and a
        dead servo could pass.
