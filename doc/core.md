@@ -88,6 +88,9 @@ These runs simulate the whole regulator with the merged extraction of the core a
 | undershoot, 1 to 50 mA in 1 us | at most 80 mV | 24.7 mV | tt | the same run |
 | pump ripple on VOUT at 50 mA | at most 2 mV | 0.0028 mV | tt | the same run |
 | dropout at 50 mA | at most 250 mV | 130.3 mV | ss_hot | `signoff sim signoff/alyservoldo.toml dropout --corner ss_hot --samples 0`, 173 CPU-s |
+| VOUT at 10 mA, mean plus or minus 3 sigma | 1.7784 to 1.8216 V | 1.7810 to 1.8202 V | tt | `signoff sim signoff/alyservoldo.toml mismatch --corner tt --samples 16`, 1,839 CPU-s |
+| sense error at 50 mA, mean plus or minus 3 sigma | within 15% | -7.79 to 6.46% | tt | the same run |
+| sense error at 20 mA, mean plus or minus 3 sigma | within 30% | -12.51 to 11.34% | tt | the same run |
 
 The schematic gave 94 mV, 24.6 mV and 0.0029 mV at tt and 131 mV at ss_hot (README). The three tt benches took 376 CPU-s together.
 
