@@ -192,7 +192,7 @@ Cases of the second review
        straps, and dropout and sense run on it.
      - on-resistance of the drawn core with and without Magic's resistance
        extraction (doc/core.md, make core-rc)
-     - straps 0.155 Ohm at tt and 0.164 Ohm at ss_hot, recorded; the
+     - straps 0.155 Ohm at tt and 0.157 Ohm at ss_hot, recorded; the
        benches' core netlist is capacitance only, open, listed
    * - C4
      - Benches that force vb to vset never see the servo's own offset, and a

@@ -96,11 +96,11 @@ The schematic gave 94 mV, 24.6 mV and 0.0029 mV at tt and 131 mV at ss_hot (READ
 
 ## Case C3: resistance of the straps
 
-Magic's resistance extraction of the whole core (`parasitics = "rc"`, in a copy of the whole-regulator configuration under build/) took 19 minutes and gave 137,574 resistors in the netlist that signoff simulates. The dropout bench at ss_hot on that netlist had not finished after 6 CPU-minutes and was stopped, so the straps were measured instead with the core's own on-resistance deck (benches/core_ron.sp), run by hand on that netlist beside the capacitance-only run of signoff/ldo_core.toml.
+Magic's resistance extraction of the whole regulator's core (`parasitics = "rc"`, in a copy of signoff/alyservoldo.toml under build/) took 19 minutes and gave 137,574 resistors in the netlist that signoff simulates. The dropout bench at ss_hot on that netlist had not finished after 6 CPU-minutes and was stopped. The straps were measured instead with the core's own on-resistance deck (benches/core_ron.sp), run by `make core-rc` on the core alone with and without the resistance extraction.
 
 | Corner | Capacitance only (Ohm) | With resistance (Ohm) | Straps (Ohm) | At 50 mA (mV) |
 |---|---|---|---|---|
-| tt | 2.197 | 2.352 | 0.155 | 7.8 |
-| ss_hot | 3.185 | 3.348 | 0.164 | 8.2 |
+| tt | 2.197 | 2.352 | 0.155 | 7.7 |
+| ss_hot | 3.185 | 3.341 | 0.157 | 7.8 |
 
-The straps take 0.16 Ohm, under the 0.4 Ohm budget and close to the script's 0.187 Ohm to the farthest finger. Added to the capacitance-only dropout at ss_hot (130.3 mV), they give an estimate of about 138.5 mV, not a simulated figure. The row's margin there is 119.7 mV, and 8.2 mV is under a tenth of it, so the straps were not widened. `make core-rc` repeats the comparison through signoff.
+The same deck run by hand on the whole regulator's resistance extraction gave 2.352 Ohm at tt and 3.348 Ohm at ss_hot. The straps take about 0.16 Ohm, under the 0.4 Ohm budget and close to the script's 0.187 Ohm to the farthest finger. Added to the capacitance-only dropout at ss_hot (130.3 mV), they give an estimate of about 138 mV, not a simulated figure. The row's margin there is 119.7 mV, and 7.8 mV is under a tenth of it, so the straps were not widened.
