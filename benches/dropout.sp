@@ -3,23 +3,28 @@ dropout: VIN stepped down from 2.7 V at 50 mA until VOUT has fallen 2%, then bac
 .include $ROOT/spice/alyservoldo.spice
 .include $ROOT/benches/fixture.sp
 
-* 8 us steps from 2.7 V, 100 mV apart down to 2.0 V and 25 mV apart below,
-* then the exit step back to 2.7 V
-vsupply supply 0 pwl(0 2.7 {down_at} 2.7 {down_at + 8u} 2.7 {down_at + 8.2u} 2.6
-+ {down_at + 16u} 2.6 {down_at + 16.2u} 2.5 {down_at + 24u} 2.5 {down_at + 24.2u} 2.4
-+ {down_at + 32u} 2.4 {down_at + 32.2u} 2.3 {down_at + 40u} 2.3 {down_at + 40.2u} 2.2
-+ {down_at + 48u} 2.2 {down_at + 48.2u} 2.1 {down_at + 56u} 2.1 {down_at + 56.2u} 2
-+ {down_at + 64u} 2 {down_at + 64.2u} 1.975 {down_at + 72u} 1.975 {down_at + 72.2u} 1.95
-+ {down_at + 80u} 1.95 {down_at + 80.2u} 1.925 {down_at + 88u} 1.925 {down_at + 88.2u} 1.9
-+ {down_at + 96u} 1.9 {down_at + 96.2u} 1.875 {down_at + 104u} 1.875
-+ {down_at + 104.2u} 1.85 {down_at + 112u} 1.85 {down_at + 112.2u} 1.825
-+ {down_at + 120u} 1.825 {down_at + 120.2u} 1.8 {down_at + 128u} 1.8
-+ {down_at + 128.2u} 1.775 {down_at + 136u} 1.775 {down_at + 136.2u} 2.7)
+* 15 us plateaus 25 mV apart from {first} down to 1.8 V, then the exit step
+* back to 2.7 V. VPUMP falls only 3 to 5 mV/us in dropout, so a 25 mV step
+* needs up to 8 us, and the last quarter of each plateau is read.
+vsupply supply 0 pwl(0 {first} {down_at + 15u} {first}
++ {down_at + 15.2u} 2.075 {down_at + 30u} 2.075 {down_at + 30.2u} 2.05 {down_at + 45u} 2.05
++ {down_at + 45.2u} 2.025 {down_at + 60u} 2.025 {down_at + 60.2u} 2 {down_at + 75u} 2
++ {down_at + 75.2u} 1.975 {down_at + 90u} 1.975 {down_at + 90.2u} 1.95 {down_at + 105u} 1.95
++ {down_at + 105.2u} 1.925 {down_at + 120u} 1.925 {down_at + 120.2u} 1.9 {down_at + 135u} 1.9
++ {down_at + 135.2u} 1.875 {down_at + 150u} 1.875 {down_at + 150.2u} 1.85 {down_at + 165u} 1.85
++ {down_at + 165.2u} 1.825 {down_at + 180u} 1.825 {down_at + 180.2u} 1.8 {down_at + 195u} 1.8
++ {down_at + 195.2u} 2.7)
 ven en_drive 0 {vlogic}
 vstart start_drive 0 0
 vload lset 0 50m
 
+* The staircase starts inside the lock-out's hysteresis, where the operating
+* point could take either state, so the lock-out starts as VIN coming down
+* from 2.7 V leaves it.
+.ic v(xldo.xbias.ok)={first} v(xldo.xbias.ok_b)=0
+
 * the steps stay beyond the correction runs
+.param first = 2.7
 .param down_at = 1
 .param load_dc = 50m
 .param vout0 = 1.8
@@ -35,11 +40,36 @@ set settle_step = 10n
 .include $ROOT/benches/settle.ctl
 
 .control
-alterparam down_at = 0
+* reference level at 2.7 V
 reset
-save v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump)
-tran 10n 146u
-wrdata dropout.dat v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump)
+save v(vout) v(vin) v(xldo.vb)
+tran 10n 10u
+meas tran vout_reference avg v(vout) from=5u to=10u
+wrdata dropout_reference.dat v(vout) v(vin) v(xldo.vb)
+let vout_limit = 0.98 * vout_reference
+set vout_limit = "$&vout_limit"
+
+* The staircase starts at 2.1 V from the settled loop, with VPUMP put below
+* its threshold so that the pump brings it up and no plateau starts high.
+alterparam first = 2.1
+alterparam down_at = 0
+alterparam vpump0 = 3.55
+reset
+save v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump) v(xldo.vb)
+tran 10n 215u
+wrdata dropout.dat v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump) v(xldo.vb)
+
+* settled rail at the plateau where VOUT first crosses the 2% line, again from below
+meas tran drop_time when v(vout)=$vout_limit fall=1
+meas tran drop_supply find v(supply) at=drop_time
+let hold_pump = drop_supply + 1.45
+alterparam first = $&drop_supply
+alterparam down_at = 1
+alterparam vpump0 = $&hold_pump
+reset
+save v(vin) v(xldo.vpump)
+tran 10n 20u
+wrdata dropout_hold.dat v(vin) v(xldo.vpump)
 .endc
 
 .end

@@ -7,7 +7,8 @@ BAND = 0.02
 def measure(folder):
     figures = settle.figures(folder)
     final = load(folder / "startup_final.dat", ["time", "v(vout)"])
-    wave = load(folder / "startup.dat", ["time", "v(vout)", "v(en)", "v(xldo.sel0)", "v(xldo.sel1)", "v(tm_fail)"])
+    wave = load(folder / "startup.dat", ["time", "v(vout)", "v(en)", "v(xldo.sel0)", "v(xldo.sel1)", "v(tm_fail)",
+                                         "v(xldo.vpump)", "v(xldo.xpump.f1)", "v(xldo.xpump.f2)"])
     # the final value comes from the settled run at the same load, because
     # VOUT is still drifting at the end of the start-up record
     level = metrics.average(final["time"], final["v(vout)"], final["time"][-1] - 10e-6, final["time"][-1])
@@ -16,6 +17,7 @@ def measure(folder):
     figures["final_v"] = level
     figures["settle_us"] = 1e6 * metrics.settle_time(time, wave["v(vout)"], start, level, BAND)
     figures["select_peak_v"] = max(wave["v(xldo.sel0)"].max(), wave["v(xldo.sel1)"].max(), wave["v(tm_fail)"].max())
+    figures["pump_peak_v"] = max(wave["v(xldo.vpump)"].max(), wave["v(xldo.xpump.f1)"].max(), wave["v(xldo.xpump.f2)"].max())
     return figures
 
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import clamp, dropout, function, mismatch, psrr, quiescent, ripple, settle
-from measure import stability_heavy, stability_light, startup, undershoot
+from measure import bias_hv, clamp, dropout, function, mismatch, powerup, psrr, quiescent, ripple, settle
+from measure import stability_heavy, stability_light, startup, undershoot, weak_pump
 from measure.waveform import MeasureError, load
 from tests.helpers import ring, write_settle, write_wave
 
@@ -197,6 +197,8 @@ def write_startup(run, time, vout, enable_at, select=None):
     write_wave(run / "startup.dat", {
         "time": time, "v(vout)": vout, "v(en)": np.where(time > enable_at, 1.8, 0.0),
         "v(xldo.sel0)": select, "v(xldo.sel1)": np.zeros_like(time), "v(tm_fail)": np.zeros_like(time),
+        "v(xldo.vpump)": np.full_like(time, 4.9), "v(xldo.xpump.f1)": np.where(time > 60e-6, 5.2, 3.3),
+        "v(xldo.xpump.f2)": np.where(time > 90e-6, 5.3, 3.3),
     })
     final_time = grid(20e-6)
     write_wave(run / "startup_final.dat", {"time": final_time, "v(vout)": np.full_like(final_time, 1.8)})
@@ -222,27 +224,151 @@ def test_startup_time(run):
     figures = startup.measure(run)
     assert figures["settle_us"] == pytest.approx(98, abs=0.1)
     assert figures["select_peak_v"] == pytest.approx(0.4)
+    assert figures["pump_peak_v"] == pytest.approx(5.3)
+
+
+def staircase(levels, length=10e-6, edge=0.2e-6, points_per_step=2001):
+    """Supply plateaus of equal length with short edges between them."""
+    times, values = [0.0], [levels[0]]
+    for i, level in enumerate(levels[1:], 1):
+        times += [i * length, i * length + edge]
+        values += [levels[i - 1], level]
+    stop = len(levels) * length
+    times.append(stop)
+    values.append(levels[-1])
+    time = np.linspace(0, stop, points_per_step * len(levels))
+    return time, np.interp(time, times, values)
+
+
+def write_dropout(run, exit_peak=1.83, hold_offset=1.59, vb_ref=0.8):
+    reference_time = grid(10e-6)
+    write_wave(run / "dropout_reference.dat", {
+        "time": reference_time, "v(vout)": np.full_like(reference_time, 1.8),
+        "v(vin)": np.full_like(reference_time, 2.7), "v(xldo.vb)": np.full_like(reference_time, vb_ref),
+    })
+    levels = [2.15 - 0.025 * i for i in range(15)] + [2.7]
+    time, supply = staircase(levels)
+    # VOUT follows VIN less 100 mV once VIN is below 1.9 V, and the rail sits 1.6 V above VIN
+    vout = np.minimum(1.8, supply - 0.1)
+    exit_at = 15 * 10e-6
+    vout = np.where(time > exit_at, 1.8 + (exit_peak - 1.8) * np.exp(-(time - exit_at - 0.5e-6) / 1e-6) * (time > exit_at + 0.5e-6), vout)
+    vb = np.where(supply - 0.1 < 1.8, supply - 0.9, 0.8)
+    write_wave(run / "dropout.dat", {
+        "time": time, "v(vout)": vout, "v(vin)": supply, "v(supply)": supply,
+        "v(xldo.vg)": supply + 1.4, "v(xldo.vpump)": supply + 1.6, "v(xldo.vb)": vb,
+    })
+    hold_time = grid(20e-6)
+    write_wave(run / "dropout_hold.dat", {
+        "time": hold_time, "v(vin)": np.full_like(hold_time, 1.85),
+        "v(xldo.vpump)": np.full_like(hold_time, 1.85 + hold_offset),
+    })
 
 
 def test_dropout_point(run):
-    supply_levels = [2.7, 2.6, 2.5, 2.4, 2.3, 2.2, 2.7]
-    time = grid(70e-6, 70001)
-    points_t, points_v = [0.0], [supply_levels[0]]
-    for i, level in enumerate(supply_levels[1:], 1):
-        points_t += [i * 10e-6, i * 10e-6 + 0.5e-6]
-        points_v += [points_v[-1], level]
-    points_t.append(70e-6)
-    points_v.append(supply_levels[-1])
-    supply = np.interp(time, points_t, points_v)
-    vout = np.minimum(1.8, supply - 0.6)
-    write_wave(run / "dropout.dat", {
-        "time": time, "v(vout)": vout, "v(vin)": supply, "v(supply)": supply,
-        "v(xldo.vg)": supply + 1.0, "v(xldo.vpump)": supply + 1.6,
-    })
+    write_dropout(run)
     figures = dropout.measure(run)
-    assert figures["dropout_mv"] == pytest.approx(600, abs=1)
-    assert figures["gate_headroom_v"] == pytest.approx(0.6, abs=1e-6)
-    assert figures["exit_vout_v"] == pytest.approx(1.8, abs=1e-6)
+    # 2% below 1.8 V is 1.764 V, reached at VIN 1.864 V
+    assert figures["dropout_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["pump_offset_v"] == pytest.approx(1.6, abs=1e-6)
+    assert figures["gate_headroom_v"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["pump_offset_error_mv"] == pytest.approx(10, abs=0.1)
+    assert figures["exit_peak_v"] == pytest.approx(1.83, abs=1e-3)
+    # railed vb is VIN - 0.9 V, so its ceiling at 2.7 V is 1.8 V against 0.8 V
+    assert figures["vb_headroom_v"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_dropout_offset_error_sign(run):
+    write_dropout(run, hold_offset=1.62)
+    assert dropout.measure(run)["pump_offset_error_mv"] == pytest.approx(-20, abs=0.1)
+
+
+def test_dropout_without_hold_fails(run):
+    write_dropout(run)
+    (run / "dropout_hold.dat").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        dropout.measure(run)
+
+
+def write_powerup(run, vout, reset, select=None, pump=None):
+    time = grid(250e-6, 25001)
+    zeros = np.zeros_like(time)
+    write_wave(run / "powerup.dat", {
+        "time": time, "v(vin)": np.clip(time / 100e-6, 0, 1) * 3.3, "v(vout)": vout(time),
+        "v(xldo.rst_n)": reset(time), "v(xldo.sel0)": zeros if select is None else select(time),
+        "v(xldo.sel1)": zeros, "v(tm_fail)": zeros,
+        "v(xldo.vpump)": np.full_like(time, 4.9) if pump is None else pump(time),
+        "v(xldo.xpump.f1)": zeros, "v(xldo.xpump.f2)": zeros,
+    })
+
+
+def powerup_vout(time):
+    return 1.8 * np.clip((time - 100e-6) / 50e-6, 0, 1)
+
+
+def test_powerup_settle_and_release(tmp_path):
+    # VOUT reaches 1.764 V at 149 us, rst_n follows VOUT from 140 us
+    write_powerup(tmp_path, powerup_vout, lambda time: np.where(time > 140e-6, powerup_vout(time), 0.0),
+                  select=lambda time: np.where((time > 120e-6) & (time < 121e-6), 0.25, 0.0),
+                  pump=lambda time: np.where(time > 130e-6, 5.4, 4.9))
+    figures = powerup.measure(tmp_path)
+    assert figures["settle_us"] == pytest.approx(49, abs=0.1)
+    assert figures["release_fraction"] == pytest.approx(0.8, abs=0.005)
+    assert figures["select_peak_v"] == pytest.approx(0.25)
+    assert figures["pump_peak_v"] == pytest.approx(5.4)
+
+
+def test_powerup_reset_never_released_fails(tmp_path):
+    write_powerup(tmp_path, powerup_vout, lambda time: np.zeros_like(time))
+    with pytest.raises(MeasureError, match="never released"):
+        powerup.measure(tmp_path)
+
+
+def test_powerup_early_release_reads_low(tmp_path):
+    # rst_n tied to VOUT from the start is released once VOUT passes the logic floor
+    write_powerup(tmp_path, powerup_vout, powerup_vout)
+    assert powerup.measure(tmp_path)["release_fraction"] < 0.15
+
+
+def write_weak_pump(run, fail_level, reset_at=45e-6, rail_until=20e-6):
+    time = grid(300e-6, 30001)
+    vout = np.full_like(time, 1.8)
+    write_wave(run / "weak_pump.dat", {
+        "time": time, "v(vout)": vout, "v(xldo.vpump)": np.full_like(time, 4.6),
+        "v(xldo.rail_ok)": np.full_like(time, 3.3), "v(xldo.rail_high)": np.where(time < rail_until, 1.8, 0.0),
+        "v(xldo.rst_n)": np.where(time > reset_at, 1.8, 0.0),
+        "v(tm_start)": np.where((time % 20e-6 > 10e-6) & (time > 30e-6), 1.8, 0.0),
+        "v(tm_fail)": np.where(time > 250e-6, fail_level, 0.0),
+    })
+
+
+def test_weak_pump_fail_after_start(run):
+    write_weak_pump(run, 1.8)
+    figures = weak_pump.measure(run)
+    assert figures["release_us"] == pytest.approx(45, abs=0.05)
+    assert figures["test_start_us"] == pytest.approx(50, abs=0.05)
+    assert figures["rail_high_peak_v"] == pytest.approx(0.0)
+    assert figures["tm_fail_fraction"] == pytest.approx(1.0)
+
+
+def test_weak_pump_half_level(run):
+    write_weak_pump(run, 0.9, reset_at=-1.0, rail_until=40e-6)
+    figures = weak_pump.measure(run)
+    assert figures["test_start_us"] == pytest.approx(30, abs=0.05)
+    assert figures["rail_high_peak_v"] == pytest.approx(1.8)
+    assert figures["tm_fail_fraction"] == pytest.approx(0.5)
+
+
+def test_bias_hv_ring(run):
+    time = grid(20e-6)
+    vb = 0.8 + 2e-3 * np.sin(2 * np.pi * 5.4e6 * time) + 1e-3 * time / 20e-6
+    write_wave(run / "bias_hv.dat", {
+        "time": time, "v(vout)": np.full_like(time, 1.782), "v(xldo.vb)": vb,
+        "v(xldo.xbias.st)": np.full_like(time, 0.05),
+    })
+    figures = bias_hv.measure(run)
+    assert figures["vb_pp_mv"] == pytest.approx(4.0, abs=0.1)
+    assert figures["vout_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["start_node_max_v"] == pytest.approx(0.05)
 
 
 def test_psrr_from_both_amplitudes(run):

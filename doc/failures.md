@@ -55,3 +55,13 @@ Each entry is a failure met while building the first cut at the typical corner, 
 **Comparator leak.** The first version of that comparator leaked about 10 nA into the start path through its diode load and moved vb - vset to -28 mV. Fix: a 0.5 uA current-sink load, so that its output swings to a logic level.
 
 **Slow recovery after a large step.** After a 1 to 50 mA step VOUT stays about 27 mV low for milliseconds, until the servo has recharged C_off. This is not fixed. The start path comparator shortens it only while vb is more than 0.3 V above vset.
+
+## Pump, lock-out and power-on path (second circuit)
+
+**Pump offset lost at low VIN.** The offset reference had a PMOS pair and tail at the 1.2 V reference, and its native sink drained the rail tap at VIN/2, which falls below the 1.2 V source below VIN 2.4 V. VPUMP - VIN fell to 1.35 V at VIN 1.95 V (ss_hot). Fix: an NMOS pair with its tail to vss, and both comparator taps moved to three quarters of their rails (4 over 12 units on VPUMP with the same 0.5 uA sink), so the sink keeps 0.15 V across it at VIN 1.8 V and the skip comparator's tail works there too. The dropout staircase at tt then read VPUMP - VIN of 1.59 to 1.61 V from 2.15 V down to 1.8 V.
+
+**Lock-out state at an operating point.** The dropout staircase starts at 2.1 V from initial conditions, inside the lock-out's hysteresis, and the operating point chose the locked-out state. enable fell, the gate was pulled to vss and VOUT collapsed. Fix: the bench starts the lock-out in the state that VIN falling from 2.7 V leaves it in.
+
+**Plateau too short in deep dropout.** With 10 us plateaus, VPUMP was still 16 mV above its held value at the end of the 1.87 V plateau at tt, because in dropout it falls at only 3 to 4 mV/us. Fix: 15 us plateaus.
+
+**Lost measure limit after reset.** A `let` made before `reset` belongs to the old plot, so `meas ... when v(vout)=vout_limit` failed after the next transient. Fix: the limit is carried in a string variable.
