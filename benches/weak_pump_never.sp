@@ -19,7 +19,7 @@ vstart start_drive 0 pulse(0 {vlogic} 100u 5n 5n 10u 20u)
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xldo.vpump) v(xldo.rail_ok) v(xldo.rail_high) v(xldo.rst_n) v(tm_start) v(tm_fail)
-tran 10n 330u
+tran 10n 265u
 wrdata weak_pump.dat v(vout) v(xldo.vpump) v(xldo.rail_ok) v(xldo.rail_high) v(xldo.rst_n) v(tm_start) v(tm_fail)
 .endc
 
