@@ -65,3 +65,5 @@ Each entry is a failure met while building the first cut at the typical corner, 
 **Plateau too short in deep dropout.** With 10 us plateaus, VPUMP was still 16 mV above its held value at the end of the 1.87 V plateau at tt, because in dropout it falls at only 3 to 4 mV/us. Fix: 15 us plateaus.
 
 **Lost measure limit after reset.** A `let` made before `reset` belongs to the old plot, so `meas ... when v(vout)=vout_limit` failed after the next transient. Fix: the limit is carried in a string variable.
+
+**Lock-out rising threshold high.** With eight equal units above the tap and eight below, the tap sat at 0.482 of VIN instead of one half, and the lock-out released at VIN 2.57 V (tt) and 2.60 V (ss), too close to the 2.7 V minimum. The cause in the resistor model was not traced. Fix: the five units that are shorted once VIN is good are L = 660 um, which gives a rising threshold of 2.42 V (tt), 2.45 V (ss_cold) and 2.46 V (ss_hot) and leaves the falling threshold at 1.64 to 1.65 V, in block runs of ldo_bias alone with VIN ramped at 30 mV/us.
