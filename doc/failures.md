@@ -69,3 +69,5 @@ Each entry is a failure met while building the first cut at the typical corner, 
 **Lock-out rising threshold high.** With eight equal units above the tap and eight below, the tap sat at 0.482 of VIN instead of one half, and the lock-out released at VIN 2.57 V (tt) and 2.60 V (ss), too close to the 2.7 V minimum. The cause in the resistor model was not traced. Fix: the five units that are shorted once VIN is good are L = 660 um, which gives a rising threshold of 2.42 V (tt), 2.45 V (ss_cold) and 2.46 V (ss_hot) and leaves the falling threshold at 1.64 to 1.65 V, in block runs of ldo_bias alone with VIN ramped at 30 mV/us.
 
 **Start-up lost its gate kick.** With the lock-out, the bias runs from en alone so that the lock-out comparator has its tail current, and the error amplifier then came up while enable still held the gate at vss. vb rose before the gate was released, so C_off no longer lifted the gate at enable (1.58 V at 8 us before), VOUT fell to -1.09 V under the 50 mA bench load and start-up at ss_cold and 50 mA missed the 2% band at 180 us. Fix: the four bias outputs pass through switches on enable, so the blocks start together as before.
+
+**Enable chatter at the lock-out thresholds.** With the enable switches in the sources of the bias outputs, each enable edge pulled the four source nodes and kicked vbn down by 100 mV. The lock-out comparator's tail fell with it, and enable toggled five times within 0.25 us at the rising threshold and twice at the falling one (ldo_bias alone, tt). Fix: the switches sit on the drain side, and the block run shows one clean edge at each threshold (2.42 and 1.65 V at tt, 2.45 and 1.64 V at ss_cold and ss_hot).
