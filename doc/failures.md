@@ -71,3 +71,19 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Nothing merged in the own extraction.** Extracted from the hierarchical Magic cells, every finger had its own body node, and no two fingers merged. Fix: the merged netlist is extracted from the flattened GDS, where the p-well is one net.
 
 **Merged fingers lost their mismatch scaling.** Magic writes a merged device as M=999, while the kit divides a device's threshold mismatch by the square root of its mult parameter, so the merged array would have drawn one finger's mismatch for all 999. Fix: the build adds mult equal to M on every merged line.
+
+## Pump, lock-out and power-on path (second circuit)
+
+**Pump offset lost at low VIN.** The offset reference had a PMOS pair and tail at the 1.2 V reference, and its native sink drained the rail tap at VIN/2, which falls below the 1.2 V source below VIN 2.4 V. VPUMP - VIN fell to 1.35 V at VIN 1.95 V (ss_hot). Fix: an NMOS pair with its tail to vss, and both comparator taps moved to three quarters of their rails (4 over 12 units on VPUMP with the same 0.5 uA sink), so the sink keeps 0.15 V across it at VIN 1.8 V and the skip comparator's tail works there too. The dropout staircase at tt then read VPUMP - VIN of 1.59 to 1.61 V from 2.15 V down to 1.8 V.
+
+**Lock-out state at an operating point.** The dropout staircase starts at 2.1 V from initial conditions, inside the lock-out's hysteresis, and the operating point chose the locked-out state. enable fell, the gate was pulled to vss and VOUT collapsed. Fix: the bench starts the lock-out in the state that VIN falling from 2.7 V leaves it in.
+
+**Plateau too short in deep dropout.** With 10 us plateaus, VPUMP was still 16 mV above its held value at the end of the 1.87 V plateau at tt, because in dropout it falls at only 3 to 4 mV/us. Fix: 15 us plateaus.
+
+**Lost measure limit after reset.** A `let` made before `reset` belongs to the old plot, so `meas ... when v(vout)=vout_limit` failed after the next transient. Fix: the limit is carried in a string variable.
+
+**Lock-out rising threshold high.** With eight equal units above the tap and eight below, the tap sat at 0.482 of VIN instead of one half, and the lock-out released at VIN 2.57 V (tt) and 2.60 V (ss), too close to the 2.7 V minimum. The cause in the resistor model was not traced. Fix: the five units that are shorted once VIN is good are L = 660 um, which gives a rising threshold of 2.42 V (tt), 2.45 V (ss_cold) and 2.46 V (ss_hot) and leaves the falling threshold at 1.64 to 1.65 V, in block runs of ldo_bias alone with VIN ramped at 30 mV/us.
+
+**Start-up lost its gate kick.** With the lock-out, the bias runs from en alone so that the lock-out comparator has its tail current, and the error amplifier then came up while enable still held the gate at vss. vb rose before the gate was released, so C_off no longer lifted the gate at enable (1.58 V at 8 us before), VOUT fell to -1.09 V under the 50 mA bench load and start-up at ss_cold and 50 mA missed the 2% band at 180 us. Fix: the four bias outputs pass through switches on enable, so the blocks start together as before.
+
+**Enable chatter at the lock-out thresholds.** With the enable switches in the sources of the bias outputs, each enable edge pulled the four source nodes and kicked vbn down by 100 mV. The lock-out comparator's tail fell with it, and enable toggled five times within 0.25 us at the rising threshold and twice at the falling one (ldo_bias alone, tt). Fix: the switches sit on the drain side, and the block run shows one clean edge at each threshold (2.42 and 1.65 V at tt, 2.45 and 1.64 V at ss_cold and ss_hot).
