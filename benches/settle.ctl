@@ -16,7 +16,7 @@ vreplica replica_source 0 1.8
 * rail_ok and started latches, set while running
 .param latched = 1
 .ic v(xldo.xpump.q)={vdd * latched} v(xldo.xpump.qb)={vdd * (1 - latched)}
-.ic v(xldo.started)={vdd * latched} v(xldo.xservo.started_n)={vdd * (1 - latched)}
+.ic v(xldo.started)={vdd * latched} v(xldo.started_n)={vdd * (1 - latched)}
 
 .control
 set wr_singlescale
