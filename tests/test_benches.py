@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import clamp, dropout, function, mismatch, psrr, quiescent, ripple, settle
-from measure import stability_heavy, stability_light, startup, undershoot
+from measure import clamp, dropout, function, mismatch, psrr, quiescent, recovery, restart, ripple, settle
+from measure import load_release, stability_heavy, stability_light, startup, undershoot
 from measure.waveform import MeasureError, load
 from tests.helpers import ring, write_settle, write_wave
 
@@ -251,3 +251,101 @@ def test_psrr_from_both_amplitudes(run):
     vout = 1.8 + 0.5e-3 * np.sin(2 * np.pi * 100e3 * time - 1.0) + 1e-3 * np.sin(2 * np.pi * 230e3 * time)
     write_wave(run / "psrr.dat", {"time": time, "v(vout)": vout, "v(vin)": vin})
     assert psrr.measure(run)["psrr_db"] == pytest.approx(40, abs=0.1)
+
+
+def write_release(run, time, vout, release_at, gap):
+    load_current = np.interp(time, [0, release_at, release_at + 1e-6, release_at + 1e-6 + gap, release_at + 2e-6 + gap, time[-1]],
+                             [50e-3, 50e-3, 0, 0, 50e-3, 50e-3])
+    columns = {"time": time, "v(vout)": vout, "v(lset)": load_current}
+    for name in ("v(xldo.vb)", "v(xldo.vset)", "v(xldo.vg)"):
+        columns[name] = np.full_like(time, 0.8)
+    write_wave(run / "load_release.dat", columns)
+
+
+def test_release_back_in_band_and_return_dip(run):
+    time = grid(153e-6, 15301)
+    release_at, gap = 3e-6, 100e-6
+    # 50 mV above nominal at the release, decaying to 1.8 V with 10 us, then a 60 mV dip at the return
+    elapsed = np.clip(time - release_at, 0, None)
+    vout = 1.8 + np.where(time > release_at, 0.05 * np.exp(-elapsed / 10e-6), 0.0)
+    vout -= 0.06 * np.exp(-((time - 106e-6) / 1e-6) ** 2)
+    write_release(run, time, vout, release_at, gap)
+    figures = load_release.measure(run)
+    assert figures["release_peak_v"] == pytest.approx(1.85, abs=1e-4)
+    assert figures["release_back_us"] == pytest.approx(10e-6 * np.log(0.05 / 0.036) * 1e6, abs=0.1)
+    assert figures["return_min_v"] == pytest.approx(1.74, abs=1e-3)
+
+
+def test_release_outside_band_at_the_return_reads_the_gap(run):
+    time = grid(153e-6, 15301)
+    release_at, gap = 3e-6, 100e-6
+    vout = np.where(time > release_at + 2e-6, 1.84, 1.8)
+    write_release(run, time, vout, release_at, gap)
+    assert load_release.measure(run)["release_back_us"] == pytest.approx(1e6 * gap + 0.99, abs=0.05)
+
+
+def test_release_needs_the_return_step(run):
+    time = grid(153e-6, 15301)
+    load_current = np.where(time < 3e-6, 50e-3, 0.0)
+    columns = {"time": time, "v(vout)": np.full_like(time, 1.8), "v(lset)": load_current}
+    for name in ("v(xldo.vb)", "v(xldo.vset)", "v(xldo.vg)"):
+        columns[name] = np.full_like(time, 0.8)
+    write_wave(run / "load_release.dat", columns)
+    with pytest.raises(MeasureError, match="never rises"):
+        load_release.measure(run)
+
+
+def test_restart_time_from_en_rising(run):
+    time = grid(185e-6, 18501)
+    off_at, on_at = 5e-6, 25e-6
+    enable = np.where((time > off_at) & (time < on_at), 0.0, 1.8)
+    # VOUT falls to 1.0 V and climbs back linearly in 50 us, so it enters 2% of 1.8 V at 47.75 us
+    vout = np.interp(time, [0, off_at, on_at, on_at + 50e-6, 185e-6], [1.8, 1.8, 1.0, 1.8, 1.8])
+    write_wave(run / "restart.dat", {"time": time, "v(vout)": vout, "v(en)": enable})
+    figures = restart.measure(run)
+    assert figures["restart_us"] == pytest.approx(47.75, abs=0.1)
+    assert figures["restart_min_v"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["final_v"] == pytest.approx(1.8)
+
+
+def test_restart_needs_en_to_return(run):
+    time = grid(185e-6, 18501)
+    write_wave(run / "restart.dat", {"time": time, "v(vout)": np.full_like(time, 1.8), "v(en)": np.where(time > 5e-6, 0.0, 1.8)})
+    with pytest.raises(MeasureError, match="never rises"):
+        restart.measure(run)
+
+
+def test_recovery_after_step_reads_the_tail(run):
+    time = grid(800e-6, 80001)
+    step = 5e-6
+    load_current = np.interp(time, [0, step, step + 1e-6, 800e-6], [1e-3, 1e-3, 50e-3, 50e-3])
+    # 18 mV low after the step, recovering with 200 us, so inside 3.6 mV 200 ln 5 us after the step,
+    # which is read from the middle of the load edge
+    elapsed = np.clip(time - step, 0, None)
+    vout = 1.8 - np.where(time > step, 0.018 * np.exp(-elapsed / 200e-6), 0.0)
+    write_wave(run / "recovery_step.dat", {"time": time, "v(vout)": vout, "v(lset)": load_current})
+    figures = recovery.after_step(run)
+    assert figures["recovery_us"] == pytest.approx(200 * np.log(5) - 0.5, abs=0.1)
+    assert figures["final_v"] == pytest.approx(1.8)
+
+
+def test_recovery_after_start_against_the_settled_value(run):
+    time = grid(800e-6, 80001)
+    enable = np.where(time > 2e-6, 1.8, 0.0)
+    # up in 100 us to 1.79 V, then 10 mV low recovering with 100 us to the settled 1.8 V
+    elapsed = np.clip(time - 102e-6, 0, None)
+    vout = np.where(time < 102e-6, 1.79 * np.clip((time - 2e-6) / 100e-6, 0, 1), 1.8 - 0.01 * np.exp(-elapsed / 100e-6))
+    write_wave(run / "recovery_start.dat", {"time": time, "v(vout)": vout, "v(en)": enable})
+    final_time = grid(20e-6)
+    write_wave(run / "recovery_final.dat", {"time": final_time, "v(vout)": np.full_like(final_time, 1.8)})
+    figures = recovery.after_start(run)
+    assert figures["recovery_us"] == pytest.approx(100 + 100 * np.log(0.01 / 0.0036), abs=0.2)
+
+
+def test_recovery_still_outside_at_the_end_fails(run):
+    time = grid(800e-6, 80001)
+    load_current = np.interp(time, [0, 5e-6, 6e-6, 800e-6], [1e-3, 1e-3, 50e-3, 50e-3])
+    vout = np.where(time > 5e-6, 1.79, 1.8)
+    write_wave(run / "recovery_step.dat", {"time": time, "v(vout)": vout, "v(lset)": load_current})
+    with pytest.raises(MeasureError, match="outside the band"):
+        recovery.after_step(run)
