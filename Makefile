@@ -1,7 +1,9 @@
 CELLS := ldo_bias ldo_ea ldo_servo ldo_pump ldo_core ldo_mux
-BENCHES := function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr
+BENCHES := function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/alyservoldo.toml
+RECORDS := records/alyservoldo.toml
+JOBS ?= 2
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 comma := ,
@@ -11,7 +13,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SEQUENCER := build/rtl/ldo_seq_cosim.so
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: build schematics typ corners mc test core model seq clean FORCE
+.PHONY: build schematics typ corners mc release recovery test core model seq clean FORCE
 
 build: $(NETLISTS) $(SEQUENCER)
 
@@ -52,6 +54,20 @@ mc: build
 	signoff sim $(CONFIG) mismatch --corner $(subst $(space),$(comma),$(CORNERS)) --samples 16 --out build/mc/runs > build/mc/mc.log 2>&1 || true
 	@grep -E '^row' build/mc/mc.log
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/mc/mc.log
+
+# runs too long for CI, recorded in doc/records.md
+release: build
+	@mkdir -p build/release
+	signoff sim $(RECORDS) -j $(JOBS) load_release --corner tt,ss_hot --at gap=10e-6,1e-3 --samples 0 --out build/release/gaps > build/release/gaps.log 2>&1 || true
+	signoff sim $(RECORDS) -j $(JOBS) restart --corner ss_cold --samples 0 --out build/release/restart > build/release/restart.log 2>&1 || true
+	@grep -h -E '^(row|load_release|restart) ' build/release/gaps.log build/release/restart.log | cut -c1-240
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/release/gaps.log build/release/restart.log
+
+recovery: build
+	@mkdir -p build/recovery
+	signoff sim $(RECORDS) -j $(JOBS) recovery_step recovery_start --corner tt --samples 0 --out build/recovery/runs > build/recovery/recovery.log 2>&1 || true
+	@grep -h -E '^recovery_' build/recovery/recovery.log | cut -c1-240
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/recovery/recovery.log
 
 test: build
 	$(PYTHON) -m pytest -q tests

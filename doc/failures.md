@@ -55,3 +55,13 @@ Each entry is a failure met while building the first cut at the typical corner, 
 **Comparator leak.** The first version of that comparator leaked about 10 nA into the start path through its diode load and moved vb - vset to -28 mV. Fix: a 0.5 uA current-sink load, so that its output swings to a logic level.
 
 **Slow recovery after a large step.** After a 1 to 50 mA step VOUT stays about 27 mV low for milliseconds, until the servo has recharged C_off. This is not fixed. The start path comparator shortens it only while vb is more than 0.3 V above vset.
+
+**Release left to the servo.** After a release from 50 mA to no load, vb sat at its floor (about vset - 0.59 V at tt) with the gate still above its no-load level, and VOUT crept up to 1.8382 V and stayed above 2% for the rest of a 100 us gap (load_release bench at tt). Fix: a pull-down of vg while vb is more than 0.2 V below vset, stopped by a floor pair against a pass finger copy at VOUT.
+
+**Floor pair too soft.** With a 100 kOhm resistor between the sources of the floor pair to set the floor below its reference, the pair handed the sink over across about 0.8 V, so the pull-down took vg to 1.45 V, below VOUT, and the return step dipped to 1.7225 V (tt). Fix: the pair's sources are joined and the reference is shifted down by a resistor and its own 1 uA sink instead.
+
+**Floor reference above VIN.** The pass finger copy that sets the floor sits about 0.8 V above VOUT, 2.6 to 2.8 V, so a 1 uA source from VIN had no headroom at 2.7 V. Fix: the copy is fed from a mirror on VPUMP.
+
+**Floor still drifts.** A differential pair hands its sink over exponentially, so with 16 uA in the tail vg keeps falling slowly below the floor, to about 0.43 V under it 100 us after a release at ss_hot. The floor is kept, because the return step still dips only 46 mV there, but it is a soft bound that moves with the gap.
+
+**Start-up ends on the start path's rate.** At ss_cold and 50 mA the EA came off its rail at 95 us with VOUT 1.58 V, and from then on vb could fall only as fast as the 4 uA start path recharged C_off, so VOUT entered 2% at 143 us. Fix: the start path output is doubled to 8 uA.
