@@ -10,7 +10,6 @@ vload lset 0 pwl(0 50m {release_at} 50m {release_at + 1u} 0 {release_at + 1u + g
 
 * the release stays beyond the correction runs
 .param release_at = 1
-.param gap = 100u
 .param load_dc = 50m
 .param vout0 = 1.8
 .param vpump0 = {vdd + 1.6}
@@ -28,10 +27,10 @@ set settle_step = 10n
 .control
 alterparam release_at = 3u
 reset
-save v(vout) v(lset) v(xldo.vb) v(xldo.vset) v(xldo.vg) v(xldo.xservo.ea_low) v(xldo.xservo.gate_floor) v(xldo.xservo.floor_reference)
+save v(vout) v(lset)
 let stop = 3u + gap_length + 50u
 tran 10n $&stop
-wrdata load_release.dat v(vout) v(lset) v(xldo.vb) v(xldo.vset) v(xldo.vg) v(xldo.xservo.ea_low) v(xldo.xservo.gate_floor) v(xldo.xservo.floor_reference)
+wrdata load_release.dat v(vout) v(lset)
 .endc
 
 .end

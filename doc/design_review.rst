@@ -36,8 +36,8 @@ Findings of the first review
      - The servo alone raises the gate at 0.6 to 3 mV/us, so start-up takes
        0.3 to 3 ms.
      - serious
-     - Start path of 4 uA from VPUMP into vg while the EA is railed high or vb
-       is over 0.3 V above vset, with rail_ok latched.
+     - Start path of 8 uA from VPUMP into vg while the EA is railed high or vb
+       is over 0.1 V above vset, with rail_ok latched.
      - startup bench at no load and 50 mA. The time that the start path stays
        on is not printed yet.
      - met, 57.8 and 73.6 us
@@ -169,12 +169,14 @@ Cases of the second review
      - After a release from 50 mA to no load, the servo winds vg down for over
        a millisecond while only the divider discharges VOUT, and the next
        50 mA step collapses VOUT.
-     - The start path also runs while vb is over 0.3 V above vset, which
-       raises the gate at about 25 mV/us in the next step. A floor on vg is
-       not built.
-     - The 50-0-50 mA run with gaps of 10 us to 3 ms and the warm restart are
-       not built.
-     - open, listed
+     - While vb is more than 0.2 V below vset (ea_low), a 16 uA sink pulls vg
+       down through a floor pair that hands the sink over once vg nears a
+       floor set by a pass finger copy at 1 uA above VOUT, 0.1 V lower. The
+       start path (8 uA) also runs while vb is over 0.1 V above vset.
+     - load_release bench at every corner (rows release_back and
+       release_return), and make release for the 10 us and 1 ms gaps and the
+       warm restart. The 3 ms gap is not run.
+     - met at tt, VOUT peak 1.8194 V and 1.7703 V after the return
    * - C2
      - tm_fail reads the start-up latch of rail_ok, so a pump that sags after
        start-up, or never reaches the threshold, is not reported.

@@ -256,10 +256,7 @@ def test_psrr_from_both_amplitudes(run):
 def write_release(run, time, vout, release_at, gap):
     load_current = np.interp(time, [0, release_at, release_at + 1e-6, release_at + 1e-6 + gap, release_at + 2e-6 + gap, time[-1]],
                              [50e-3, 50e-3, 0, 0, 50e-3, 50e-3])
-    columns = {"time": time, "v(vout)": vout, "v(lset)": load_current}
-    for name in ("v(xldo.vb)", "v(xldo.vset)", "v(xldo.vg)"):
-        columns[name] = np.full_like(time, 0.8)
-    write_wave(run / "load_release.dat", columns)
+    write_wave(run / "load_release.dat", {"time": time, "v(vout)": vout, "v(lset)": load_current})
 
 
 def test_release_back_in_band_and_return_dip(run):
@@ -287,10 +284,7 @@ def test_release_outside_band_at_the_return_reads_the_gap(run):
 def test_release_needs_the_return_step(run):
     time = grid(153e-6, 15301)
     load_current = np.where(time < 3e-6, 50e-3, 0.0)
-    columns = {"time": time, "v(vout)": np.full_like(time, 1.8), "v(lset)": load_current}
-    for name in ("v(xldo.vb)", "v(xldo.vset)", "v(xldo.vg)"):
-        columns[name] = np.full_like(time, 0.8)
-    write_wave(run / "load_release.dat", columns)
+    write_wave(run / "load_release.dat", {"time": time, "v(vout)": np.full_like(time, 1.8), "v(lset)": load_current})
     with pytest.raises(MeasureError, match="never rises"):
         load_release.measure(run)
 

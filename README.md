@@ -1,6 +1,6 @@
 # alyservoldo
 
-alyservoldo is a 1.8 V, 50 mA linear regulator IP for the auxiliary rails of a SKY130 power-management chip. It runs from VIN of 2.7 to 3.6 V with 250 mV dropout at full load. The pass device is an NMOS source follower (nfet_g5v0d10v5 in a deep n-well, body at VOUT) whose gate sits above VIN. A cross-coupled charge pump on the chip's 2 MHz clock makes VPUMP = VIN + 1.6 V, and its pulse-skip comparator holds that level so that no device sees more than 5.5 V. The error amplifier and its native follower drive the gate through a floating offset capacitor C_off (cap_mim_m3_1, about 140 pF), so the fast path swings only a few hundred millivolts on VIN-domain nodes. A slow servo amplifier on VPUMP sets the DC across C_off, and a start path on VPUMP charges the gate at start-up and whenever the error amplifier is railed. One finger of the 1000-finger pass array senses the load current at 1:1000, and a production tester reads it, the feedback node and the divided pump rail through one analog pin, ATEST, under a small sequencer.
+alyservoldo is a 1.8 V, 50 mA linear regulator IP for the auxiliary rails of a SKY130 power-management chip. It runs from VIN of 2.7 to 3.6 V with 250 mV dropout at full load. The pass device is an NMOS source follower (nfet_g5v0d10v5 in a deep n-well, body at VOUT) whose gate sits above VIN. A cross-coupled charge pump on the chip's 2 MHz clock makes VPUMP = VIN + 1.6 V, and its pulse-skip comparator holds that level so that no device sees more than 5.5 V. The error amplifier and its native follower drive the gate through a floating offset capacitor C_off (cap_mim_m3_1, about 140 pF), so the fast path swings only a few hundred millivolts on VIN-domain nodes. A slow servo amplifier on VPUMP sets the DC across C_off. A start path on VPUMP charges the gate at start-up and whenever the error amplifier is railed high, and a pull-down with a floor near VOUT discharges it while the error amplifier is railed low. One finger of the 1000-finger pass array senses the load current at 1:1000, and a production tester reads it, the feedback node and the divided pump rail through one analog pin, ATEST, under a small sequencer.
 
 In a chip simulation the regulator is one instance:
 
@@ -98,6 +98,8 @@ make test    # pytest on the measurement scripts, then signoff run, whole
 | typ | every bench at tt, logs in build/typ |
 | corners | every bench at every corner, logs in build/corners |
 | mc | the mismatch bench with 16 fixed-seed samples at every corner |
+| release | load release with 10 us and 1 ms gaps at tt and ss_hot, and a warm restart at ss_cold, through records/alyservoldo.toml (doc/records.md) |
+| recovery | time to within 0.2% after a 1 to 50 mA step and after start-up at tt (doc/records.md) |
 | test | pytest, then `signoff run signoff/alyservoldo.toml` |
 | core, model, seq | not built yet, listed in signoff/pending |
 
