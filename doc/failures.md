@@ -65,3 +65,5 @@ Each entry is a failure met while building the first cut at the typical corner, 
 **Floor still drifts.** A differential pair hands its sink over exponentially, so with 16 uA in the tail vg keeps falling slowly below the floor, to about 0.43 V under it 100 us after a release at ss_hot. The floor is kept, because the return step still dips only 46 mV there, but it is a soft bound that moves with the gap.
 
 **Start-up ends on the start path's rate.** At ss_cold and 50 mA the EA came off its rail at 95 us with VOUT 1.58 V, and from then on vb could fall only as fast as the 4 uA start path recharged C_off, so VOUT entered 2% at 143 us. Fix: the start path output is doubled to 8 uA.
+
+**Start path released too early.** With the start path held only while vb was more than 0.3 V above vset, vb stayed 0.36 V above vset for over 45 us after the return step of load_release at ss_hot, with VOUT 24 mV low, until the servo's 40 nA could recharge C_off. Fix: the level shift is 0.1 V, so the start path carries the charge until VOUT is within about 6 mV.

@@ -9,19 +9,19 @@ The load_release bench settles the circuit at 50 mA, releases the load to zero i
 | Gap | Corner | VOUT peak after the release | VOUT at the end of the gap | Lowest VOUT after the return |
 |---|---|---|---|---|
 | 100 us | tt | 1.8194 V | 1.8167 V | 1.7703 V |
-| 100 us | ss_hot | HOT100_PEAK | HOT100_END | HOT100_MIN |
+| 100 us | ss_hot | 1.8274 V | 1.8253 V | 1.7597 V |
 | 1 ms | ss_hot | 1.8274 V | 1.8038 V | 1.7398 V |
 | 10 us | ss_hot | HOT10_PEAK | HOT10_END | HOT10_MIN |
 
-Without the gate pull-down the same bench read a peak of 1.8382 V at tt, still above 2% at the end of the 100 us gap. The pull-down floor is soft (doc/failures.md), so a longer gap leaves the gate lower and the return dips further, 1.7398 V after 1 ms at ss_hot against 1.72 V for the 100 us row. The 3 ms gap has not been run.
+On the circuit of commit b9f2982, before the gate pull-down, the same bench read a peak of 1.8382 V at tt, still outside 2% at the end of the 100 us gap. The pull-down floor is soft (doc/failures.md), so a longer gap leaves the gate lower and the return dips further, to 1.7597 V after 100 us and 1.7398 V after 1 ms at ss_hot, against the 1.72 V limit of the 100 us row. The 3 ms gap has not been run.
 
 ## Warm restart
 
-The restart bench settles the circuit at 50 mA, takes en low for 20 us and measures the time from en rising until VOUT stays within 2% of its level before en fell, as the start-up row does.
+The restart bench settles the circuit at 50 mA, takes en low for 20 us and measures the time from en rising until VOUT stays within 2% of its level before en fell, as the start-up row does. en low pulls the gate to vss, so C_off loses its charge and the start path charges it again.
 
 | Corner | Load | Lowest VOUT | Time back within 2% |
 |---|---|---|---|
-| ss_cold | 50 mA | RESTART_MIN | RESTART_US |
+| ss_cold | 50 mA | 0.464 V | 71.0 us |
 
 ## Recovery to 0.2%
 
