@@ -58,7 +58,7 @@ mc: build
 # runs too long for CI, recorded in doc/records.md
 release: build
 	@mkdir -p build/release
-	signoff sim $(RECORDS) -j $(JOBS) load_release --corner tt,ss_hot --at gap=10e-6,1e-3 --samples 0 --out build/release/gaps > build/release/gaps.log 2>&1 || true
+	signoff sim $(RECORDS) -j $(JOBS) load_release --corner ss_hot --at gap=10e-6,1e-3 --samples 0 --out build/release/gaps > build/release/gaps.log 2>&1 || true
 	signoff sim $(RECORDS) -j $(JOBS) restart --corner ss_cold --samples 0 --out build/release/restart > build/release/restart.log 2>&1 || true
 	@grep -h -E '^(row|load_release|restart) ' build/release/gaps.log build/release/restart.log | cut -c1-240
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/release/gaps.log build/release/restart.log

@@ -98,7 +98,7 @@ make test    # pytest on the measurement scripts, then signoff run, whole
 | typ | every bench at tt, logs in build/typ |
 | corners | every bench at every corner, logs in build/corners |
 | mc | the mismatch bench with 16 fixed-seed samples at every corner |
-| release | load release with 10 us and 1 ms gaps at tt and ss_hot, and a warm restart at ss_cold, through records/alyservoldo.toml (doc/records.md) |
+| release | load release with 10 us and 1 ms gaps at ss_hot, where vb has the least upward swing, and a warm restart at ss_cold, through records/alyservoldo.toml (doc/records.md) |
 | recovery | time to within 0.2% after a 1 to 50 mA step and after start-up at tt (doc/records.md) |
 | test | pytest, then `signoff run signoff/alyservoldo.toml` |
 | core, model, seq | not built yet, listed in signoff/pending |

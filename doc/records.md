@@ -4,14 +4,14 @@ These runs are too long for CI and are judged by no row. `make release` and `mak
 
 ## Load release
 
-The load_release bench settles the circuit at 50 mA, releases the load to zero in 1 us, holds no load for the gap and steps back to 50 mA in 1 us. The rows release_back and release_return judge the 100 us gap at every corner. VOUT stays inside 2% of 1.8 V through the whole gap in every run below, so the time back within 2% reads 0 us.
+The load_release bench settles the circuit at 50 mA, releases the load to zero in 1 us, holds no load for the gap and steps back to 50 mA in 1 us. The rows release_back and release_return judge the 100 us gap at every corner, and the 100 us figures below come from `signoff sim signoff/alyservoldo.toml load_release` at tt and ss_hot. VOUT stays inside 2% of 1.8 V through the whole gap in every run below, so the time back within 2% reads 0 us.
 
 | Gap | Corner | VOUT peak after the release | VOUT at the end of the gap | Lowest VOUT after the return |
 |---|---|---|---|---|
+| 10 us | ss_hot | 1.8274 V | 1.8273 V | 1.7748 V |
 | 100 us | tt | 1.8194 V | 1.8167 V | 1.7703 V |
 | 100 us | ss_hot | 1.8274 V | 1.8253 V | 1.7597 V |
 | 1 ms | ss_hot | 1.8274 V | 1.8038 V | 1.7398 V |
-| 10 us | ss_hot | HOT10_PEAK | HOT10_END | HOT10_MIN |
 
 On the circuit of commit b9f2982, before the gate pull-down, the same bench read a peak of 1.8382 V at tt, still outside 2% at the end of the 100 us gap. The pull-down floor is soft (doc/failures.md), so a longer gap leaves the gate lower and the return dips further, to 1.7597 V after 100 us and 1.7398 V after 1 ms at ss_hot, against the 1.72 V limit of the 100 us row. The 3 ms gap has not been run.
 
@@ -30,4 +30,4 @@ The recovery benches measure the time until VOUT stays within 0.2% of its final 
 | Case | Corner | Final VOUT | Time to within 0.2% |
 |---|---|---|---|
 | 1 to 50 mA step | tt | 1.8001 V | 88.3 us |
-| start-up at 50 mA | tt | START_FINAL | START_US |
+| start-up at 50 mA | tt | 1.8000 V | 121.4 us |
