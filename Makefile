@@ -1,9 +1,10 @@
 CELLS := ldo_bias ldo_ea ldo_servo ldo_pump ldo_core ldo_mux
-BENCHES := function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr
+BENCHES := function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step mux powerup bias_hv weak_pump_never weak_pump_sag
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/alyservoldo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RECORDS := build/records.toml
+RECORDS := records/alyservoldo.toml
+JOBS ?= 2
 CROSSINGS := ss_cold_high ff_hot_low ff_cold_passives_high ss_hot_passives_low sf fs
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -14,7 +15,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SEQUENCER := build/rtl/ldo_seq_cosim.so
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: build schematics typ corners mc test crossings clock_stop core core-rc model seq clean FORCE
+.PHONY: build schematics typ corners mc release recovery test crossings clock_stop core core-rc model seq clean FORCE
 
 LAYOUTS := build/layout/ldo_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -74,25 +75,34 @@ mc: build
 	@grep -E '^row' build/mc/mc.log
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/mc/mc.log
 
+# runs too long for CI, recorded in doc/records.md
+release: build
+	@mkdir -p build/release
+	signoff sim $(RECORDS) -j $(JOBS) load_release --corner ss_hot --at gap=10e-6,1e-3 --samples 0 --out build/release/gaps > build/release/gaps.log 2>&1 || true
+	signoff sim $(RECORDS) -j $(JOBS) restart --corner ss_cold --samples 0 --out build/release/restart > build/release/restart.log 2>&1 || true
+	@grep -h -E '^(row|load_release|restart) ' build/release/gaps.log build/release/restart.log | cut -c1-240
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/release/gaps.log build/release/restart.log
+
+recovery: build
+	@mkdir -p build/recovery
+	signoff sim $(RECORDS) -j $(JOBS) recovery_step recovery_start --corner tt --samples 0 --out build/recovery/runs > build/recovery/recovery.log 2>&1 || true
+	@grep -h -E '^recovery_' build/recovery/recovery.log | cut -c1-240
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/recovery/recovery.log
+
 # every configuration runs even when one fails, and any failure fails the target
 test: build
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# runs recorded outside CI use the configuration with the records' benches and corners
-$(RECORDS): $(CONFIG) benches/records.toml
-	@mkdir -p build
-	cat $^ > $@
-
-crossings: build $(RECORDS)
+crossings: build
 	@mkdir -p build/crossings
-	signoff sim $(RECORDS) function --at iload=0.0,0.05 --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out build/crossings/function > build/crossings/function.log 2>&1 || true
-	signoff sim $(RECORDS) undershoot startup --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out build/crossings/runs > build/crossings/runs.log 2>&1 || true
+	signoff sim $(RECORDS) -j $(JOBS) function --at iload=0.0,0.05 --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out build/crossings/function > build/crossings/function.log 2>&1 || true
+	signoff sim $(RECORDS) -j $(JOBS) undershoot startup --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out build/crossings/runs > build/crossings/runs.log 2>&1 || true
 	@grep -h -E '^(row|[a-z_]+ [a-z_]+)' build/crossings/function.log build/crossings/runs.log | cut -c1-400
 
-clock_stop: build $(RECORDS)
+clock_stop: build
 	@mkdir -p build/clock_stop
-	signoff sim $(RECORDS) clock_stop --corner tt,ss_cold --samples 0 --out build/clock_stop/runs > build/clock_stop/clock_stop.log 2>&1 || true
+	signoff sim $(RECORDS) -j $(JOBS) clock_stop --corner tt,ss_cold --samples 0 --out build/clock_stop/runs > build/clock_stop/clock_stop.log 2>&1 || true
 	@grep -h -E '^clock_stop' build/clock_stop/clock_stop.log | cut -c1-400
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/clock_stop/clock_stop.log
 
