@@ -24,7 +24,7 @@ sstop clk 0 stop 0 stop_switch
 
 .control
 set settle_limit = 10
-set settle_length = 30e-6
+set settle_length = 20e-6
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl

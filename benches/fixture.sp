@@ -13,15 +13,24 @@ rclock clock_drive clk 1k
 ren en_drive en 1k
 rstart start_drive tm_start 1k
 
-* tm_count = 32
-rcount7 0 tm_count7 1k
-rcount6 0 tm_count6 1k
-rcount5 logic tm_count5 1k
-rcount4 0 tm_count4 1k
-rcount3 0 tm_count3 1k
-rcount2 0 tm_count2 1k
-rcount1 0 tm_count1 1k
-rcount0 0 tm_count0 1k
+* tm_count from the logic rail, 32 unless a bench alters it
+.param tm_count = 32
+vcount7 count7 0 {vlogic * (floor(tm_count / 128) - 2 * floor(tm_count / 256))}
+vcount6 count6 0 {vlogic * (floor(tm_count / 64) - 2 * floor(tm_count / 128))}
+vcount5 count5 0 {vlogic * (floor(tm_count / 32) - 2 * floor(tm_count / 64))}
+vcount4 count4 0 {vlogic * (floor(tm_count / 16) - 2 * floor(tm_count / 32))}
+vcount3 count3 0 {vlogic * (floor(tm_count / 8) - 2 * floor(tm_count / 16))}
+vcount2 count2 0 {vlogic * (floor(tm_count / 4) - 2 * floor(tm_count / 8))}
+vcount1 count1 0 {vlogic * (floor(tm_count / 2) - 2 * floor(tm_count / 4))}
+vcount0 count0 0 {vlogic * (floor(tm_count / 1) - 2 * floor(tm_count / 2))}
+rcount7 count7 tm_count7 1k
+rcount6 count6 tm_count6 1k
+rcount5 count5 tm_count5 1k
+rcount4 count4 tm_count4 1k
+rcount3 count3 tm_count3 1k
+rcount2 count2 tm_count2 1k
+rcount1 count1 tm_count1 1k
+rcount0 count0 tm_count0 1k
 
 * tester pin and logic load
 catest atest 0 10p

@@ -6,7 +6,7 @@ mismatch: VOUT at 10 mA and the ATEST sense current at 20 and 50 mA
 vsupply supply 0 {vdd}
 ven en_drive 0 {vlogic}
 vstart start_drive 0 pwl(0 0 {test_at} 0 {test_at + 5n} {vlogic})
-vload lset 0 pwl(0 10m {test_at + 5u} 10m {test_at + 6u} 20m {test_at + 43u} 20m {test_at + 44u} 50m)
+vload lset 0 pwl(0 10m {test_at + 0.5u} 10m {test_at + 1.5u} 20m {test_at + 31.5u} 20m {test_at + 32.5u} 50m)
 
 * tester forcing 1 V on ATEST
 vforce force 0 1.0
@@ -28,10 +28,13 @@ set settle_step = 10n
 .include $ROOT/benches/settle.ctl
 
 .control
-alterparam test_at = 6u
+* VOUT at 10 mA is read from the last correction pass, and the test runs
+* with 24 clocks a step, so that the sense step comes 8 us earlier
+alterparam test_at = 0.5u
+alterparam tm_count = 24
 reset
 save v(vout) v(lset) i(vforce) v(xldo.sel0) v(xldo.sel1)
-tran 10n 57u
+tran 10n 39u
 wrdata mismatch.dat v(vout) v(lset) i(vforce) v(xldo.sel0) v(xldo.sel1)
 .endc
 

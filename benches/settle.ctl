@@ -55,6 +55,7 @@ while $settle_pass < $settle_limit
   meas tran vset_end avg v(xldo.vset) from=$&half to=$settle_length
   meas tran vpump_end avg v(xldo.vpump) from=$&half to=$settle_length
   meas tran servo_current avg servo_net from=$&half to=$settle_length
+  meas tran vout_end avg v(vout) from=$&half to=$settle_length
 
   * the next pass starts where this one ended, so it starts no new transient
   meas tran vb_last find v(xldo.vb) at=$settle_length
@@ -105,4 +106,5 @@ echo passes $settle_pass >> settle.txt
 echo vb_minus_vset $&vb_minus_vset >> settle.txt
 echo servo_current $&servo_current >> settle.txt
 echo residual $&residual >> settle.txt
+echo vout_settled $&vout_end >> settle.txt
 .endc

@@ -8,7 +8,7 @@ ven en_drive 0 pwl(0 {vlogic * running} 2u {vlogic * running} 2.005u {vlogic})
 vstart start_drive 0 0
 vload lset 0 {iload}
 
-* running = 1 gives the settled run whose VOUT is the final value,
+* running = 1 gives the correction passes, whose last VOUT is the final value,
 * running = 0 the start from en low
 .param running = 1
 .param load_dc = {iload}
@@ -25,11 +25,6 @@ set settle_step = 10n
 .include $ROOT/benches/settle.ctl
 
 .control
-reset
-save v(vout)
-tran 10n 20u
-wrdata startup_final.dat v(vout)
-
 alterparam running = 0
 alterparam latched = 0
 alterparam vout0 = 0
@@ -38,7 +33,7 @@ alterparam vb0 = 0
 alterparam vpump0 = {vdd - 0.5}
 reset
 save v(vout) v(en) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2)
-tran 10n 182u
+tran 10n 165u
 wrdata startup.dat v(vout) v(en) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2)
 .endc
 

@@ -28,7 +28,7 @@ def measure(folder):
     start, stop = fb_selected(stepped)
     if not start < steps[0] - 2e-6 or stop < time[-1] - 0.1e-6:
         raise MeasureError(f"the load step at {steps[0]:g} s is not inside the fb step ({start:g} to {stop:g} s)")
-    figures["peak_ratio"] = stability.ratio_after_steps(time, difference(stepped, quiet), steps, cutoff=LOW_PASS)
+    figures["peak_ratio"] = stability.ratio_after_steps(time, difference(stepped, quiet), steps, cutoff=LOW_PASS, disturbance=True)
 
     stray = load(folder / "fb_stray.dat", ["time", "v(vout)", "v(xldo.sel0)", "v(xldo.sel1)"])
     start, stop = fb_selected(stray)

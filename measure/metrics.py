@@ -33,37 +33,45 @@ def undershoot(time, value, step_time, stop, before=5e-6):
 
 
 def peaks(deviation, floor):
-    """Extremes of alternating sign, switching sign only past the floor."""
-    found = []
+    """Extremes of alternating sign, switching sign only past the floor, with their indices."""
+    found, places = [], []
     sign = 0
-    for value in deviation:
+    for index, value in enumerate(deviation):
         if sign == 0:
             if abs(value) > floor:
                 sign = np.sign(value)
                 found.append(value)
+                places.append(index)
         elif np.sign(value) == sign:
             if abs(value) > abs(found[-1]):
                 found[-1] = value
+                places[-1] = index
         elif abs(value) > floor:
             sign = -sign
             found.append(value)
-    return found
+            places.append(index)
+    return found, places
 
 
-def peak_ratio(time, value, step_time, stop, floor):
+def peak_ratio(time, value, step_time, stop, floor, disturbance=False):
     """Largest ratio of an opposite peak to the peak before it, about the final level.
 
     Swings inside the floor are ripple, not ringing. Where the signal settles
-    at a new level, the step itself is the first peak. A peak under 5% of the
-    largest one, or under five floors, starts no ratio.
+    at a new level, the step itself is the first peak. For a disturbance,
+    such as VOUT after a load step, the level before the step is no peak of
+    the response, so a first extreme that lies at the window's start is
+    dropped and the first peak is the excursion that the step causes. A peak
+    under 5% of the largest one, or under five floors, starts no ratio.
     """
     time, value = window(time, value, step_time, stop)
     tail_start = time[0] + 0.8 * (time[-1] - time[0])
     deviation = value - average(time, value, tail_start, time[-1])
-    found = peaks(deviation, floor)
+    found, places = peaks(deviation, floor)
     if not found:
         raise MeasureError("no swing beyond the floor after the step")
     least = max(5 * floor, 0.05 * max(abs(peak) for peak in found))
+    if disturbance and places[0] == np.argmax(np.abs(deviation) > floor):
+        found = found[1:]
     ratios = [abs(after) / abs(before) for before, after in zip(found, found[1:]) if abs(before) >= least]
     return max(ratios, default=0.0)
 

@@ -2,9 +2,8 @@ from measure import metrics, settle
 from measure.waveform import MeasureError, load, main
 
 # windows of the final run, set by the deck's load and test timing
-VOUT_WINDOW = (1e-6, 5e-6)
-SENSE_20MA_WINDOW = (45e-6, 48.5e-6)
-SENSE_50MA_WINDOW = (53e-6, 56.5e-6)
+SENSE_20MA_WINDOW = (29.3e-6, 31.8e-6)
+SENSE_50MA_WINDOW = (35.8e-6, 38.8e-6)
 
 
 def sense_error(time, sense, load_current, span):
@@ -25,7 +24,8 @@ def measure(folder):
         _, sel1 = metrics.window(time, wave["v(xldo.sel1)"], *span)
         if min(sel0.min(), sel1.min()) < 0.9:
             raise MeasureError(f"the sense step is not on between {span[0]:g} and {span[1]:g} s")
-    figures["vout_10ma_v"] = metrics.average(time, wave["v(vout)"], *VOUT_WINDOW)
+    # the last correction pass holds the settled circuit at 10 mA
+    figures["vout_10ma_v"] = figures["vout_settled_v"]
     figures["sense_error_20ma_pct"] = sense_error(time, sense, wave["v(lset)"], SENSE_20MA_WINDOW)
     figures["sense_error_50ma_pct"] = sense_error(time, sense, wave["v(lset)"], SENSE_50MA_WINDOW)
     return figures

@@ -1,6 +1,6 @@
 from measure.waveform import MeasureError
 
-FIELDS = ("settled", "passes", "vb_minus_vset", "servo_current", "residual")
+FIELDS = ("settled", "passes", "vb_minus_vset", "servo_current", "residual", "vout_settled")
 
 
 def figures(folder):
@@ -28,4 +28,5 @@ def figures(folder):
     return {
         "vb_minus_vset_mv": 1e3 * values["vb_minus_vset"],
         "servo_current_na": 1e9 * values["servo_current"],
+        "vout_settled_v": values["vout_settled"],
     }

@@ -14,7 +14,7 @@ def edges(time, load_current):
     return time[1:][changes]
 
 
-def ratio_after_steps(time, value, steps, quiet_span=2e-6, cutoff=None, gap=0.5e-6):
+def ratio_after_steps(time, value, steps, quiet_span=2e-6, cutoff=None, gap=0.5e-6, disturbance=False):
     """Worst peak ratio over the windows that follow each step.
 
     The floor is the swing seen before each step's edge began, so ripple is
@@ -28,5 +28,5 @@ def ratio_after_steps(time, value, steps, quiet_span=2e-6, cutoff=None, gap=0.5e
     for start, stop in zip(steps, ends):
         _, quiet = metrics.window(time, value, start - gap - quiet_span, start - gap)
         floor = 0.75 * (quiet.max() - quiet.min())
-        worst = max(worst, metrics.peak_ratio(time, value, start, stop, floor))
+        worst = max(worst, metrics.peak_ratio(time, value, start, stop, floor, disturbance))
     return worst

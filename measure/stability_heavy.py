@@ -21,7 +21,7 @@ def measure(folder):
     quiet = load(folder / "stability_heavy_quiet.dat", names)
     time = stepped["time"]
     steps = stability.edges(time, stepped["v(lset)"])
-    figures["peak_ratio"] = stability.ratio_after_steps(time, difference(stepped, quiet), steps, cutoff=LOW_PASS)
+    figures["peak_ratio"] = stability.ratio_after_steps(time, difference(stepped, quiet), steps, cutoff=LOW_PASS, disturbance=True)
     return figures
 
 

@@ -6,12 +6,11 @@ BAND = 0.02
 
 def measure(folder):
     figures = settle.figures(folder)
-    final = load(folder / "startup_final.dat", ["time", "v(vout)"])
     wave = load(folder / "startup.dat", ["time", "v(vout)", "v(en)", "v(xldo.sel0)", "v(xldo.sel1)", "v(tm_fail)",
                                          "v(xldo.vpump)", "v(xldo.xpump.f1)", "v(xldo.xpump.f2)"])
-    # the final value comes from the settled run at the same load, because
-    # VOUT is still drifting at the end of the start-up record
-    level = metrics.average(final["time"], final["v(vout)"], final["time"][-1] - 10e-6, final["time"][-1])
+    # the final value comes from the last correction pass at the same load,
+    # because VOUT is still drifting at the end of the start-up record
+    level = figures["vout_settled_v"]
     time = wave["time"]
     start = metrics.first_rise(time, wave["v(en)"], 0.5 * wave["v(en)"].max())
     figures["final_v"] = level

@@ -8,10 +8,10 @@ def write_wave(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_settle(folder, settled=1, vb_minus_vset=0.004, servo_current=2e-10, residual=3e-4):
+def write_settle(folder, settled=1, vb_minus_vset=0.004, servo_current=2e-10, residual=3e-4, vout_settled=1.8):
     (folder / "settle.txt").write_text(
         f"settled {settled}\npasses 3\nvb_minus_vset {vb_minus_vset}\n"
-        f"servo_current {servo_current}\nresidual {residual}\n"
+        f"servo_current {servo_current}\nresidual {residual}\nvout_settled {vout_settled}\n"
     )
 
 

@@ -166,17 +166,18 @@ def test_clamp_ring_in_current(run):
     assert figures["sense_after_step_ua"] == pytest.approx(50, rel=0.01)
 
 
-def test_mismatch_sense_errors_with_sign(run):
-    time = grid(57e-6, 57001)
-    load_current = steps(time, [11e-6, 49e-6], 10e-3, 20e-3, 1e-6)
-    load_current = np.where(time > 49e-6, 10e-3 + 40e-3 * np.clip((time - 49e-6) / 1e-6, 0, 1), load_current)
-    gain = np.where(time < 51e-6, 1.1, 0.95)
-    selected = np.where((time > 40.6e-6) & (time < 56.6e-6), 1.8, 0.0)
-    write_wave(run / "mismatch.dat", {
-        "time": time, "v(vout)": np.full_like(time, 1.803), "v(lset)": load_current,
+def test_mismatch_sense_errors_with_sign(tmp_path):
+    write_settle(tmp_path, vout_settled=1.803)
+    time = grid(39e-6, 39001)
+    load_current = steps(time, [1e-6, 32e-6], 10e-3, 20e-3, 1e-6)
+    load_current = np.where(time > 32e-6, 10e-3 + 40e-3 * np.clip((time - 32e-6) / 1e-6, 0, 1), load_current)
+    gain = np.where(time < 33e-6, 1.1, 0.95)
+    selected = np.where((time > 27.1e-6) & (time < 39.1e-6), 1.8, 0.0)
+    write_wave(tmp_path / "mismatch.dat", {
+        "time": time, "v(vout)": np.full_like(time, 1.79), "v(lset)": load_current,
         "i(vforce)": gain * load_current / 1000, "v(xldo.sel0)": selected, "v(xldo.sel1)": selected,
     })
-    figures = mismatch.measure(run)
+    figures = mismatch.measure(tmp_path)
     assert figures["vout_10ma_v"] == pytest.approx(1.803)
     assert figures["sense_error_20ma_pct"] == pytest.approx(10, rel=1e-3)
     assert figures["sense_error_50ma_pct"] == pytest.approx(-5, rel=1e-3)
@@ -201,13 +202,11 @@ def write_startup(run, time, vout, enable_at, select=None):
         "v(xldo.vpump)": np.full_like(time, 4.9), "v(xldo.xpump.f1)": np.where(time > 60e-6, 5.2, 3.3),
         "v(xldo.xpump.f2)": np.where(time > 90e-6, 5.3, 3.3),
     })
-    final_time = grid(20e-6)
-    write_wave(run / "startup_final.dat", {"time": final_time, "v(vout)": np.full_like(final_time, 1.8)})
 
 
 def test_startup_measures_against_the_settled_value(run):
     # overshoot to 1.850 V at 80 us that drains slowly, so the record's end is still high
-    time = grid(182e-6, 18201)
+    time = grid(165e-6, 16501)
     enable_at = 2e-6
     rise = np.clip((time - enable_at) / 78e-6, 0, 1) * 1.85
     vout = np.where(time < 80e-6, rise, 1.85 - 0.03e3 * (time - 80e-6))
@@ -217,7 +216,7 @@ def test_startup_measures_against_the_settled_value(run):
 
 
 def test_startup_time(run):
-    time = grid(182e-6, 18201)
+    time = grid(165e-6, 16501)
     enable_at = 2e-6
     vout = 1.8 * np.clip((time - enable_at) / 100e-6, 0, 1)
     select = np.where((time > 150e-6) & (time < 151e-6), 0.4, 0.0)

@@ -92,3 +92,27 @@ def test_first_rise_ignores_falling_edges():
     assert metrics.first_rise(time, value, 0.5) == 3.0
     with pytest.raises(MeasureError):
         metrics.first_rise(time, -value, 0.5)
+
+
+def level_shift_response(time, step, shift, dip, ratio=None, frequency=60e3):
+    """VOUT after a load step: a dip below a new level that lies shift lower, then a recovery."""
+    elapsed = np.clip(time - step, 0, None)
+    response = np.where(time >= step, -shift * (1 - np.exp(-elapsed / 1e-6)) - dip * (elapsed / 3e-6) * np.exp(1 - elapsed / 3e-6), 0.0)
+    if ratio is not None:
+        decay = np.log(ratio) * 2 * frequency
+        response = np.where(time >= step, -shift * (1 - np.exp(-elapsed / 1e-6)) - dip * np.exp(decay * elapsed) * np.sin(2 * np.pi * frequency * elapsed), 0.0)
+    return 1.8 + response
+
+
+def test_disturbance_drops_the_level_before_the_step():
+    time = np.linspace(0, 60e-6, 60001)
+    vout = level_shift_response(time, 5e-6, 1.6e-3, 4e-3)
+    assert metrics.peak_ratio(time, vout, 5e-6, 60e-6, 1e-6) > 1
+    assert metrics.peak_ratio(time, vout, 5e-6, 60e-6, 1e-6, disturbance=True) == 0.0
+
+
+@pytest.mark.parametrize("ratio", [0.2, 0.5])
+def test_disturbance_keeps_the_ring_after_the_dip(ratio):
+    time = np.linspace(0, 100e-6, 100001)
+    vout = level_shift_response(time, 5e-6, 1.6e-3, 4e-3, ratio=ratio)
+    assert metrics.peak_ratio(time, vout, 5e-6, 100e-6, 1e-6, disturbance=True) == pytest.approx(ratio, abs=0.03)
