@@ -8,6 +8,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Flying-node overshoot.** With weak PMOS switches as well (W = 10 um, about 1.9 kOhm), the rising top plate ran 0.5 V above VPUMP, 5.44 V at VIN 3.3 V and over 5.5 V at 3.6 V. Fix: PMOS W = 100 um, which leaves about 30 mV of overshoot at 3.3 V and 5.31 V at most at 3.6 V.
 
+**Pump stress above 5.5 V at start-up.** With the start path doubled to 8 uA, the peak of VPUMP and the flying nodes from enable at ff_cold and 50 mA rose to 5.699 V (5.299 V at no load), against 5.33 V before (startup bench, sign-off run of commit 77cb127). This is not fixed and stands in signoff/pending.
+
 ## Bias (ldo_bias)
 
 **No model bin.** A pfet_g5v0d10v5 at L = 40 um has no bin (20 um is the longest), so the netlist failed. Fix: two L = 20 um devices in series.
@@ -30,6 +32,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **fb and rail gates too resistive at ss and -40 C.** The gates of W = 2 and 4 um measured 116 and 166 kOhm near 1.0 V at ss and -40 C. Fix: low-threshold devices on the pin side and W = 8 and 16 um on the tap side, 40 and 42 kOhm there (mux bench).
 
+**Selects float on a low VOUT.** During start-up and power-up the sky130_fd_sc_hd buffers that drive sel0 and sel1 are supplied from VOUT, and with VOUT near 0.6 V their outputs rose to 0.44 V at ss_cold with the sequencer's outputs at zero (startup and powerup benches). Fix: two thick-oxide NMOS in ldo_mux hold both selects low from VIN until started, which gives 0.0008 V at most in the startup bench and 0.044 V in the powerup bench.
+
 **Well diode on.** Tying that well straight to isns forward-biased the drain junction, and 4 mA flowed with isns at 0 V and atest at 1.2 V in the fb step. Fix: the well is switched to VOUT while the gate is open.
 
 ## Benches
@@ -41,6 +45,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **No-load correction did not converge.** At no load the loop's crossover is near 1 kHz and only the divider discharges VOUT, so a gate set too low shows up as a vb error of a few millivolts, and twelve correction passes of 40 us left vb 2 to 10 mV from the servo's balance at tt, ss_hot and ss_cold. Fix: each pass starts from the last pass's end values rather than its averages, and the first correction takes the gate from a bench copy of the pass array, diode connected at the load and divider current of the corner. ss_cold at no load then converged in four passes.
 
 **Sense current read 4% low.** The 20 mA window of the mismatch bench reached into the 20 to 50 mA load ramp. Fix: the window ends before the ramp starts.
+
+**The level before a load step read as a peak.** The peak ratio took VOUT's deviation from its final level, and where VOUT settles slightly lower after a 0.1 to 1 mA step, the level before the step counted as a first peak. With the doubled start path VOUT dips 5.8 mV and comes back monotonically to a level 1.6 mV below the old one, and stability_light read 3.3 at tt and 2.3 to 2.4 at ss on a response with no opposite peak (sign-off run of commit 77cb127). Fix: for VOUT after a load step (stability_light, stability_heavy, fb_step) a first extreme that lies at the window's start is no peak of the response, while the size of the step still sets the least peak that starts a ratio. The clamp bench keeps the step as its first peak, because there the sense current follows the step. The same waveforms then read 0 to 0.079 (light) and 0 (heavy).
 
 **Correction passes spent on a poor first guess.** The first correction pass always ran a whole 30 to 40 us from the bench's guessed gate and vb, and only then took the gate from the pass-array replica, so most benches needed three to five passes. Fix: a 1 us probe reads the replica's gate voltage and vset, which DC currents set at once, and the first pass starts from them. At tt the undershoot bench then needed one pass instead of five and 39 CPU-s instead of 128, with the same figure.
 
