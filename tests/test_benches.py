@@ -206,7 +206,7 @@ def write_startup(run, time, vout, enable_at, select=None):
 
 def test_startup_measures_against_the_settled_value(run):
     # overshoot to 1.850 V at 80 us that drains slowly, so the record's end is still high
-    time = grid(165e-6, 16501)
+    time = grid(182e-6, 18201)
     enable_at = 2e-6
     rise = np.clip((time - enable_at) / 78e-6, 0, 1) * 1.85
     vout = np.where(time < 80e-6, rise, 1.85 - 0.03e3 * (time - 80e-6))
@@ -216,7 +216,7 @@ def test_startup_measures_against_the_settled_value(run):
 
 
 def test_startup_time(run):
-    time = grid(165e-6, 16501)
+    time = grid(182e-6, 18201)
     enable_at = 2e-6
     vout = 1.8 * np.clip((time - enable_at) / 100e-6, 0, 1)
     select = np.where((time > 150e-6) & (time < 151e-6), 0.4, 0.0)
