@@ -1,12 +1,21 @@
 Design review
 =============
 
-The plan of alyservoldo was reviewed before the first circuit was drawn. Each
-finding below names the case that fails without the fix, how serious it is,
-the fix that the circuit carries, and the bench or run that covers it. Status
-is that of the schematic at the typical corner (tt, VIN 3.3 V, 27 C) in the
-runs of ``make typ`` whose figures the README lists. A later review of the plan added
-the cases C1 to C5.
+The plan of alyservoldo was reviewed before the first circuit was drawn
+(findings R1 to R10 and M1 to M6), a later review of the plan added the cases
+C1 to C5, and the first circuit was reviewed against its netlists and
+waveforms (findings T1 to T10). Each finding below names the case that fails
+without the fix, how serious it is, the fix that the circuit carries, the
+bench or run that covers it, and its status.
+
+Unless a record is named, the status comes from the sign-off run that
+``.ci/run`` made on a clean clone of commit 59be5cd (``signoff run`` on
+signoff/alyservoldo.toml and signoff/ldo_core.toml), at tt, ss_hot, ss_cold and
+ff_cold with 16 mismatch samples at each. ldo_core is simulated from its
+drawn layout (capacitance only), and the other cells from their schematics.
+The pump stress figure comes from the startup bench at ff_cold on the next
+commit, whose 182 us record shows the flying-node spike.
+Records outside CI are in doc/records.md and doc/crossings.md.
 
 Findings of the first review
 ----------------------------
@@ -20,7 +29,7 @@ Findings of the first review
      - Severity
      - Fix
      - Test or run
-     - Status at tt
+     - Status
    * - R1
      - At 50 mA with VIN stepped down, vb's ceiling falls below vset, the EA
        rails high and the servo discharges the gate, so dropout reads 0.32 to
@@ -29,99 +38,111 @@ Findings of the first review
      - Native follower (nfet_05v0_nvt), vset from a replica of the EA output
        branch and follower, start path into vg while the EA is railed high,
        bias with one VGS per stack.
-     - dropout bench, 50 mV steps down to 1.95 V and an exit step back to
-       2.7 V, printing the gate's headroom to VPUMP at the dropout point.
-     - met, 94 mV, gate 51 mV above VPUMP
+     - dropout bench at every corner, from settled plateaus down to 1.8 V,
+       with the exit step back to 2.7 V, and the row vb_ceiling.
+     - met at every corner, 158.8 mV at
+       worst (ss_hot); vb 1.43 V or more below its ceiling at 2.7 V
    * - R2
      - The servo alone raises the gate at 0.6 to 3 mV/us, so start-up takes
        0.3 to 3 ms.
      - serious
      - Start path of 8 uA from VPUMP into vg while the EA is railed high or vb
        is over 0.1 V above vset, with rail_ok latched.
-     - startup bench at no load and 50 mA. The time that the start path stays
-       on is not printed yet.
-     - met, 57.8 and 73.6 us
+     - startup bench at no load and 50 mA at every corner.
+     - met, 85.8 us at worst (ss_cold,
+       50 mA)
    * - R3
      - 800 fingers give 1:800, and a small sense device has too much threshold
        mismatch for 15% and 30% at 3 sigma.
      - serious
      - 999 pass fingers and one identical sense finger, all 4.5 um at L = 1 um,
-       C_off about 140 pF.
-     - mismatch bench, sense rows. The build checks 999 pass fingers and one
-       sense finger in the core's merged extraction (layout/fingers.py).
-     - -0.65% and -0.56% in the nominal sample
+       drawn with dummies at every edge, C_off about 140 pF.
+     - mismatch bench, sense rows, on the extracted core. The build checks
+       999 pass fingers and one sense finger in the core's merged extraction
+       (layout/fingers.py).
+     - met, 50 mA -6.9 to 9.2%, 20 mA
+       -12.2 to 11.9% at 3 sigma (ss_cold)
    * - R4
      - The sequencer's reset is released before VOUT exists, so a random select
        can pull fb or the sense path onto ATEST at start-up.
      - serious
      - rst_n held low by an NMOS driven from VIN until the started latch sets,
        asynchronous reset on every flop, selects decoded from two state bits,
-       illegal states to idle.
-     - startup bench prints the highest select and tm_fail level during
-       start-up. The Icarus run from random flop contents belongs to the logic
-       bench, which is not built yet.
-     - 0.33 V at most
+       illegal states to idle, and the selects held low from VIN until
+       started.
+     - rows select_startup (startup bench) and powerup_select. The Icarus run
+       from random flop contents belongs to the logic bench, which is not
+       built yet.
+     - met, 0.0008 V from en and 0.044 V
+       in power-up at most
    * - R5
      - fb's resistance with the tester's capacitance puts a pole near 1 MHz,
        and a stale 1 V force opens the loop.
      - serious
      - fb reaches its gate through 200 kOhm of res_high_po, tm_count at least
        32 for the fb step.
-     - The fb step at 50 mA with a step inside it and the stray-force case are
-       not built yet. The mismatch bench's fb step runs with ATEST forced to
-       1 V.
-     - open, listed
+     - fb_step bench at tt and ss_hot, rows fb_step_ratio (49 to 50 mA inside
+       the fb step with ATEST precharged to 1 V) and fb_stray_force.
+     - met, ratio 0, stray force 19.8 mV
+       (ss_hot)
    * - R6
      - With the clock stopped at 50 mA, VPUMP droops through the servo and
        regulation is lost after about 45 us.
      - serious
-     - Clock-loss detector that freezes the servo and start path.
-     - not built yet
-     - open, listed
+     - None. T9 showed that VOUT holds through the plan's 100 us stop, so
+       the clock-loss detector was dropped from the plan.
+     - make clock_stop, 100 us with clk low at 50 mA, tt and ss_cold
+       (doc/records.md).
+     - VOUT moved 0.027 mV (tt) and 0.007 mV (ss_cold), VPUMP drooped
+       15.4 and 10.1 mV/us
    * - R7
      - With the follower's body at vss, vb has 0.02 to 0.18 V of upward swing
        at the slow corners and 2.7 V, so VOUT falls about 0.28 V in the 1 to
        50 mA step.
      - serious
      - Native follower and tracking vset as in R1.
-     - undershoot bench prints vb's rise.
-     - met, 24.6 mV, vb rises 0.42 V
+     - undershoot bench at every corner prints vb's rise.
+     - met, 30.2 mV at worst (ss_hot), vb
+       rises 0.51 V there
    * - R8
      - A vset from the bias moves with temperature apart from vb's balance
        level, 28 mV at VOUT at ss_hot.
      - serious
      - vset from a replica of the EA output branch and follower, built from
-       the same unit devices.
+       the same unit devices, and an input pair of four units.
      - mismatch bench, VOUT row after the C_off correction.
-     - 1.79999 V in the nominal sample
+     - met, 1.7896 to 1.8108 V at 3 sigma
+       (ss_hot)
    * - R9
      - The servo settles in 200 to 400 us, so a figure read soon after the
        start depends on the starting charge of C_off.
      - serious
-     - Every bench but start-up corrects C_off's charge with alterparam and
-       reset until vb is within 2 mV of the point where the servo's mean
-       output current is zero, then measures.
-     - every bench prints vb - vset and the servo's residual current. The
-       README lists each bench's CPU time.
-     - vb within 2.5 mV of vset, under 0.6 nA
+     - Every bench but start-up and power-up corrects C_off's charge with
+       alterparam and reset until the servo's mean output current over its
+       transconductance is under 2 mV, starting from a 1 us probe of the
+       pass-array replica and vset, then measures.
+     - every such bench prints vb - vset and the servo's residual current.
+       The README lists each bench's CPU time.
+     - converged in every run, vb - vset
+       from -4.7 to +3.0 mV (the servo's own offset)
    * - R10
      - At 50 mA the loop rings near 1 MHz under up to 2 mV of irregular ripple,
        so one sample a clock cannot read the peak ratio.
      - serious
-     - stability_heavy runs once with and once without the steps from the same
-       state, at one step limit and reltol 1e-5, and subtracts.
+     - stability_heavy and fb_step run once with and once without the step
+       from the same state, at one step limit and reltol 1e-5, and subtract.
      - stability_heavy bench. The post script's test rings at 1.1 MHz under an
        irregular ripple, with unequal rings in both orders.
-     - met, 0.0064
+     - met, 0 at every corner (no
+       opposite peak)
    * - M1
      - A cross-coupled stage gated by whole periods sends two packets and
        reaches 5.52 V at VIN 3.6 V.
      - minor
      - The skip comparator decides each half cycle, C_res 400 pF.
-     - The row on VPUMP and the flying nodes at most 5.5 V at ff_cold is not
-       built yet. A block test of the pump alone, not kept in the project,
-       read 5.31 V at VIN 3.6 V at tt.
-     - open, listed
+     - row vpump_stress, VPUMP and both flying nodes from enable at ff_cold.
+     - missed, 5.700 V at ff_cold and
+       50 mA, listed
    * - M2
      - A 100 ns low pulse on en restarts the regulator.
      - minor
@@ -131,27 +152,28 @@ Findings of the first review
    * - M3
      - An unlatched rail_ok toggles with the pulse skipping.
      - minor
-     - Set-only latch cleared by en.
+     - Set-only latch cleared by enable.
      - undershoot bench prints rail_ok's lowest level through the step.
-     - rail_ok stays at VIN
+     - rail_ok stays within 6 mV of VIN
    * - M4
      - tm_start held high through reset reads as an edge.
      - minor
      - A test is armed only after tm_start is seen low.
-     - in the RTL, checked by the logic bench, which is not built yet
+     - in the RTL, checked by the logic bench, which is not built yet.
      - open, listed
    * - M5
      - 45 degrees of margin sits on the 25% peak-ratio row.
      - minor
      - 55 degrees at tt and 50 at every corner.
      - stability_light and stability_heavy benches.
-     - met, 0 and 0.0064
+     - met, at most 0.079 (light, ss_cold)
+       and 0 (heavy)
    * - M6
      - Pump ripple arrives at the burst rate, where the loop rejects little.
      - minor
      - Gate ripple budget 15 mV, servo pull-up referenced to VPUMP.
      - ripple bench.
-     - met, 0.0029 mV pp
+     - met, 0.005 mV pp at worst (ff_cold)
 
 Cases of the second review
 --------------------------
@@ -171,39 +193,41 @@ Cases of the second review
        50 mA step collapses VOUT.
      - While vb is more than 0.2 V below vset (ea_low), a 16 uA sink pulls vg
        down through a floor pair that hands the sink over once vg nears a
-       floor set by a pass finger copy at 1 uA above VOUT, 0.1 V lower. The
-       start path (8 uA) also runs while vb is over 0.1 V above vset.
+       floor set by a pass-finger copy at 1 uA above VOUT, 0.1 V lower.
      - load_release bench at every corner (rows release_back and
        release_return), and make release for the 10 us and 1 ms gaps and the
        warm restart. The 3 ms gap is not run.
-     - met at tt, VOUT peak 1.8194 V and 1.7703 V after the return
+     - met at every corner, VOUT stays
+       within 2% through the release, 1.7596 V at worst after the return
+       (ss_hot)
    * - C2
      - tm_fail reads the start-up latch of rail_ok, so a pump that sags after
        start-up, or never reaches the threshold, is not reported.
      - The sequencer reads the skip comparator's unlatched output (rail_high)
-       after tm_start, so a fresh trip is needed. The timer that would release
-       the start path and reset without rail_ok is not built.
-     - The whole-circuit runs with a weakened pump are not built.
-     - open, listed
+       after tm_start. An RC timer of about 45 us sets the rail_ok latch when
+       the comparator never reports the rail, so the start path and reset
+       still go ahead.
+     - weak_pump_never and weak_pump_sag benches at tt, VPUMP loaded by a
+       bench resistor.
+     - met, tm_fail high in both runs
    * - C3
-     - A capacitance-only extraction hides 2.2 Ohm of drain and source straps,
-       so dropout reads about 150 mV while silicon drops about 260 mV, and the
-       sense row misses a 20 mV source drop.
-     - The drawn core's netlist must carry the drain, source and Kelvin metal
-       resistance, by resistance extraction or resistors computed from the
-       straps, and dropout and sense run on it.
+     - A capacitance-only extraction hides the drain and source straps, so
+       dropout and the sense rows read better than silicon.
+     - Straps on metal4 and metal5 plates, 0.187 Ohm to the farthest finger
+       by the layout script's squares.
      - on-resistance of the drawn core with and without Magic's resistance
-       extraction (doc/core.md, make core-rc)
-     - straps 0.155 Ohm at tt and 0.157 Ohm at ss_hot, recorded; the
-       benches' core netlist is capacitance only, open, listed
+       extraction (doc/core.md, make core-rc). Dropout and the sense rows were
+       not rerun on the resistance extraction.
+     - straps 0.155 Ohm at tt and 0.157 Ohm at ss_hot, recorded; the benches'
+       core netlist is capacitance only, open, listed
    * - C4
      - Benches that force vb to vset never see the servo's own offset, and a
        dead servo could pass.
      - The correction finds the charge at which the servo's mean output
        current is zero, in each sample, and prints vb - vset and the residual
        current.
-     - every bench but start-up. The run of several time constants that shows
-       vb converging from both sides is not built.
+     - every bench but start-up and power-up. The run of several time
+       constants that shows vb converging from both sides is not built.
      - fixed, the long run is listed
    * - C5
      - A start-up record that ends while VOUT still drifts takes a wrong final
@@ -211,4 +235,100 @@ Cases of the second review
      - The startup bench first settles the circuit at the same corner and load
        in the same run and takes its VOUT as the final value.
      - startup bench. The post script's test holds the overshoot case.
+     - fixed
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The dropout bench read VPUMP while it was still falling, and the pump's
+       PMOS-input offset reference needed 2.2 V of VIN, so dropout at DC was
+       182 to 195 mV at ss_hot.
+     - serious
+     - Offset reference with an NMOS pair and its tail to vss, comparator taps
+       at three quarters of their rails.
+     - dropout bench from 15 us plateaus, a hold run from below at the 2%
+       point, row dropout_pump_settled (VPUMP - VIN within 20 mV of its held
+       value).
+     - dropout met (158.8 mV at ss_hot);
+       settled-rail check missed at ff_cold (20.7 mV), listed
+   * - T2
+     - With VIN ramped and en high, the latches set at VIN 1.25 V and rst_n was
+       released with VOUT at 1.0 V.
+     - serious
+     - Lock-out on VIN against vref (2.42 V rising, 1.65 V falling at tt)
+       holding enable low, started set only once a comparator sees VOUT above
+       1.714 V, selects held low from VIN until started.
+     - powerup bench from zero, VIN ramped in 100 us with en high, rows
+       powerup_settle, powerup_reset and powerup_select at tt and ss_cold.
+       The flops cannot start at random values in d_cosim (listed).
+     - met, 67.2 us at ss_cold, rst_n
+       released at 0.96 of VOUT at least, selects 0.044 V at most
+   * - T3
+     - The bias start-up branch oscillated at 5.4 MHz at ss, -40 C and 3.6 V.
+     - serious
+     - The start-up branch is released by a stronger device and a second
+       pull-up in series, so it switches fully off once the bias runs.
+     - bias_hv bench at ss_cold and 3.6 V, rows bias_hv_ring and
+       bias_hv_function, and the crossings.
+     - met, vb 0.27 mV pp at ss_cold and
+       3.6 V
+   * - T4
+     - A release from 50 mA left VOUT over 2% high for about 0.4 ms.
+     - serious
+     - Gate pull-down with its floor as in C1.
+     - load_release bench at every corner.
+     - met, as C1
+   * - T5
+     - The skip comparator's inputs fell to the NMOS threshold below VIN
+       2.1 V at ss_cold, the pump free-ran and VOUT overshot on the exit step.
+     - minor
+     - Comparator taps at three quarters of VIN and VPUMP.
+     - row dropout_exit, VOUT's peak after the exit step at most 1.85 V.
+     - met, 1.806 V at most (ss_cold)
+   * - T6
+     - The start path let go 0.3 V above vset, so VOUT sat about 1% low for
+       about 1 ms after start-up and large steps.
+     - minor
+     - Start path released 0.1 V above vset, at 8 uA.
+     - make recovery, time to within 0.2% at tt (doc/records.md).
+     - 88.3 us after the 1 to 50 mA step, 121.4 us after start-up at 50 mA;
+       not run at the slow corners, listed
+   * - T7
+     - Re-enabled 20 us after en fell at 50 mA and ss_cold, VOUT fell to
+       0.37 V and settled in 139 us.
+     - minor
+     - Stronger and earlier start path (T6, R2).
+     - make release, warm restart at ss_cold and 50 mA (doc/records.md).
+     - 71.0 us, lowest VOUT 0.464 V
+   * - T8
+     - The flying nodes reached 5.338 V at ss, -40 C and 3.6 V, and no row
+       held them.
+     - minor
+     - None needed.
+     - row vpump_stress at ff_cold, and the crossings.
+     - missed, as M1, and 5.737 V at the
+       ss_cold_high crossing, listed
+   * - T9
+     - A 100 us clock stop does not need the clock-loss detector of R6.
+     - minor
+     - Detector dropped from the plan.
+     - make clock_stop at tt and ss_cold (doc/records.md).
+     - VOUT moved under 0.03 mV, VPUMP drooped 15.4 and 10.1 mV/us, so
+       regulation is held for the 100 us case only
+   * - T10
+     - The top level included the standard cells by a machine path.
+     - minor
+     - The configuration's ``[spice] include`` names them under $PDK_ROOT.
+     - every bench.
      - fixed

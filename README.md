@@ -2,6 +2,8 @@
 
 alyservoldo is a 1.8 V, 50 mA linear regulator IP for the auxiliary rails of a SKY130 power-management chip. It runs from VIN of 2.7 to 3.6 V with 250 mV dropout at full load. The pass device is an NMOS source follower (nfet_g5v0d10v5 in a deep n-well, body at VOUT) whose gate sits above VIN. A cross-coupled charge pump on the chip's 2 MHz clock makes VPUMP = VIN + 1.6 V, and its pulse-skip comparator holds that level so that no device sees more than 5.5 V. The error amplifier and its native follower drive the gate through a floating offset capacitor C_off (cap_mim_m3_1, about 140 pF), so the fast path swings only a few hundred millivolts on VIN-domain nodes. A slow servo amplifier on VPUMP sets the DC across C_off. A start path on VPUMP charges the gate at start-up and whenever the error amplifier is railed high, and a pull-down with a floor near VOUT discharges it while the error amplifier is railed low. One finger of the 1000-finger pass array senses the load current at 1:1000, and a production tester reads it, the feedback node and the divided pump rail through one analog pin, ATEST, under a small sequencer.
 
+An undervoltage lock-out holds the regulator off until VIN has risen past about 2.4 V, and lets go only below about 1.65 V, so a chip that powers up with en already high starts cleanly and the dropout region stays in regulation. The sequencer's reset is held from VIN until VOUT is within 5% of its level, and the mux selects are held low until then. A timer of about 45 us lets the start path and the reset go ahead when the pump never reports its rail, so that the sequencer can report tm_fail.
+
 In a chip simulation the regulator is one instance:
 
 ```
@@ -15,12 +17,13 @@ xldo vin vss vref vout en clk tm_start tm_count7 tm_count6 tm_count5 tm_count4
  vref ─10k─┐
            ▼                 VIN domain                                   VPUMP domain
  vout ─┬─ divider (res_high_po) ─ fb ─► ldo_ea: folded cascode ─► native follower ─ vb ─┤C_off├─ vg ─► pass array ─► vout
-       │                   │                 │ railed ─► ea_high ──► start path ──────────────────┤     sense finger ─► clamp ─► isns
-       │                   └ 200k ─ fb_tap   └ replica ─► vset ─► ldo_servo (push-pull on VPUMP) ┘
- clk ─► ldo_pump: receiver, pulse-skip comparator, drivers, cross-coupled stage ─► VPUMP, rail_ok (latched), rail_high
- en  ─► ldo_bias: receiver, 1 us deglitch, constant-gm reference ─► bias sinks;  started ─► rst_n (pull-down from VIN)
+       │                   │                 └ replica ─► vset ─► ldo_servo (push-pull on VPUMP) ┘     sense finger ─► clamp ─► isns
+       │                   └ 200k ─ fb_tap              vb vs vset: start path (8 uA) up, pull-down with floor (16 uA) down
+ clk ─► ldo_pump: receiver, pulse-skip comparator, drivers, cross-coupled stage ─► VPUMP, rail_ok (latched, or set by the timer), rail_high
+ en  ─► ldo_bias: receiver, 1 us deglitch, VIN lock-out, constant-gm reference ─► bias sinks
+ started (rail_ok, EA out of its rail, VOUT within 5%) ─► rst_n and the select hold (pull-downs from VIN)
  clk, tm_start, tm_count, rail_high, rst_n ─► sky130_fd_sc_hd buffers on VOUT ─► ldo_seq (RTL) ─► buffers ─► sel1, sel0, tm_fail
- fb_tap, rail_tap (VPUMP/5), isns ─► ldo_mux: transmission gates on VOUT ─► atest;  isns ─► 20 kOhm while not selected
+ fb_tap, rail_tap (VPUMP/5), isns ─► ldo_mux: T-switches and a sense gate on VOUT ─► atest;  isns ─► 20 kOhm while not selected
 ```
 
 ## Ports
@@ -35,97 +38,144 @@ xldo vin vss vref vout en clk tm_start tm_count7 tm_count6 tm_count5 tm_count4
 | clk | input | 2 MHz, 1.8 V CMOS | pump and sequencer clock |
 | tm_start | input | 1.8 V CMOS | a rising edge, after tm_start was seen low, starts a test sequence |
 | tm_count7 to tm_count0 | input | 1.8 V CMOS | clocks per test step, 0 means 256, at least 32 for the fb step |
-| atest | analog | 0 to VOUT | tester pin, high impedance for the fb and rail steps, forced to 1 V for the sense step |
+| atest | analog | 0 to VOUT + 0.3 V | tester pin, high impedance for the fb and rail steps, forced to 1 V for the sense step |
 | tm_fail | output | 1.8 V CMOS on VOUT | the pump rail was not reported within 255 clocks |
 
-## Results at the typical corner
+## Cells
 
-Every figure below comes from the schematic (xschem netlists of the six leaf cells, the hand-written top level and the sequencer RTL), simulated by `make typ` (`signoff sim signoff/alyservoldo.toml BENCH --corner tt --samples 0` for each bench) at tt, VIN 3.3 V and 27 C. Nothing has been drawn or extracted yet, so rows that the specification states on the extracted layout are shown on the schematic here. The mismatch rows were run for the nominal sample only.
+| Cell | View | Contents |
+|---|---|---|
+| ldo_bias | xschem | en receiver and deglitch, VIN lock-out, constant-gm reference with its start-up, switched bias sinks |
+| ldo_ea | xschem | divider, folded-cascode error amplifier, native follower, vset replica, ea_high detector, 200 kOhm fb tap |
+| ldo_servo | xschem | servo amplifier on VPUMP, start path, ea_low detector and gate pull-down with its floor, started latch, VOUT comparator, rst_n |
+| ldo_pump | xschem | clock receiver, offset reference, skip comparator, drivers, cross-coupled stage, rail_ok latch and timer, VPUMP/5 tap |
+| ldo_core | xschem and layout | pass array of 999 fingers with the sense finger, clamp amplifier, C_off (doc/core.md) |
+| ldo_mux | xschem | select decode, fb and rail T-switches, sense gate, isns load, select hold |
+| alyservoldo | SPICE | top level (spice/alyservoldo.spice) with the sequencer rtl/ldo_seq.sv between sky130_fd_sc_hd buffers |
 
-| Row | Limit | Figure at tt | Bench |
-|---|---|---|---|
-| VOUT error at 0, 10 and 50 mA (function_typ) | at most 2% | 0.0028%, 0.0056%, 0.0027% | function |
-| Dropout at 50 mA | at most 250 mV | 94 mV | dropout |
-| Undershoot, 1 to 50 mA in 1 us | at most 80 mV | 24.6 mV | undershoot |
-| VOUT at 10 mA | 1.7784 to 1.8216 V | 1.79999 V (nominal sample) | mismatch |
-| Sense error at 50 mA | within 15% | -0.65% (nominal sample) | mismatch |
-| Sense error at 20 mA | within 30% | -0.56% (nominal sample) | mismatch |
-| Pump ripple on VOUT at 50 mA | at most 2 mV pp | 0.0029 mV pp (VPUMP 45 mV pp) | ripple |
-| Quiescent current at no load | at most 250 uA | 111.6 uA | quiescent |
-| Peak ratio, 0.1 to 1 mA steps | at most 0.25 | 0 (no opposite peak) | stability_light |
-| Peak ratio, 49 to 50 mA steps | at most 0.25 | 0.0064 | stability_heavy |
-| Peak ratio of the sense current, 20 to 50 mA in the sense step | at most 0.25 | 0.0004 | clamp |
-| Start-up to within 2% | at most 150 us | 57.8 us at no load, 73.6 us at 50 mA | startup |
-| Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.7 dB | psrr |
+## Results
 
-The benches also print the checks of the design review. The gate sits 51 mV above VPUMP at the dropout point, so the start path and servo drive it fully, and VOUT returns to 1.7994 V after the exit step. vb rises 0.42 V in the undershoot step, and rail_ok stays at VIN. The highest select or tm_fail level during start-up is 0.33 V, below every gate's threshold. A 100 ns low pulse on en in the function bench's measured run does not disturb VOUT. After the C_off correction vb sits between -2.5 and +1.0 mV of vset, with under 0.6 nA of residual servo current.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 59be5cd with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). That commit's start-up record was 165 us, and the next commit restored 182 us, so the pump stress row below comes from `signoff sim` of the startup bench at ff_cold on the later deck. ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners.
 
-Plots of the start-up and of the 1 to 50 mA step (doc/startup.png and doc/undershoot.png) are made by doc/plots.py from the same runs.
+| Row | Limit | Worst figure | At | Netlist |
+|---|---|---|---|---|
+| VOUT error at 0, 10 and 50 mA (function_typ) | at most 2% | 0.0061% | tt, 10 mA | core extracted |
+| VOUT error at 0, 10 and 50 mA (function) | at most 2% | 0.0175% | ss_hot, no load | core extracted |
+| Dropout at 50 mA | at most 250 mV | 158.8 mV | ss_hot | core extracted |
+| Undershoot, 1 to 50 mA in 1 us | at most 80 mV | 30.2 mV | ss_hot | core extracted |
+| VOUT at 10 mA, mean plus or minus 3 sigma | 1.7784 to 1.8216 V | 1.7896 to 1.8108 V | ss_hot | core extracted |
+| Sense error at 50 mA, mean plus or minus 3 sigma | within 15% | -6.9 to 9.2% | ss_cold | core extracted |
+| Sense error at 20 mA, mean plus or minus 3 sigma | within 30% | -12.2 to 11.9% | ss_cold | core extracted |
+| Pump ripple on VOUT at 50 mA | at most 2 mV pp | 0.0050 mV pp | ff_cold | core extracted |
+| Quiescent current at no load | at most 250 uA | 121.6 uA | tt | core extracted |
+| Peak ratio, 0.1 to 1 mA steps | at most 0.25 | 0.079 | ss_cold | core extracted |
+| Peak ratio, 49 to 50 mA steps | at most 0.25 | 0 (no opposite peak) | every corner | core extracted |
+| Peak ratio of the sense current | at most 0.25 | 0.103 | ff_cold | core extracted |
+| Start-up to within 2% | at most 150 us | 85.8 us | ss_cold, 50 mA | core extracted |
+| Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.2 dB | tt | core extracted |
+| Model undershoot, logic bench, reset test, flow | | not built | | |
 
-## Results at every corner
+"Core extracted" means ldo_core from its layout and the other cells from their schematics; signoff prints such mixed runs as "on the schematic". Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. The model, the logic bench, the reset test and the flow are not built yet.
 
-`make test` runs every bench at tt, ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C) and ff_cold (3.6 V, -40 C), and the mismatch bench with 16 fixed-seed samples at each corner, through `signoff run`. The table gives the worst corner of each row in the run that `.ci/run` made on a clean clone of commit 7879efc, on the schematic. Every transistor row was met there. The wire loads on fb and VPUMP were added after that run.
+The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| VOUT error at 0, 10 and 50 mA | at most 2% | 0.0104% | ff_cold, 10 mA |
-| Dropout at 50 mA | at most 250 mV | 131 mV | ss_hot |
-| Undershoot, 1 to 50 mA in 1 us | at most 80 mV | 35.1 mV | ss_hot |
-| VOUT at 10 mA, mean plus or minus 3 sigma | 1.7784 to 1.8216 V | 1.7801 to 1.8210 V | ss_hot |
-| Sense error at 50 mA, mean plus or minus 3 sigma | within 15% | -10.6 to 10.0% | ss_cold |
-| Sense error at 20 mA, mean plus or minus 3 sigma | within 30% | -17.9 to 17.0% | ss_cold |
-| Pump ripple on VOUT at 50 mA | at most 2 mV pp | 0.53 mV pp | ff_cold |
-| Peak ratio, 0.1 to 1 mA steps | at most 0.25 | 0.095 | ff_cold |
-| Peak ratio, 49 to 50 mA steps | at most 0.25 | 0.022 | ff_cold |
-| Peak ratio of the sense current | at most 0.25 | 0.14 | ff_cold |
-| Start-up to within 2% | at most 150 us | 142.8 us | ss_cold, 50 mA |
+| select_startup, highest select from en | at most 0.3 V | 0.0008 V | ff_cold, no load |
+| fb_step_ratio | at most 0.25 | 0 | tt and ss_hot |
+| fb_stray_force | at most 20 mV | 19.8 mV | ss_hot |
+| mux_fb_leak and mux_rail_leak | within 10 nA | -0.14 nA | ff_cold at 125 C |
+| mux_fb_gate and mux_rail_gate | at most 50 kOhm | 42.1 kOhm | ss_cold |
+| dropout_pump_settled | within 20 mV | **20.7 mV** | ff_cold |
+| dropout_exit | at most 1.85 V | 1.806 V | ss_cold |
+| vb_ceiling | at least 0.3 V | 1.43 V | ss_cold |
+| vpump_stress | at most 5.5 V | **5.700 V** | ff_cold, 50 mA |
+| powerup_settle | at most 150 us | 67.2 us | ss_cold |
+| powerup_reset, VOUT at rst_n's release | at least 0.9 | 0.960 | tt |
+| powerup_select | at most 0.3 V | 0.044 V | ss_cold |
+| bias_hv_ring, vb at ss_cold and 3.6 V | at most 5 mV pp | 0.27 mV pp | ss_cold, 3.6 V |
+| bias_hv_function | at most 2% | 0.003% | ss_cold, 3.6 V |
+| weak_pump_never, tm_fail against VOUT | at least 0.9 | 1.016 | tt |
+| weak_pump_sag | at least 0.9 | 1.004 | tt |
+| release_back | at most 50 us | 0 us (never outside 2%) | every corner |
+| release_return | at least 1.72 V | 1.760 V | ss_hot |
 
-Two rows have little margin. The upper 3 sigma bound of VOUT at ss_hot lies 0.6 mV inside its limit, and start-up at ss_cold and 50 mA takes 142.8 us. The rows that the specification states on the extracted layout are judged on the schematic until the core is drawn, and every part not built yet is listed in signoff/pending.
+fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT.
+
+Two own rows are missed and stand in signoff/pending with their figures: the settled-rail check of the dropout bench at ff_cold, and the pump stress at ff_cold, whose narrow flying-node spike also exceeds 5.5 V at two crossings. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance 3.19 Ohm at worst at ss_hot against 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row.
+
+Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop and the recovery to 0.2%) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
+
+## Deviations from the plan
+
+The pump's NMOS switches are about 1.5 kOhm rather than under 100 Ohm. A pair of stronger switches held both flying nodes within about 60 mV under 50 ns driver edges, so the stage never flipped (doc/failures.md). VPUMP still holds its level, and the ripple and stress rows are met.
+
+ea_high trips about 0.7 V below the error amplifier's ceiling rather than within 100 mV of it. The start path therefore also runs while vb is more than 0.1 V above vset, which covers the start-up and dropout cases that the 100 mV threshold was meant for.
+
+The clock-loss detector was dropped, because VOUT moves by under 0.03 mV in a 100 us clock stop at 50 mA. VPUMP droops by 10 to 15 mV/us meanwhile, so a much longer stop would lose regulation (doc/records.md).
 
 ## Set-up and use
 
-The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, xschem, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run`, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 ```
-make typ     # builds the netlists and the sequencer, then runs every bench at tt (make -j8 typ runs them side by side)
-make test    # pytest on the measurement scripts, then signoff run, whole
+make typ     # builds the netlists, the core layout and the sequencer, then runs every bench at tt (make -j8 typ runs them side by side)
+make test    # pytest on the measurement scripts, then signoff run on every configuration in signoff/
 ```
 
 | Target | Action |
 |---|---|
-| build | xschem netlists of the leaf cells and the verilated sequencer for d_cosim |
+| build | xschem netlists of the leaf cells, the core's layout and merged extraction, and the verilated sequencer for d_cosim |
 | schematics | redraws the xschem schematics from their device lists (xschem/*.devices) |
 | typ | every bench at tt, logs in build/typ |
 | corners | every bench at every corner, logs in build/corners |
 | mc | the mismatch bench with 16 fixed-seed samples at every corner |
-| release | load release with 10 us and 1 ms gaps at ss_hot, where vb has the least upward swing, and a warm restart at ss_cold, through records/alyservoldo.toml (doc/records.md) |
+| core | signs off ldo_core alone, then reruns dropout, undershoot, ripple and the mismatch bench at tt on its extraction |
+| core-rc | the core's on-resistance with Magic's resistance extraction (doc/core.md) |
+| crossings | function at 0 and 50 mA, undershoot and start-up at the six crossings of doc/crossings.md |
+| release | load release with 10 us and 1 ms gaps at ss_hot and a warm restart at ss_cold (doc/records.md) |
 | recovery | time to within 0.2% after a 1 to 50 mA step and after start-up at tt (doc/records.md) |
-| test | pytest, then `signoff run signoff/alyservoldo.toml` |
-| core, model, seq | not built yet, listed in signoff/pending |
+| clock_stop | clk held low for 100 us at 50 mA, tt and ss_cold (doc/records.md) |
+| test | pytest, then `signoff run` on every configuration in signoff/ |
+| model, seq | not built yet, listed in signoff/pending |
+
+The records use records/alyservoldo.toml, which adds their benches and the crossing corners to the sign-off configuration, so CI never runs them.
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up starts from initial conditions and then corrects C_off's charge with alterparam and reset until vb is within 2 mV of the point where the servo's mean output current is zero (benches/settle.ctl). Each bench prints that final vb - vset and the residual servo current. A Python post script in measure/ reads the waveforms and prints the figures.
+Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from initial conditions and then corrects C_off's charge with alterparam and reset (benches/settle.ctl). A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The mux bench alone simulates one cell, ldo_mux, at DC.
 
-The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each correction pass needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V.
+The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each correction pass needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V. Verilator starts every flop at zero and ngspice's shim passes no seed, so the benches cannot start the flops at random values.
 
-The CPU times below are those of the `make typ` runs above, one ngspice thread a run, including about 5 s a run to load the models. Simulated time counts the correction passes and the measured runs.
+## CPU time
 
-| Bench | Runs at tt | Correction passes | Simulated (us) | CPU (s) | CPU s per simulated us |
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not yet. `.ci/run` on a clean clone of commit 59be5cd took 3408 s of wall time and 20975 s (350 CPU-min) of user time, measured with /usr/bin/time around the whole script, on this 8-core machine. Other runs of this project (the crossings and the clock stop) shared the machine for about the first 35 minutes of it, so both figures are higher than CI alone would take. The limit is listed as ci_time in signoff/pending.
+
+The table gives each bench's runs in that sign-off, the correction passes a run took, the simulated time (a 1 us probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. With up to eleven ngspice processes on eight cores the wall times overstate the CPU time by about 10%. The mismatch bench is over a third of the total.
+
+| Bench | Runs | Correction passes a run | Simulated (us) | Run time (s) | Run time per simulated us (s) |
 |---|---|---|---|---|---|
-| function | 3 (0, 10, 50 mA) | 1, 4, 3 | 380 | 294 | 0.77 |
-| dropout | 1 | 3 | 236 | 164 | 0.69 |
-| undershoot | 1 | 5 | 165 | 133 | 0.81 |
-| mismatch | 1 a sample | 3 | 147 | 115 | 0.78 |
-| ripple | 1 | 3 | 110 | 88 | 0.80 |
-| quiescent | 1 | 1 | 60 | 49 | 0.82 |
-| stability_light | 1 | 4 | 245 | 181 | 0.74 |
-| stability_heavy | 1 | 1 | 58 | 64 | 1.10 |
-| clamp | 1 | 4 | 171 | 135 | 0.79 |
-| startup | 2 (0, 50 mA) | 1, 3 | 564 | 436 | 0.77 |
-| psrr | 1 | 3 | 140 | 103 | 0.74 |
+| bias_hv | 1 | 1 to 1 | 61 | 95 | 1.55 |
+| clamp | 4 | 2 to 3 | 386 | 825 | 2.14 |
+| dropout | 4 | 2 to 2 | 1144 | 2786 | 2.44 |
+| fb_step | 2 | 1 to 2 | 170 | 381 | 2.24 |
+| function | 12 | 1 to 2 | 1012 | 1746 | 1.73 |
+| load_release | 4 | 1 to 2 | 736 | 1107 | 1.50 |
+| mismatch | 64 | 1 to 3 | 5060 | 8907 | 1.76 |
+| mux | 2 | none | 0 | 1 | - |
+| powerup | 2 | none | 600 | 974 | 1.62 |
+| psrr | 1 | 1 to 1 | 71 | 119 | 1.68 |
+| quiescent | 1 | 1 to 1 | 61 | 99 | 1.62 |
+| ripple | 4 | 1 to 2 | 204 | 382 | 1.87 |
+| stability_heavy | 4 | 1 to 2 | 236 | 425 | 1.80 |
+| stability_light | 4 | 1 to 2 | 544 | 773 | 1.42 |
+| startup | 8 | 1 to 2 | 1768 | 3071 | 1.74 |
+| undershoot | 4 | 1 to 2 | 244 | 509 | 2.08 |
+| weak_pump_never | 1 | none | 265 | 648 | 2.44 |
+| weak_pump_sag | 1 | 1 to 1 | 191 | 379 | 1.98 |
+| in all | 123 | | 12753 | 23227 | 1.82 |
 
-At four corners with 16 mismatch samples each, `signoff run` takes about 240 CPU minutes, which is about 30 minutes on 8 cores.
+signoff/ldo_core.toml added about 4 minutes (DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault).
 
 ## Layout of the repository
 
@@ -137,6 +187,7 @@ At four corners with 16 mismatch samples each, `signoff run` takes about 240 CPU
 | rtl | the test sequencer and its co-simulation wrapper |
 | benches | ngspice decks, the common fixture and the C_off correction |
 | measure | post scripts of the benches |
-| tests | pytest tests of the post scripts and the finger count, with written inputs in tests/cases, and the planted faults in tests/faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table, the record of design failures and the core layout (core.md) |
+| tests | pytest tests of the post scripts and the finger count, with written inputs in tests/cases and the planted faults in tests/faults |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| records | the configuration of the runs kept outside CI |
+| doc | design review table, design failures, the core layout, the records and the crossings |

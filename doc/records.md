@@ -31,3 +31,14 @@ The recovery benches measure the time until VOUT stays within 0.2% of its final 
 |---|---|---|---|
 | 1 to 50 mA step | tt | 1.8001 V | 88.3 us |
 | start-up at 50 mA | tt | 1.8000 V | 121.4 us |
+
+## Clock stop
+
+The clock_stop bench settles the circuit at 50 mA and then holds clk low for 100 us through a 10 Ohm pull-down on the far side of the clock's 1 kOhm, as a stopped clock driver would. `make clock_stop` runs it at tt and ss_cold. The excursion is the largest distance of VOUT from its level before the stop, up to 25 us after the clock returns.
+
+| Corner | VOUT excursion | VPUMP droop |
+|---|---|---|
+| tt | 0.027 mV | 15.4 mV/us |
+| ss_cold | 0.007 mV | 10.1 mV/us |
+
+Both figures come from `make clock_stop` on the circuit of commit 59be5cd (schematic, with ldo_core from its extraction). The first circuit drooped by 5.5 and 3.9 mV/us in the same case. The later circuit draws more from VPUMP, and the share of each new load was not traced. VPUMP falls about 1.5 V in a 100 us stop at tt. VOUT still holds, because the gate needs about 3.05 V at 50 mA, but a stop much longer than 100 us would lose regulation. No run longer than 100 us was made.
