@@ -141,8 +141,8 @@ Findings of the first review
      - minor
      - The skip comparator decides each half cycle, C_res 400 pF.
      - row vpump_stress, VPUMP and both flying nodes from enable at ff_cold.
-     - missed, 5.700 V at ff_cold and
-       50 mA, listed
+     - missed, 5.655 to 5.700 V at
+       ff_cold, listed
    * - M2
      - A 100 ns low pulse on en restarts the regulator.
      - minor

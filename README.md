@@ -55,7 +55,7 @@ xldo vin vss vref vout en clk tm_start tm_count7 tm_count6 tm_count5 tm_count4
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 59be5cd with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). That commit's start-up record was 165 us, and the next commit restored 182 us, so the pump stress row below comes from `signoff sim` of the startup bench at ff_cold on the later deck. ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 59be5cd with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). That commit's start-up record was 165 us, and the next commit restored 182 us, so the pump stress row below comes from two `signoff sim` runs of the startup bench on the later deck (5.700 V at 50 mA from the working tree, 5.655 V at no load from a fresh clone). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners.
 
 | Row | Limit | Worst figure | At | Netlist |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The project's own rows, from the same run:
 | dropout_pump_settled | within 20 mV | **20.7 mV** | ff_cold |
 | dropout_exit | at most 1.85 V | 1.806 V | ss_cold |
 | vb_ceiling | at least 0.3 V | 1.43 V | ss_cold |
-| vpump_stress | at most 5.5 V | **5.700 V** | ff_cold, 50 mA |
+| vpump_stress | at most 5.5 V | **5.655 to 5.700 V** | ff_cold |
 | powerup_settle | at most 150 us | 67.2 us | ss_cold |
 | powerup_reset, VOUT at rst_n's release | at least 0.9 | 0.960 | tt |
 | powerup_select | at most 0.3 V | 0.044 V | ss_cold |

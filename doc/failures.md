@@ -8,7 +8,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Flying-node overshoot.** With weak PMOS switches as well (W = 10 um, about 1.9 kOhm), the rising top plate ran 0.5 V above VPUMP, 5.44 V at VIN 3.3 V and over 5.5 V at 3.6 V. Fix: PMOS W = 100 um, which leaves about 30 mV of overshoot at 3.3 V and 5.31 V at most at 3.6 V.
 
-**Pump stress above 5.5 V at start-up.** With the start path doubled to 8 uA, flying node f1 reached 5.700 V at ff_cold and 50 mA, 48 us after enable (startup bench), against 5.33 V before. The spike is narrow, and a record of 165 us instead of 182 us read 5.329 V on the same circuit, so the bench keeps the 182 us record. The cause is not traced yet. This is not fixed and stands in signoff/pending.
+**Pump stress above 5.5 V at start-up.** With the start path doubled to 8 uA, flying node f1 reached 5.700 V at ff_cold and 50 mA, 48 us after enable (startup bench), against 5.33 V before. The spike is narrow, and a record of 165 us instead of 182 us read 5.329 V on the same circuit, so the bench keeps the 182 us record. A run from a fresh clone with that record read 5.655 V at no load and 5.332 V at 50 mA. The cause is not traced yet. This is not fixed and stands in signoff/pending.
 
 ## Bias (ldo_bias)
 
