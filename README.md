@@ -75,7 +75,7 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone of c
 | Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.2 dB | tt | core extracted |
 | Model undershoot, logic bench, reset test, flow | | not built | | |
 
-"Core extracted" means ldo_core from its layout and the other cells from their schematics; signoff prints such mixed runs as "on the schematic". Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. The model, the logic bench, the reset test and the flow are not built yet.
+"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us.
 
 The project's own rows, from the same run:
 
