@@ -59,16 +59,24 @@ save v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump) v(xldo.vb)
 tran 10n 215u
 wrdata dropout.dat v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump) v(xldo.vb)
 
-* settled rail at the plateau where VOUT first crosses the 2% line, again from below
+* Settled rail at the plateau where VOUT first crosses the 2% line, again
+* from below. The loop starts where the staircase left it, because a gate
+* still climbing from its 2.7 V level loads the weak pump at this VIN.
 meas tran drop_time when v(vout)=$vout_limit fall=1
 meas tran drop_supply find v(supply) at=drop_time
-let hold_pump = drop_supply + 1.45
+meas tran drop_vout find v(vout) at=drop_time
+meas tran drop_vg find v(xldo.vg) at=drop_time
+meas tran drop_vb find v(xldo.vb) at=drop_time
+let hold_pump = drop_supply + 1.5
 alterparam first = $&drop_supply
 alterparam down_at = 1
 alterparam vpump0 = $&hold_pump
+alterparam vout0 = $&drop_vout
+alterparam vg0 = $&drop_vg
+alterparam vb0 = $&drop_vb
 reset
 save v(vin) v(xldo.vpump)
-tran 10n 20u
+tran 10n 30u
 wrdata dropout_hold.dat v(vin) v(xldo.vpump)
 .endc
 

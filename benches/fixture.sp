@@ -1,5 +1,10 @@
 * source impedances, tester and load around one alyservoldo
 
+* ngspice cuts trtol to 1 wherever XSPICE devices appear, which doubles the
+* time points of every run. The sequencer's bridges switch in 1 ns inside
+* 250 ns clock phases, so the analog default of 7 serves them as well.
+.options klu xtrtol=7
+
 * supply and reference
 rsupply supply vin 0.1
 cin vin 0 1u
