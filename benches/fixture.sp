@@ -1,9 +1,11 @@
 * source impedances, tester and load around one alyservoldo
 
-* ngspice cuts trtol to 1 wherever XSPICE devices appear, which doubles the
-* time points of every run. The sequencer's bridges switch in 1 ns inside
-* 250 ns clock phases, so the analog default of 7 serves them as well.
-.options klu xtrtol=7
+* KLU solves these decks in two thirds of Sparse's time. ngspice cuts trtol
+* to 1 here because of the sequencer's XSPICE bridges, and that stays: at
+* the analog default of 7 the pump's phase latch flips twice within a few
+* nanoseconds and the flying nodes show spikes of 0.5 V that a 0.2 ns step
+* does not.
+.options klu
 
 * supply and reference
 rsupply supply vin 0.1
