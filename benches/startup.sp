@@ -3,6 +3,12 @@ startup: time from en rising until VOUT stays within 2% of its settled value
 .include $ROOT/spice/alyservoldo.spice
 .include $ROOT/benches/fixture.sp
 
+* The flying nodes' peak is read here. With the trapezoidal rule the pump's
+* phase latch rings from point to point at a 10 ns step, flips twice within
+* a few nanoseconds and lifts a flying node 0.4 V above its true peak, which
+* a 0.5 ns step does not show. Gear's rule damps that ringing.
+.options method=gear
+
 vsupply supply 0 {vdd}
 ven en_drive 0 pwl(0 {vlogic * running} 2u {vlogic * running} 2.005u {vlogic})
 vstart start_drive 0 0
