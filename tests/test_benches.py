@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import bias_hv, clamp, clock_stop, dropout, fb_step, function, load_release, mismatch, powerup
-from measure import psrr, quiescent, recovery, restart, ripple, settle, stability_heavy, stability_light, startup
+from measure import psrr, quiescent, rail_tap, recovery, restart, ripple, settle, stability_heavy, stability_light, startup
 from measure import undershoot, weak_pump
 from measure.waveform import MeasureError, load
 from tests.helpers import ring, write_settle, write_wave
@@ -529,3 +529,54 @@ def test_recovery_still_outside_at_the_end_fails(run):
     write_wave(run / "recovery_step.dat", {"time": time, "v(vout)": vout, "v(lset)": load_current})
     with pytest.raises(MeasureError, match="outside the band"):
         recovery.after_step(run)
+
+
+def write_rail_tap(run, precharge, tau, rail_stop=34.5e-6, stop=36e-6):
+    time = grid(stop, 36001)
+    fb_on = (time >= 2e-6) & (time < 18e-6)
+    rail_on = (time >= 18.5e-6) & (time < rail_stop)
+    tap = 0.9 + 0.004 * (((time / 2.5e-6) % 1) - 0.5)
+    # ATEST holds the fb step's level and falls or rises to the tap with tau once the rail gate is on
+    elapsed = np.clip(time - 18.5e-6, 0, None)
+    atest = np.where(time < 18.5e-6, precharge, 0.9 + (precharge - 0.9) * np.exp(-elapsed / tau))
+    write_wave(run / "rail_tap.dat", {
+        "time": time, "v(atest)": atest, "v(xldo.rail_tap)": np.where(rail_on, atest, tap),
+        "v(xldo.sel0)": np.where(fb_on, 1.8, 0.0), "v(xldo.sel1)": np.where(rail_on, 1.8, 0.0)})
+
+
+@pytest.mark.parametrize("precharge", [1.2, 0.6])
+def test_rail_tap_error_over_the_last_clock(run, precharge):
+    tau = 3.7e-6
+    write_rail_tap(run, precharge, tau)
+    figures = rail_tap.measure(run)
+    # the mean of the exponential tail over the step's last 0.5 us
+    tail = (precharge - 0.9) * tau / 0.5e-6 * (np.exp(-15.5e-6 / tau) - np.exp(-16e-6 / tau))
+    assert figures["error_mv"] == pytest.approx(1e3 * tail, rel=0.02)
+    assert figures["tap_v"] == pytest.approx(0.9, abs=1e-4)
+    assert figures["settle_us"] == pytest.approx(1e6 * tau * np.log(0.3 / 0.009), abs=0.05)
+
+
+def test_rail_tap_outside_one_percent_has_no_settle_time(run):
+    write_rail_tap(run, 1.2, 8e-6)
+    figures = rail_tap.measure(run)
+    assert figures["error_mv"] == pytest.approx(1e3 * 0.3 * np.exp(-15.75e-6 / 8e-6), rel=0.02)
+    assert "settle_us" not in figures
+
+
+def test_rail_tap_needs_the_rail_step(run):
+    write_rail_tap(run, 1.2, 3.7e-6, rail_stop=18e-6)
+    with pytest.raises(MeasureError, match="never starts"):
+        rail_tap.measure(run)
+
+
+def test_rail_tap_record_must_outlast_the_rail_step(run):
+    write_rail_tap(run, 1.2, 3.7e-6, rail_stop=37e-6)
+    with pytest.raises(MeasureError, match="before the rail step has ended"):
+        rail_tap.measure(run)
+
+
+def test_rail_tap_needs_the_tap(run):
+    time = grid(36e-6)
+    write_wave(run / "rail_tap.dat", {"time": time, "v(atest)": time, "v(xldo.sel0)": time, "v(xldo.sel1)": time})
+    with pytest.raises(MeasureError, match="no column v\\(xldo.rail_tap\\)"):
+        rail_tap.measure(run)
