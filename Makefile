@@ -1,5 +1,5 @@
 CELLS := ldo_bias ldo_ea ldo_servo ldo_pump ldo_core ldo_mux
-BENCHES := function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step mux powerup bias_hv weak_pump_never weak_pump_sag
+BENCHES := function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step rail_tap mux powerup bias_hv weak_pump_never weak_pump_sag
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/alyservoldo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -6,6 +6,8 @@ rail_tap: ATEST in the rail test step, precharged by the fb step, tester at high
 vsupply supply 0 {vdd}
 ven en_drive 0 {vlogic}
 vstart start_drive 0 pwl(0 0 {test_at} 0 {test_at + 5n} {vlogic})
+
+* full load, where the pump bursts most often
 vload lset 0 50m
 
 * the tester's pin keeps the 1 V of an earlier force
@@ -32,9 +34,9 @@ set settle_step = 10n
 alterparam test_at = 0.5u
 alterparam tm_count = 32
 reset
-save v(atest) v(xldo.rail_tap) v(xldo.vpump) v(xldo.sel0) v(xldo.sel1)
+save v(atest) v(xldo.rail_tap) v(xldo.sel0) v(xldo.sel1)
 tran 10n 36u
-wrdata rail_tap.dat v(atest) v(xldo.rail_tap) v(xldo.vpump) v(xldo.sel0) v(xldo.sel1)
+wrdata rail_tap.dat v(atest) v(xldo.rail_tap) v(xldo.sel0) v(xldo.sel1)
 .endc
 
 .end

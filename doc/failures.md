@@ -36,6 +36,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Well diode on.** Tying that well straight to isns forward-biased the drain junction, and 4 mA flowed with isns at 0 V and atest at 1.2 V in the fb step. Fix: the well is switched to VOUT while the gate is open.
 
+**Rail tap slow into the tester.** With 0.4 MOhm units in the VPUMP/5 test divider of ldo_pump, ATEST ended a 32-clock rail step 5.8 mV above the tap's settled value at ss_hot and 4.3 mV at ss_cold, against 5 mV (rail_tap bench at 50 mA, with ATEST left at 1.2 V by the fb step). The divider's 0.32 MOhm and the rail gate gave a time constant of 3.9 us into the 10 pF tester at ss_hot, about four of them in the 16 us step. Fix: 0.3 MOhm units, which give 1.5 mV at ss_hot and 1.1 mV at ss_cold for about 0.8 uA more from VPUMP.
+
 ## Benches
 
 **Sequencer not restarted after reset.** The benches correct C_off's charge with alterparam and reset, and an Icarus co-simulation cannot run again after reset (ngspice reports that the VVP simulation has already run and cannot be reused), so from the second pass on the sequencer had no ports. Fix: the sequencer runs through Verilator's d_cosim (rtl/ldo_seq_cosim.sv wraps it into one input and one output vector, built by ngspice's vlnggen), which restarts after every reset.
