@@ -41,4 +41,4 @@ The clock_stop bench settles the circuit at 50 mA and then holds clk low for 100
 | tt | 0.027 mV | 15.4 mV/us |
 | ss_cold | 0.007 mV | 10.1 mV/us |
 
-Both figures come from `make clock_stop` on the circuit of commit 59be5cd (schematic, with ldo_core from its extraction). The first circuit drooped by 5.5 and 3.9 mV/us in the same case. The later circuit draws more from VPUMP, and the share of each new load was not traced. VPUMP falls about 1.5 V in a 100 us stop at tt. VOUT still holds, because the gate needs about 3.05 V at 50 mA, but a stop much longer than 100 us would lose regulation. No run longer than 100 us was made.
+Both figures come from `make clock_stop` on the circuit of commit 59be5cd (schematic, with ldo_core from its extraction). The first circuit drooped by 5.5 and 3.9 mV/us in the same case. The later circuit draws more from VPUMP, and the share of each new load was not traced. VPUMP falls about 1.5 V in a 100 us stop at tt. VOUT still holds, because the gate needs about 3.05 V at 50 mA, but a stop much longer than 100 us would lose regulation. No run longer than 100 us was made. After the rail test divider in ldo_pump was made 0.3 MOhm a unit (commit 1467883), the same bench at tt alone read a droop of 17.0 mV/us and an excursion of 0.035 mV, and ss_cold was not rerun.
