@@ -89,10 +89,16 @@ recovery: build
 	@grep -h -E '^recovery_' build/recovery/recovery.log | cut -c1-240
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/recovery/recovery.log
 
-# every configuration runs even when one fails, and any failure fails the target
+# The configurations run side by side, each into its own log, and the logs are
+# printed in turn once all have ended. Any failure fails the target.
 test: build
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/test
+	status=0; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 crossings: build
 	@mkdir -p build/crossings

@@ -7,13 +7,11 @@ dropout: VIN stepped down from 2.7 V at 50 mA until VOUT has fallen 2%, then bac
 * back to 2.7 V. VPUMP falls only 3 to 5 mV/us in dropout, so a 25 mV step
 * needs up to 8 us, and the last quarter of each plateau is read.
 vsupply supply 0 pwl(0 {first} {down_at + 15u} {first}
-+ {down_at + 15.2u} 2.075 {down_at + 30u} 2.075 {down_at + 30.2u} 2.05 {down_at + 45u} 2.05
-+ {down_at + 45.2u} 2.025 {down_at + 60u} 2.025 {down_at + 60.2u} 2 {down_at + 75u} 2
-+ {down_at + 75.2u} 1.975 {down_at + 90u} 1.975 {down_at + 90.2u} 1.95 {down_at + 105u} 1.95
-+ {down_at + 105.2u} 1.925 {down_at + 120u} 1.925 {down_at + 120.2u} 1.9 {down_at + 135u} 1.9
-+ {down_at + 135.2u} 1.875 {down_at + 150u} 1.875 {down_at + 150.2u} 1.85 {down_at + 165u} 1.85
-+ {down_at + 165.2u} 1.825 {down_at + 180u} 1.825 {down_at + 180.2u} 1.8 {down_at + 195u} 1.8
-+ {down_at + 195.2u} 2.7)
++ {down_at + 15.2u} 2 {down_at + 30u} 2 {down_at + 30.2u} 1.975 {down_at + 45u} 1.975
++ {down_at + 45.2u} 1.95 {down_at + 60u} 1.95 {down_at + 60.2u} 1.925 {down_at + 75u} 1.925
++ {down_at + 75.2u} 1.9 {down_at + 90u} 1.9 {down_at + 90.2u} 1.875 {down_at + 105u} 1.875
++ {down_at + 105.2u} 1.85 {down_at + 120u} 1.85 {down_at + 120.2u} 1.825 {down_at + 135u} 1.825
++ {down_at + 135.2u} 1.8 {down_at + 150u} 1.8 {down_at + 150.2u} 2.7)
 ven en_drive 0 {vlogic}
 vstart start_drive 0 0
 vload lset 0 50m
@@ -34,7 +32,7 @@ vload lset 0 50m
 
 .control
 set settle_limit = 10
-set settle_length = 20e-6
+set settle_length = 12e-6
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl
@@ -49,14 +47,16 @@ wrdata dropout_reference.dat v(vout) v(vin) v(xldo.vb)
 let vout_limit = 0.98 * vout_reference
 set vout_limit = "$&vout_limit"
 
-* The staircase starts at 2.1 V from the settled loop, with VPUMP put below
-* its threshold so that the pump brings it up and no plateau starts high.
-alterparam first = 2.1
+* The staircase starts at 2.025 V from the settled loop, just above the VIN
+* at which the row's 250 mV limit lies, so a dropout at the limit still shows
+* its crossing. VPUMP starts below its threshold so that the pump brings it
+* up and no plateau starts high.
+alterparam first = 2.025
 alterparam down_at = 0
-alterparam vpump0 = 3.55
+alterparam vpump0 = 3.475
 reset
 save v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump) v(xldo.vb)
-tran 10n 215u
+tran 10n 170u
 wrdata dropout.dat v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump) v(xldo.vb)
 
 * Settled rail at the plateau where VOUT first crosses the 2% line, again

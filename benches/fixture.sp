@@ -1,10 +1,9 @@
 * source impedances, tester and load around one alyservoldo
 
-* KLU solves these decks in two thirds of Sparse's time. ngspice cuts trtol
-* to 1 here because of the sequencer's XSPICE bridges, and that stays: at
-* the analog default of 7 the pump's phase latch flips twice within a few
-* nanoseconds and the flying nodes show spikes of 0.5 V that a 0.2 ns step
-* does not.
+* KLU takes about 15% off Sparse's time here. ngspice cuts trtol to 1
+* because of the sequencer's XSPICE bridges, and that stays: at the analog
+* default of 7 the pump's phase latch flips twice within a few nanoseconds
+* and the flying nodes show spikes of 0.5 V that a 0.2 ns step does not.
 .options klu
 
 * supply and reference

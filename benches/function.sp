@@ -16,9 +16,13 @@ vload lset 0 {iload}
 .param vg0 = {vout0 + 0.62 + 2.8 * sqrt(iload)}
 .param vb0 = 0.78
 
+* At no load the loop's crossover is near 1 kHz and a pass needs 40 us to
+* show the servo's balance. At 10 mA and above 12 us give the same figures.
+.csparam pass_length = {iload < 5m ? 40u : 12u}
+
 .control
 set settle_limit = 12
-set settle_length = 40e-6
+set settle_length = "$&pass_length"
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl

@@ -8,7 +8,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Flying-node overshoot.** With weak PMOS switches as well (W = 10 um, about 1.9 kOhm), the rising top plate ran 0.5 V above VPUMP, 5.44 V at VIN 3.3 V and over 5.5 V at 3.6 V. Fix: PMOS W = 100 um, which leaves about 30 mV of overshoot at 3.3 V and 5.31 V at most at 3.6 V.
 
-**Pump stress above 5.5 V at start-up.** With the start path doubled to 8 uA, flying node f1 reached 5.700 V at ff_cold and 50 mA, 48 us after enable (startup bench), against 5.33 V before. The spike is narrow, and a record of 165 us instead of 182 us read 5.329 V on the same circuit, so the bench keeps the 182 us record. A run from a fresh clone with that record read 5.655 V at no load and 5.332 V at 50 mA. The cause is not traced yet. This is not fixed and stands in signoff/pending.
+**Pump stress above 5.5 V at start-up.** With the start path doubled to 8 uA, flying node f1 read 5.700 V at ff_cold and 50 mA (startup bench), and other runs of the same circuit, with another record length or another machine, read 5.33 to 5.66 V. The peak was numerical. With the trapezoidal rule at a 10 ns step the pump's phase latch rang from point to point, a one-point pulse of the pump request flipped the phase twice within a few nanoseconds, both drivers stood half way, and a flying node rose while its PMOS switch was off. The first 70 us of the same start-up at a 0.5 ns step peaked at 5.289 V, and 40 us of the running pump at a 0.2 ns step at 5.289 V. Fix: the start-up bench integrates with Gear's rule, which damps that ringing and reads 5.327 V at no load and 5.290 V at 50 mA at ff_cold.
 
 ## Bias (ldo_bias)
 
@@ -51,6 +51,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **The level before a load step read as a peak.** The peak ratio took VOUT's deviation from its final level, and where VOUT settles slightly lower after a 0.1 to 1 mA step, the level before the step counted as a first peak. With the doubled start path VOUT dips 5.8 mV and comes back monotonically to a level 1.6 mV below the old one, and stability_light read 3.3 at tt and 2.3 to 2.4 at ss on a response with no opposite peak (sign-off run of commit 77cb127). Fix: for VOUT after a load step (stability_light, stability_heavy, fb_step) a first extreme that lies at the window's start is no peak of the response, while the size of the step still sets the least peak that starts a ratio. The clamp bench keeps the step as its first peak, because there the sense current follows the step. The same waveforms then read 0 to 0.079 (light) and 0 (heavy).
 
 **Correction passes spent on a poor first guess.** The first correction pass always ran a whole 30 to 40 us from the bench's guessed gate and vb, and only then took the gate from the pass-array replica, so most benches needed three to five passes. Fix: a 1 us probe reads the replica's gate voltage and vset, which DC currents set at once, and the first pass starts from them. At tt the undershoot bench then needed one pass instead of five and 39 CPU-s instead of 128, with the same figure.
+
+**Analog truncation tolerance.** ngspice lowers trtol from 7 to 1 wherever XSPICE devices appear, here the sequencer's bridges, and that doubles the time points. With trtol set back to 7 (option xtrtol) the pump's phase latch took steps that no circuit takes: its nodes moved before the clock edge that drives them, the phase flipped 33 times in 40 us of running pump at ff_cold and 50 mA where a 0.2 ns step flips it 16 times, and the flying nodes reached 5.79 V against 5.29 V. Start-up times moved by 6 us. Fix: trtol stays 1. The decks solve with KLU instead, which took about 15% off the CPU time with the same figures (undershoot, ripple, function and start-up at tt).
 
 ## Loop (ldo_ea, ldo_servo, ldo_core)
 
@@ -99,6 +101,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Lock-out state at an operating point.** The dropout staircase starts at 2.1 V from initial conditions, inside the lock-out's hysteresis, and the operating point chose the locked-out state. enable fell, the gate was pulled to vss and VOUT collapsed. Fix: the bench starts the lock-out in the state that VIN falling from 2.7 V leaves it in.
 
 **Plateau too short in deep dropout.** With 10 us plateaus, VPUMP was still 16 mV above its held value at the end of the 1.87 V plateau at tt, because in dropout it falls at only 3 to 4 mV/us. Fix: 15 us plateaus.
+
+**Held rail not settled.** The hold run that gives the settled rail at the 2% point started the loop from the correction passes at 2.7 V, so the gate climbed from 3.05 to 3.44 V through the run and loaded the pump, which is weak at VIN 1.845 V. At ff_cold the held rail reached only 1.569 V above VIN, against the plateau's 1.590 V, and dropout_pump_settled read 20.7 mV against 20 mV. Fix: the hold run starts the loop where the staircase left it at the crossing, starts VPUMP 0.1 V below the plateau and lasts 30 us. It reads 1.576 V, and the row 12.5 mV.
 
 **Lost measure limit after reset.** A `let` made before `reset` belongs to the old plot, so `meas ... when v(vout)=vout_limit` failed after the next transient. Fix: the limit is carried in a string variable.
 
