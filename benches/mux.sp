@@ -1,6 +1,6 @@
 mux: leakage into the taps with the mux open, and the fb and rail gates' resistance
 
-xmux vout 0 atest fb_tap rail_tap isns sel0 sel1 hold ldo_mux
+xmux vout 0 atest fb_tap rail_tap isns sel0 sel1 hold test ldo_mux
 vhold hold 0 0
 
 * vout and the tester

@@ -26,10 +26,11 @@ def measure(folder):
     if rail_stop >= time[-1] - 0.1e-6:
         raise MeasureError(f"the record ends at {time[-1]:g} s, before the rail step has ended")
 
-    # The tap's settled value is its mean over the fb step, while the rail gate
-    # is open and the tap carries no load. The fb step holds several pump
-    # bursts, so their sawtooth averages out.
-    settled = metrics.average(time, wave["v(xldo.rail_tap)"], fb_start, fb_stop)
+    # The tap's settled value is its mean over the second half of the fb step,
+    # while the rail gate is open and the tap carries no load. The divider is
+    # switched on with the test sequence, so the first half is left to it. The
+    # half step holds several pump bursts, so their sawtooth averages out.
+    settled = metrics.average(time, wave["v(xldo.rail_tap)"], 0.5 * (fb_start + fb_stop), fb_stop)
     if settled <= 0:
         raise MeasureError(f"the rail tap reads {settled:g} V")
 

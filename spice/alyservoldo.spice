@@ -9,9 +9,9 @@
 xbias vin vss vref en enable enable_b ib_ea ib_servo ib_pump ib_clamp ldo_bias
 xea vin vss vout vref enable ib_ea vb vset ea_high fb_tap ldo_ea
 xservo vin vss vref vpump vout enable ib_servo vb vset ea_high rail_ok vg started started_n rst_n ldo_servo
-xpump vin vss vout vref clk enable ib_pump vpump rail_ok rail_high rail_tap ldo_pump
+xpump vin vss vout vref clk enable ib_pump vpump rail_ok rail_high rail_tap test ldo_pump
 xcore vin vss vout vg vb isns ib_clamp enable ldo_core
-xmux vout vss atest fb_tap rail_tap isns sel0 sel1 started_n ldo_mux
+xmux vout vss atest fb_tap rail_tap isns sel0 sel1 started_n test ldo_mux
 
 * sequencer inputs, buffered on vout
 xbuf_clk clk vss vss vout vout clk_l sky130_fd_sc_hd__buf_2

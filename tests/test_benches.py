@@ -549,10 +549,13 @@ def test_rail_tap_error_over_the_last_clock(run, precharge):
     tau = 3.7e-6
     write_rail_tap(run, precharge, tau)
     figures = rail_tap.measure(run)
+    # the tap's sawtooth over the second half of the fb step, 10 to 18 us
+    half = np.linspace(10e-6, 18e-6, 8001)
+    settled = np.mean(0.9 + 0.004 * (((half / 2.5e-6) % 1) - 0.5))
     # the mean of the exponential tail over the step's last 0.5 us
     tail = (precharge - 0.9) * tau / 0.5e-6 * (np.exp(-15.5e-6 / tau) - np.exp(-16e-6 / tau))
-    assert figures["error_mv"] == pytest.approx(1e3 * tail, rel=0.02)
-    assert figures["tap_v"] == pytest.approx(0.9, abs=1e-4)
+    assert figures["error_mv"] == pytest.approx(1e3 * (tail + 0.9 - settled), rel=0.02)
+    assert figures["tap_v"] == pytest.approx(settled, abs=1e-5)
     assert figures["settle_us"] == pytest.approx(1e6 * tau * np.log(0.3 / 0.009), abs=0.05)
 
 
