@@ -85,7 +85,7 @@ release: build
 
 recovery: build
 	@mkdir -p build/recovery
-	signoff sim $(RECORDS) -j $(JOBS) recovery_step recovery_start --corner tt --samples 0 --out build/recovery/runs > build/recovery/recovery.log 2>&1 || true
+	signoff sim $(RECORDS) -j $(JOBS) recovery_step recovery_start --corner tt,ss_hot,ss_cold --samples 0 --out build/recovery/runs > build/recovery/recovery.log 2>&1 || true
 	@grep -h -E '^recovery_' build/recovery/recovery.log | cut -c1-240
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/recovery/recovery.log
 
