@@ -48,9 +48,9 @@ xldo vin vss vref vout en clk tm_start tm_count7 tm_count6 tm_count5 tm_count4
 | ldo_bias | xschem | en receiver and deglitch, VIN lock-out, constant-gm reference with its start-up, switched bias sinks |
 | ldo_ea | xschem | divider, folded-cascode error amplifier, native follower, vset replica, ea_high detector, 200 kOhm fb tap |
 | ldo_servo | xschem | servo amplifier on VPUMP, start path, ea_low detector and gate pull-down with its floor, started latch, VOUT comparator, rst_n |
-| ldo_pump | xschem | clock receiver, offset reference, skip comparator, drivers, cross-coupled stage, rail_ok latch and timer, VPUMP/5 tap |
+| ldo_pump | xschem | clock receiver, offset reference, skip comparator, drivers, cross-coupled stage, rail_ok latch and timer, VPUMP/5 test tap connected only in a test sequence |
 | ldo_core | xschem and layout | pass array of 999 fingers with the sense finger, clamp amplifier, C_off (doc/core.md) |
-| ldo_mux | xschem | select decode, fb and rail T-switches, sense gate, isns load, select hold |
+| ldo_mux | xschem | select decode, test decode for the rail test divider, fb and rail T-switches, sense gate, isns load, select hold |
 | alyservoldo | SPICE | top level (spice/alyservoldo.spice) with the sequencer rtl/ldo_seq.sv between sky130_fd_sc_hd buffers |
 
 ## Results
@@ -134,7 +134,7 @@ make test    # pytest on the measurement scripts, then signoff run on every conf
 | core-rc | the core's on-resistance with Magic's resistance extraction (doc/core.md) |
 | crossings | function at 0 and 50 mA, undershoot and start-up at the six crossings of doc/crossings.md |
 | release | load release with 10 us and 1 ms gaps at ss_hot and a warm restart at ss_cold (doc/records.md) |
-| recovery | time to within 0.2% after a 1 to 50 mA step and after start-up at tt (doc/records.md) |
+| recovery | time to within 0.2% after a 1 to 50 mA step and after start-up at tt, ss_hot and ss_cold (doc/records.md) |
 | clock_stop | clk held low for 100 us at 50 mA, tt and ss_cold (doc/records.md) |
 | test | pytest, then `signoff run` on every configuration in signoff/ |
 | model, seq | not built yet, listed in signoff/pending |
@@ -143,7 +143,7 @@ The records use records/alyservoldo.toml, which adds their benches and the cross
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from initial conditions and then corrects C_off's charge with alterparam and reset (benches/settle.ctl). A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The mux bench alone simulates one cell, ldo_mux, at DC.
+Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from initial conditions and then corrects C_off's charge with alterparam and reset (benches/settle.ctl). A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 12 us where the bench runs at 10 mA or more, and 40 us at lighter loads, where the loop's crossover is near 1 kHz. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
 
 The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each correction pass needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V. Verilator starts every flop at zero and ngspice's shim passes no seed, so the benches cannot start the flops at random values.
 
