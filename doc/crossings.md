@@ -24,4 +24,11 @@ Every figure comes from one `make crossings` run on the circuit of commit 59be5c
 | sf | 0.006 / 0.003% | 21.0 mV | 36.7 / 44.3 us | 0.7 mV | 5.020 / 5.011 V |
 | fs | 0.005 / 0.004% | 21.4 mV | 39.8 / 47.2 us | 0.8 mV | 5.001 / 5.000 V |
 
-Every row is met at every crossing except the pump stress, which reaches 5.737 V at ss_cold_high and 50 mA and 5.696 V at ff_cold_passives_high with no load, against 5.5 V. It misses at ff_cold in the sign-off run as well, and stands in signoff/pending as the vpump_stress row. Both misses are at VIN 3.6 V, during start-up. The bias oscillation of T3 belongs to the ss_cold_high crossing, and the sign-off run judges it there through the bias_hv rows (ss_cold at VIN 3.6 V). These runs did not read vb's ripple.
+Every row was met at every crossing in that run except the pump stress, which read 5.737 V at ss_cold_high and 50 mA and 5.696 V at ff_cold_passives_high with no load, against 5.5 V. Those peaks were numerical: the trapezoidal rule let the pump's phase latch ring and flip twice within a few nanoseconds (doc/failures.md). The start-up bench now integrates with Gear's rule, and `signoff sim` of it at the two crossings, on the circuit of commit 19553d2 with the rail test divider connected only in a test sequence, read the figures below.
+
+| Crossing | Start-up, 0 / 50 mA | Highest select | Pump peak, 0 / 50 mA |
+|---|---|---|---|
+| ss_cold_high | 56.5 / 67.5 us | 0.3 mV | 5.338 / 5.331 V |
+| ff_cold_passives_high | 49.2 / 60.8 us | 0.3 mV | 5.298 / 5.330 V |
+
+The pump stress is then met at both crossings. The other crossings were not rerun. The bias oscillation of T3 belongs to the ss_cold_high crossing, and the sign-off run judges it there through the bias_hv rows (ss_cold at VIN 3.6 V). These runs did not read vb's ripple.
