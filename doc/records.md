@@ -30,7 +30,13 @@ The recovery benches measure the time until VOUT stays within 0.2% of its final 
 | Case | Corner | Final VOUT | Time to within 0.2% |
 |---|---|---|---|
 | 1 to 50 mA step | tt | 1.8001 V | 88.3 us |
+| 1 to 50 mA step | ss_hot | 1.8002 V | 347.8 us |
+| 1 to 50 mA step | ss_cold | 1.7999 V | 10.5 us |
 | start-up at 50 mA | tt | 1.8000 V | 121.4 us |
+| start-up at 50 mA | ss_hot | 1.8001 V | 372.4 us |
+| start-up at 50 mA | ss_cold | 1.7998 V | 102.4 us |
+
+The tt rows come from `make recovery` on the circuit of commit 59be5cd, and the ss_hot and ss_cold rows from `signoff sim` of the same benches on the circuit of commit 19553d2 (schematic, with ldo_core from its extraction). At ss_hot the start path lets go with VOUT a few millivolts low, and the servo alone closes the last 0.2% over about 300 us. The 2% rows are met long before that.
 
 ## Clock stop
 
