@@ -36,7 +36,7 @@ The recovery benches measure the time until VOUT stays within 0.2% of its final 
 | start-up at 50 mA | ss_hot | 1.8001 V | 372.4 us |
 | start-up at 50 mA | ss_cold | 1.7998 V | 102.4 us |
 
-The tt rows come from `make recovery` on the circuit of commit 59be5cd, and the ss_hot and ss_cold rows from `signoff sim` of the same benches on the circuit of commit 19553d2 (schematic, with ldo_core from its extraction). At ss_hot the start path lets go with VOUT a few millivolts low, and the servo alone closes the last 0.2% over about 300 us. The 2% rows are met long before that.
+The tt rows come from `make recovery` on the circuit of commit 59be5cd, and the ss_hot and ss_cold rows from `signoff sim` of the same benches on the circuit of commit 19553d2 (schematic, with ldo_core from its extraction). At ss_hot VOUT takes about 350 us in both cases to come within 0.2% (3.6 mV), against the servo's time constant of hundreds of microseconds. These waveforms were not examined further. The 2% rows are met long before that.
 
 ## Clock stop
 
