@@ -115,14 +115,34 @@ core: build
 	@grep -h -E '^row' build/core/core.log build/core/mc.log
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/core/core.log build/core/mc.log
 
-# case C3: the array's on-resistance with Magic's resistance extraction of the straps, beside the capacitance-only run
-core-rc: build
-	@mkdir -p build/core_rc
-	sed 's/^\[library\]/[[cell]]\nname = "ldo_core"\nparasitics = "rc"\n\n[library]/' signoff/ldo_core.toml > build/core_rc/ldo_core_rc.toml
-	signoff sim build/core_rc/ldo_core_rc.toml core --corner tt,ss_hot --out build/core_rc/rc > build/core_rc/rc.log 2>&1 || true
-	signoff sim signoff/ldo_core.toml core --corner tt,ss_hot --out build/core_rc/c > build/core_rc/c.log 2>&1 || true
-	@grep -h -E '^core ' build/core_rc/rc.log build/core_rc/c.log
-	@! grep -l -E 'not measured|SIGNOFF ERROR' build/core_rc/rc.log build/core_rc/c.log
+# case C3: the core's decks on its resistance extraction beside the capacitance-only one,
+# and the whole regulator's dropout and sense at their worst corners, each with its CPU time
+CORE_RC := build/core_rc
+CORE_TIME := /usr/bin/time -f '%U %S'
+
+$(CORE_RC)/extracted/ldo_core.spice: build/layout/ldo_core.gds signoff/ldo_core.toml
+	@mkdir -p $(CORE_RC)
+	sed 's/^\[library\]/[[cell]]\nname = "ldo_core"\nparasitics = "rc"\n\n[library]/' signoff/ldo_core.toml > $(CORE_RC)/ldo_core_rc.toml
+	$(CORE_TIME) -o $(CORE_RC)/extract.time signoff extract $(CORE_RC)/ldo_core_rc.toml ldo_core --out $(CORE_RC)/extract --to $(CORE_RC)/extracted > $(CORE_RC)/extract.log 2>&1
+	test -s $@
+
+core-rc: build $(CORE_RC)/extracted/ldo_core.spice
+	{ cat signoff/ldo_core.toml; printf '\n[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 2.7\ntemp = -40\nres = "high"\ncap = "high"\nparams = {vlogic = 1.62}\n'; \
+	  printf '\n[[bench]]\nname = "core_sense"\ndeck = "benches/core_sense.sp"\n\n[[bench]]\nname = "core_dropout"\ndeck = "benches/core_dropout.sp"\n'; } > $(CORE_RC)/ldo_core_cx.toml
+	{ cat $(CORE_RC)/ldo_core_cx.toml; printf '\n[[cell]]\nname = "ldo_core"\nextracted = "$(CORE_RC)/extracted/ldo_core.spice"\n'; } > $(CORE_RC)/ldo_core_rcx.toml
+	rm -rf $(CORE_RC)/rc $(CORE_RC)/c && mkdir -p $(CORE_RC)/rc $(CORE_RC)/c
+	for config in rc c; do \
+	  $(CORE_TIME) -o $(CORE_RC)/$$config/core.time signoff sim $(CORE_RC)/ldo_core_$${config}x.toml core --corner tt,ss_hot --out $(CORE_RC)/$$config/core > $(CORE_RC)/$$config/core.log 2>&1; \
+	  $(CORE_TIME) -o $(CORE_RC)/$$config/sense.time signoff sim $(CORE_RC)/ldo_core_$${config}x.toml core_sense --corner ss_cold --out $(CORE_RC)/$$config/sense > $(CORE_RC)/$$config/sense.log 2>&1; \
+	  $(CORE_TIME) -o $(CORE_RC)/$$config/dropout.time signoff sim $(CORE_RC)/ldo_core_$${config}x.toml core_dropout --corner ss_hot --out $(CORE_RC)/$$config/dropout > $(CORE_RC)/$$config/dropout.log 2>&1; \
+	done || true
+	$(CORE_TIME) -o $(CORE_RC)/dropout.time signoff sim $(CONFIG) dropout --corner ss_hot --samples 0 --out $(CORE_RC)/dropout > $(CORE_RC)/dropout.log 2>&1 || true
+	$(CORE_TIME) -o $(CORE_RC)/sense.time signoff sim $(CONFIG) mismatch --corner ss_cold --samples 0 --out $(CORE_RC)/sense > $(CORE_RC)/sense.log 2>&1 || true
+	@grep -H -E '^core' $(CORE_RC)/rc/*.log $(CORE_RC)/c/*.log | cut -c1-240
+	@grep -h -o -E '^(dropout|mismatch) [a-z_]+|(dropout_mv|sense_error_[0-9]+ma_pct)=[^,]+' $(CORE_RC)/dropout.log $(CORE_RC)/sense.log
+	@grep -H . $(CORE_RC)/*.time $(CORE_RC)/rc/*.time $(CORE_RC)/c/*.time
+	@for log in $(CORE_RC)/rc/*.log $(CORE_RC)/c/*.log; do grep -q -E '^core[a-z_]* [a-z_]+: [a-z0-9_]+=' $$log || { echo "no figures in $$log"; exit 1; }; done
+	@! grep -l -E 'not measured|SIGNOFF ERROR|exited with|exit code' $(CORE_RC)/rc/*.log $(CORE_RC)/c/*.log $(CORE_RC)/dropout.log $(CORE_RC)/sense.log
 
 doc/ldo_core.png: build/layout/ldo_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

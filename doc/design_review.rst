@@ -215,11 +215,14 @@ Cases of the second review
        dropout and the sense rows read better than silicon.
      - Straps on metal4 and metal5 plates, 0.187 Ohm to the farthest finger
        by the layout script's squares.
-     - on-resistance of the drawn core with and without Magic's resistance
-       extraction (doc/core.md, make core-rc). Dropout and the sense rows were
-       not rerun on the resistance extraction.
-     - straps 0.155 Ohm at tt and 0.157 Ohm at ss_hot, recorded; the benches'
-       core netlist is capacitance only, open, listed
+     - make core-rc: the core's on-resistance, dropout headroom (core_dropout,
+       ss_hot) and sense error (core_sense, ss_cold) with and without Magic's
+       resistance extraction, beside the whole regulator's dropout and sense
+       benches on the capacitance-only core (doc/core.md). The whole
+       regulator on the resistance extraction is out of reach in CPU time.
+     - straps 0.155 Ohm at tt, 7.6 mV of dropout at ss_hot, -0.50% and -0.32%
+       of sense error at ss_cold, each under a tenth of its row's margin,
+       recorded; the benches' core netlist is capacitance only, open, listed
    * - C4
      - Benches that force vb to vset never see the servo's own offset, and a
        dead servo could pass.

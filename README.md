@@ -131,7 +131,7 @@ make test    # pytest on the measurement scripts, then signoff run on every conf
 | corners | every bench at every corner, logs in build/corners |
 | mc | the mismatch bench with 16 fixed-seed samples at every corner |
 | core | signs off ldo_core alone, then reruns dropout, undershoot, ripple and the mismatch bench at tt on its extraction |
-| core-rc | the core's on-resistance with Magic's resistance extraction (doc/core.md) |
+| core-rc | the core's on-resistance, dropout headroom and sense error on Magic's resistance extraction beside the capacitance-only one, and the whole regulator's dropout and sense at their worst corners (doc/core.md) |
 | crossings | function at 0 and 50 mA, undershoot and start-up at the six crossings of doc/crossings.md |
 | release | load release with 10 us and 1 ms gaps at ss_hot and a warm restart at ss_cold (doc/records.md) |
 | recovery | time to within 0.2% after a 1 to 50 mA step and after start-up at tt (doc/records.md) |

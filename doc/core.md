@@ -96,11 +96,46 @@ The schematic gave 94 mV, 24.6 mV and 0.0029 mV at tt and 131 mV at ss_hot (READ
 
 ## Case C3: resistance of the straps
 
-Magic's resistance extraction of the whole regulator's core (`parasitics = "rc"`, in a copy of signoff/alyservoldo.toml under build/) took 19 minutes and gave 137,574 resistors in the netlist that signoff simulates. The dropout bench at ss_hot on that netlist had not finished after 6 CPU-minutes and was stopped. The straps were measured instead with the core's own on-resistance deck (benches/core_ron.sp), run by `make core-rc` on the core alone with and without the resistance extraction.
+The whole regulator's benches simulate the core's capacitance-only extraction. The straps are measured on Magic's resistance extraction (signoff's `parasitics = "rc"`), in copies of the configurations that `make core-rc` writes under build/core_rc, outside CI.
 
-| Corner | Capacitance only (Ohm) | With resistance (Ohm) | Straps (Ohm) | At 50 mA (mV) |
+### Whole regulator on the resistance extraction
+
+This run was attempted and is out of reach. In a copy of signoff/alyservoldo.toml with `parasitics = "rc"` on ldo_core, signoff's extraction took 1,565 CPU-s and gave 137,574 resistors, with every finger on its own line. The quiescent bench at tt on that netlist, solved with KLU, took about 7 minutes for its operating point, and the 1 us probe that follows had not finished 17 CPU-minutes later. The run was stopped after 1,506 CPU-s. The dropout bench simulates about 300 us and the sense bench 60 to 100 us, so neither was run on this netlist, and the 16 mismatch samples were not run either.
+
+Magic's own ways to cut the netlist do not help. Extracting resistance only on vin and vout (`extresist include`) with the wells and tap contacts left out (`extresist skip`) still gave 430,515 resistors before any reduction, in 1,191 CPU-s. Magic's threshold merges the smallest resistors first, and the plates' segments (0.01 to 0.1 Ohm) are far smaller than the fingers' contacts and vias (1 to 600 Ohm each), so any threshold that thins out the netlist shorts the straps first. In Magic's source the tolerance scales against a net's device resistance, which is taken as zero on a net driven from a port, as vin and vout are, so it leaves them whole. Neither threshold nor tolerance was run, and no cut netlist was simulated.
+
+### The core's decks on the resistance extraction
+
+`make core-rc` runs three decks on the core alone, each on signoff's capacitance-only extraction and on its resistance extraction from a copy of signoff/ldo_core.toml (120,441 resistors, about 130 s to extract). The two operating-point decks solve with KLU.
+
+| Deck | Operating point |
+|---|---|
+| core (benches/core_ron.sp) | VIN 2.05 V, VOUT 1.8 V, gate at 3.65 V, on-resistance |
+| core_sense (benches/core_sense.sp) | VIN 2.7 V, VOUT 1.8 V, gate set by a fixture loop for 50 and 20 mA, sense line at 1 V, error of the sense current against load/1000 |
+| core_dropout (benches/core_dropout.sp) | VOUT 1.764 V (2% low), gate at VIN + 1.61 V, VIN set by a fixture loop for 50 mA, VIN over VOUT |
+
+The gate of core_dropout sits where the whole regulator's dropout run at ss_hot leaves it at the 2% point (pump offset 1.593 V, gate 17 mV above the rail).
+
+| Deck | Corner | Capacitance only | With resistance | Straps | CPU, C / RC (s) |
+|---|---|---|---|---|---|
+| core, on-resistance (Ohm) | tt | 2.197 | 2.352 | 0.155 | 39 / 236, both corners |
+| core, on-resistance (Ohm) | ss_hot | 3.185 | 3.341 | 0.157 | the same runs |
+| core_dropout, VIN over VOUT at 50 mA (mV) | ss_hot | 160.36 | 167.93 | 7.57 | 36 / 46 |
+| core_sense, error at 50 mA (%) | ss_cold | -1.07 | -1.58 | -0.50 | 36 / 95, both loads |
+| core_sense, error at 20 mA (%) | ss_cold | -1.20 | -1.52 | -0.32 | the same run |
+
+The same target runs the whole regulator's benches at the same corners on the capacitance-only core, without mismatch.
+
+| Bench | Figure | Corner | Run | CPU (s) |
 |---|---|---|---|---|
-| tt | 2.197 | 2.352 | 0.155 | 7.7 |
-| ss_hot | 3.185 | 3.341 | 0.157 | 7.8 |
+| dropout | 158.8 mV | ss_hot | `signoff sim signoff/alyservoldo.toml dropout --corner ss_hot --samples 0` | 210 |
+| mismatch, sense error at 50 mA | 1.07% | ss_cold | `signoff sim signoff/alyservoldo.toml mismatch --corner ss_cold --samples 0` | 75 |
+| mismatch, sense error at 20 mA | -0.98% | ss_cold | the same run | |
 
-The same deck run by hand on the whole regulator's resistance extraction gave 2.352 Ohm at tt and 3.348 Ohm at ss_hot. The straps take about 0.16 Ohm, under the 0.4 Ohm budget and close to the script's 0.187 Ohm to the farthest finger. Added to the capacitance-only dropout at ss_hot (130.3 mV), they give an estimate of about 138 mV, not a simulated figure. The row's margin there is 119.7 mV, and 7.8 mV is under a tenth of it, so the straps were not widened.
+The CPU times are user time of each `signoff sim` command, read by `make core-rc`. The core runs on the capacitance-only extraction include about 30 s in which signoff extracts the layout.
+
+### Result
+
+The core_dropout deck reads 160.4 mV on the capacitance-only core against 158.8 mV from the whole regulator's bench, so it stands close to the bench. The straps add 7.6 mV at ss_hot, which gives an estimate of about 166 mV for the dropout row there. That is not a simulated figure of the whole regulator. The row's margin at ss_hot is 91.2 mV, and 7.6 mV is under a tenth of it.
+
+The straps move the sense error by -0.50% at 50 mA and -0.32% at 20 mA at ss_cold, both without mismatch. The Kelvin point at the array's centre sits above the average finger's source on the vout plate, so the sense finger gets less gate drive than the average pass finger and reads low. The 3-sigma rows at ss_cold read -6.9 to 9.2% at 50 mA and -12.2 to 11.9% at 20 mA on the capacitance-only core (README), margins of 5.8% and 17.8%. Both shifts are under a tenth of these, and they move the 50 mA figures away from the nearer limit. The 3-sigma rows themselves were not rerun on the resistance extraction. The straps were not widened.

@@ -90,6 +90,10 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Merged fingers lost their mismatch scaling.** Magic writes a merged device as M=999, while the kit divides a device's threshold mismatch by the square root of its mult parameter, so the merged array would have drawn one finger's mismatch for all 999. Fix: the build adds mult equal to M on every merged line.
 
+**Resistance extraction too large for the whole regulator.** With signoff's resistance extraction of the core (137,574 resistors, every finger on its own line), the quiescent bench at tt took about 7 minutes for its operating point, and its first 1 us of transient had not finished 17 CPU-minutes later. Extracting resistance only on vin and vout with the wells and tap contacts left out still gave 430,515 resistors, and Magic's threshold merges the smallest resistors first, so any threshold that thins out the fingers' contacts and vias (1 to 600 Ohm each) shorts the plates' 0.01 to 0.1 Ohm segments before them. Fix: the straps are measured on the core alone by operating-point decks (core_sense, core_dropout), and their shifts are set beside the whole regulator's capacitance-only figures.
+
+**Operating point stalled on the resistance extraction.** The core_sense deck with ngspice's default sparse solver had not reached its first operating point after 9 CPU-minutes on the resistance extraction. Fix: the core's own decks solve with KLU, which took 105 CPU-s for both loads.
+
 ## Pump, lock-out and power-on path (second circuit)
 
 **Pump offset lost at low VIN.** The offset reference had a PMOS pair and tail at the 1.2 V reference, and its native sink drained the rail tap at VIN/2, which falls below the 1.2 V source below VIN 2.4 V. VPUMP - VIN fell to 1.35 V at VIN 1.95 V (ss_hot). Fix: an NMOS pair with its tail to vss, and both comparator taps moved to three quarters of their rails (4 over 12 units on VPUMP with the same 0.5 uA sink), so the sink keeps 0.15 V across it at VIN 1.8 V and the skip comparator's tail works there too. The dropout staircase at tt then read VPUMP - VIN of 1.59 to 1.61 V from 2.15 V down to 1.8 V.
