@@ -9,12 +9,10 @@ without the fix, how serious it is, the fix that the circuit carries, the
 bench or run that covers it, and its status.
 
 Unless a record is named, the status comes from the sign-off run that
-``.ci/run`` made on a clean clone of commit 59be5cd (``signoff run`` on
+``.ci/run`` made on a clean clone of commit 23f39e6 (``signoff run`` on
 signoff/alyservoldo.toml and signoff/ldo_core.toml), at tt, ss_hot, ss_cold and
 ff_cold with 16 mismatch samples at each. ldo_core is simulated from its
 drawn layout (capacitance only), and the other cells from their schematics.
-The pump stress figure comes from the startup bench at ff_cold on the next
-commit, whose 182 us record shows the flying-node spike.
 Records outside CI are in doc/records.md and doc/crossings.md.
 
 Findings of the first review
@@ -141,8 +139,8 @@ Findings of the first review
      - minor
      - The skip comparator decides each half cycle, C_res 400 pF.
      - row vpump_stress, VPUMP and both flying nodes from enable at ff_cold.
-     - missed, 5.655 to 5.700 V at
-       ff_cold, listed
+     - met, 5.296 V at ff_cold (Gear's
+       rule, doc/failures.md)
    * - M2
      - A 100 ns low pulse on en restarts the regulator.
      - minor
@@ -263,8 +261,8 @@ Findings of the review of the first circuit
      - dropout bench from 15 us plateaus, a hold run from below at the 2%
        point, row dropout_pump_settled (VPUMP - VIN within 20 mV of its held
        value).
-     - dropout met (158.8 mV at ss_hot);
-       settled-rail check missed at ff_cold (20.7 mV), listed
+     - dropout met (158.4 mV at ss_hot);
+       settled-rail check missed at ss_cold (37.0 mV), listed
    * - T2
      - With VIN ramped and en high, the latches set at VIN 1.25 V and rst_n was
        released with VOUT at 1.0 V.
@@ -304,9 +302,10 @@ Findings of the review of the first circuit
        about 1 ms after start-up and large steps.
      - minor
      - Start path released 0.1 V above vset, at 8 uA.
-     - make recovery, time to within 0.2% at tt (doc/records.md).
-     - 88.3 us after the 1 to 50 mA step, 121.4 us after start-up at 50 mA;
-       not run at the slow corners, listed
+     - make recovery, time to within 0.2% at tt, ss_hot and ss_cold
+       (doc/records.md).
+     - 88.3, 347.8 and 10.5 us after the 1 to 50 mA step, 121.4, 372.4 and
+       102.4 us after start-up at 50 mA
    * - T7
      - Re-enabled 20 us after en fell at 50 mA and ss_cold, VOUT fell to
        0.37 V and settled in 139 us.
@@ -320,8 +319,8 @@ Findings of the review of the first circuit
      - minor
      - None needed.
      - row vpump_stress at ff_cold, and the crossings.
-     - missed, as M1, and 5.737 V at the
-       ss_cold_high crossing, listed
+     - met, as M1, and 5.338 V at the
+       ss_cold_high crossing (doc/crossings.md)
    * - T9
      - A 100 us clock stop does not need the clock-loss detector of R6.
      - minor

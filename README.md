@@ -55,44 +55,45 @@ xldo vin vss vref vout en clk tm_start tm_count7 tm_count6 tm_count5 tm_count4
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 59be5cd with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). That commit's start-up record was 165 us, and the next commit restored 182 us, so the pump stress row below comes from two `signoff sim` runs of the startup bench on the later deck (5.700 V at 50 mA from the working tree, 5.655 V at no load from a fresh clone). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 23f39e6 with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest its limit.
 
 | Row | Limit | Worst figure | At | Netlist |
 |---|---|---|---|---|
 | VOUT error at 0, 10 and 50 mA (function_typ) | at most 2% | 0.0061% | tt, 10 mA | core extracted |
 | VOUT error at 0, 10 and 50 mA (function) | at most 2% | 0.0175% | ss_hot, no load | core extracted |
-| Dropout at 50 mA | at most 250 mV | 158.8 mV | ss_hot | core extracted |
+| Dropout at 50 mA | at most 250 mV | 158.4 mV | ss_hot | core extracted |
 | Undershoot, 1 to 50 mA in 1 us | at most 80 mV | 30.2 mV | ss_hot | core extracted |
-| VOUT at 10 mA, mean plus or minus 3 sigma | 1.7784 to 1.8216 V | 1.7896 to 1.8108 V | ss_hot | core extracted |
-| Sense error at 50 mA, mean plus or minus 3 sigma | within 15% | -6.9 to 9.2% | ss_cold | core extracted |
-| Sense error at 20 mA, mean plus or minus 3 sigma | within 30% | -12.2 to 11.9% | ss_cold | core extracted |
-| Pump ripple on VOUT at 50 mA | at most 2 mV pp | 0.0050 mV pp | ff_cold | core extracted |
-| Quiescent current at no load | at most 250 uA | 121.6 uA | tt | core extracted |
+| VOUT at 10 mA, mean plus or minus 3 sigma | 1.7784 to 1.8216 V | 1.8108 V | ss_hot | core extracted |
+| Sense error at 50 mA, mean plus or minus 3 sigma | within 15% | 7.5% | | core extracted |
+| Sense error at 20 mA, mean plus or minus 3 sigma | within 30% | 9.7% | | core extracted |
+| Pump ripple on VOUT at 50 mA | at most 2 mV pp | 0.0047 mV pp | | core extracted |
+| Quiescent current at no load | at most 250 uA | 117.5 uA | tt | core extracted |
 | Peak ratio, 0.1 to 1 mA steps | at most 0.25 | 0.079 | ss_cold | core extracted |
 | Peak ratio, 49 to 50 mA steps | at most 0.25 | 0 (no opposite peak) | every corner | core extracted |
 | Peak ratio of the sense current | at most 0.25 | 0.103 | ff_cold | core extracted |
-| Start-up to within 2% | at most 150 us | 85.8 us | ss_cold, 50 mA | core extracted |
+| Start-up to within 2% | at most 150 us | 85.5 us | | core extracted |
 | Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.2 dB | tt | core extracted |
 | Model undershoot, logic bench, reset test, flow | | not built | | |
 
-"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us.
+"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| select_startup, highest select from en | at most 0.3 V | 0.0008 V | ff_cold, no load |
+| select_startup, highest select from en | at most 0.3 V | 0.0003 V | |
 | fb_step_ratio | at most 0.25 | 0 | tt and ss_hot |
 | fb_stray_force | at most 20 mV | 19.8 mV | ss_hot |
 | mux_fb_leak and mux_rail_leak | within 10 nA | -0.14 nA | ff_cold at 125 C |
 | mux_fb_gate and mux_rail_gate | at most 50 kOhm | 42.1 kOhm | ss_cold |
-| dropout_pump_settled | within 20 mV | **20.7 mV** | ff_cold |
+| rail_tap_settling, ATEST at the end of the rail step | within 5 mV | 1.48 mV | ss_hot |
+| dropout_pump_settled | within 20 mV | **37.0 mV** | ss_cold |
 | dropout_exit | at most 1.85 V | 1.806 V | ss_cold |
 | vb_ceiling | at least 0.3 V | 1.43 V | ss_cold |
-| vpump_stress | at most 5.5 V | **5.655 to 5.700 V** | ff_cold |
-| powerup_settle | at most 150 us | 67.2 us | ss_cold |
+| vpump_stress | at most 5.5 V | 5.296 V | ff_cold |
+| powerup_settle | at most 150 us | 66.6 us | |
 | powerup_reset, VOUT at rst_n's release | at least 0.9 | 0.960 | tt |
-| powerup_select | at most 0.3 V | 0.044 V | ss_cold |
+| powerup_select | at most 0.3 V | 0.037 V | |
 | bias_hv_ring, vb at ss_cold and 3.6 V | at most 5 mV pp | 0.27 mV pp | ss_cold, 3.6 V |
 | bias_hv_function | at most 2% | 0.003% | ss_cold, 3.6 V |
 | weak_pump_never, tm_fail against VOUT | at least 0.9 | 1.016 | tt |
@@ -102,7 +103,7 @@ The project's own rows, from the same run:
 
 fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT.
 
-Two own rows are missed and stand in signoff/pending with their figures: the settled-rail check of the dropout bench at ff_cold, and the pump stress at ff_cold, whose narrow flying-node spike also exceeds 5.5 V at two crossings. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance 3.19 Ohm at worst at ss_hot against 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row.
+One own row is missed and stands in signoff/pending with its figure and attempts: the settled-rail check of the dropout bench at ss_cold (37.0 mV against 20 mV). Since the rail test divider is connected only in a test sequence, VPUMP falls too slowly after each VIN step there. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance at worst at ss_hot under 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row.
 
 Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop and the recovery to 0.2%) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
 
@@ -149,33 +150,34 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not yet. `.ci/run` on a clean clone of commit 59be5cd took 3408 s of wall time and 20975 s (350 CPU-min) of user time, measured with /usr/bin/time around the whole script, on this 8-core machine. Other runs of this project (the crossings and the clock stop) shared the machine for about the first 35 minutes of it, so both figures are higher than CI alone would take. The limit is listed as ci_time in signoff/pending.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 23f39e6 took 1575 s of wall time and 11080 s (185 CPU-min) of user time plus 65 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else running. That includes the set-up, the build, pytest and both configurations, which `make test` runs side by side.
 
-The table gives each bench's runs in that sign-off, the correction passes a run took, the simulated time (a 1 us probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. With up to eleven ngspice processes on eight cores the wall times overstate the CPU time by about 10%. The mismatch bench is over a third of the total.
+The table gives each bench's runs in that sign-off, the correction passes a run took, the simulated time (a 1 us probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. The mismatch bench is over a third of the total.
 
 | Bench | Runs | Correction passes a run | Simulated (us) | Run time (s) | Run time per simulated us (s) |
 |---|---|---|---|---|---|
-| bias_hv | 1 | 1 to 1 | 61 | 95 | 1.55 |
-| clamp | 4 | 2 to 3 | 386 | 825 | 2.14 |
-| dropout | 4 | 2 to 2 | 1144 | 2786 | 2.44 |
-| fb_step | 2 | 1 to 2 | 170 | 381 | 2.24 |
-| function | 12 | 1 to 2 | 1012 | 1746 | 1.73 |
-| load_release | 4 | 1 to 2 | 736 | 1107 | 1.50 |
-| mismatch | 64 | 1 to 3 | 5060 | 8907 | 1.76 |
+| bias_hv | 1 | 1 to 1 | 61 | 50 | 0.82 |
+| clamp | 4 | 2 to 3 | 314 | 329 | 1.05 |
+| dropout | 4 | 2 to 2 | 940 | 1032 | 1.10 |
+| fb_step | 2 | 1 to 2 | 146 | 181 | 1.24 |
+| function | 12 | 1 to 2 | 620 | 669 | 1.08 |
+| load_release | 4 | 1 to 2 | 688 | 578 | 0.84 |
+| mismatch | 64 | 1 to 3 | 4096 | 4098 | 1.00 |
 | mux | 2 | none | 0 | 1 | - |
-| powerup | 2 | none | 600 | 974 | 1.62 |
-| psrr | 1 | 1 to 1 | 71 | 119 | 1.68 |
-| quiescent | 1 | 1 to 1 | 61 | 99 | 1.62 |
-| ripple | 4 | 1 to 2 | 204 | 382 | 1.87 |
-| stability_heavy | 4 | 1 to 2 | 236 | 425 | 1.80 |
-| stability_light | 4 | 1 to 2 | 544 | 773 | 1.42 |
-| startup | 8 | 1 to 2 | 1768 | 3071 | 1.74 |
-| undershoot | 4 | 1 to 2 | 244 | 509 | 2.08 |
-| weak_pump_never | 1 | none | 265 | 648 | 2.44 |
-| weak_pump_sag | 1 | 1 to 1 | 191 | 379 | 1.98 |
-| in all | 123 | | 12753 | 23227 | 1.82 |
+| powerup | 2 | none | 540 | 421 | 0.78 |
+| psrr | 1 | 1 to 1 | 63 | 55 | 0.87 |
+| quiescent | 1 | 1 to 1 | 61 | 52 | 0.86 |
+| rail_tap | 1 | 2 to 2 | 61 | 62 | 1.02 |
+| ripple | 4 | 1 to 2 | 156 | 162 | 1.04 |
+| stability_heavy | 4 | 1 to 2 | 188 | 244 | 1.30 |
+| stability_light | 4 | 1 to 2 | 544 | 450 | 0.83 |
+| startup | 8 | 1 to 2 | 1640 | 1820 | 1.11 |
+| undershoot | 4 | 1 to 2 | 244 | 238 | 0.97 |
+| weak_pump_never | 1 | none | 265 | 325 | 1.23 |
+| weak_pump_sag | 1 | 1 to 1 | 191 | 206 | 1.08 |
+| in all | 124 | | 10818 | 10972 | 1.01 |
 
-signoff/ldo_core.toml added about 4 minutes (DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault).
+signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault), run beside the main configuration.
 
 ## Layout of the repository
 

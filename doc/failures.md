@@ -108,7 +108,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Held rail not settled.** The hold run that gives the settled rail at the 2% point started the loop from the correction passes at 2.7 V, so the gate climbed from 3.05 to 3.44 V through the run and loaded the pump, which is weak at VIN 1.845 V. At ff_cold the held rail reached only 1.569 V above VIN, against the plateau's 1.590 V, and dropout_pump_settled read 20.7 mV against 20 mV. Fix: the hold run starts the loop where the staircase left it at the crossing, starts VPUMP 0.1 V below the plateau and lasts 30 us. It reads 1.576 V, and the row 12.5 mV.
 
-**Test divider on the pumped rail.** The VPUMP/5 test divider was connected whenever the regulator was enabled. With its units cut to 0.3 MOhm for the rail tap's settling, it drew 2.3 to 2.6 uA from VPUMP. In dropout at ff_cold the pump is near its strength at VIN 1.845 V, the held rail fell to 1.566 V above VIN, and dropout_pump_settled read 19.8 mV against 20 mV. Fix: the mux decodes a test signal from the selects, and a shifter in ldo_pump connects the divider only while a test sequence runs. The row then read -0.3 mV at ff_cold, and the quiescent current at tt fell from 124.7 to 117.4 uA.
+**Test divider on the pumped rail.** The VPUMP/5 test divider was connected whenever the regulator was enabled. With its units cut to 0.3 MOhm for the rail tap's settling, it drew 2.3 to 2.6 uA from VPUMP. In dropout at ff_cold the pump is near its strength at VIN 1.845 V, the held rail fell to 1.566 V above VIN, and dropout_pump_settled read 19.8 mV against 20 mV. Fix: the mux decodes a test signal from the selects, and a shifter in ldo_pump connects the divider only while a test sequence runs. The row then read -0.3 mV at ff_cold, and the quiescent current at tt fell from 124.7 to 117.4 uA. At ss_cold, though, VPUMP then rises about 20 mV after each VIN step and falls only 3 to 4 mV/us with so little load, and the sign-off run of commit 23f39e6 read 37.0 mV there. This is not fixed and stands in signoff/pending.
 
 **Lost measure limit after reset.** A `let` made before `reset` belongs to the old plot, so `meas ... when v(vout)=vout_limit` failed after the next transient. Fix: the limit is carried in a string variable.
 
