@@ -61,12 +61,15 @@ wrdata dropout.dat v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump) v(xldo.vb)
 
 * Settled rail at the plateau where VOUT first crosses the 2% line, again
 * from below. The loop starts where the staircase left it, because a gate
-* still climbing from its 2.7 V level loads the weak pump at this VIN.
+* still climbing from its 2.7 V level loads the weak pump at this VIN. The
+* state is read 1 us after the crossing, because VOUT can cross on the 0.2 us
+* edge into that plateau.
 meas tran drop_time when v(vout)=$vout_limit fall=1
-meas tran drop_supply find v(supply) at=drop_time
-meas tran drop_vout find v(vout) at=drop_time
-meas tran drop_vg find v(xldo.vg) at=drop_time
-meas tran drop_vb find v(xldo.vb) at=drop_time
+let hold_from = drop_time + 1u
+meas tran drop_supply find v(supply) at=$&hold_from
+meas tran drop_vout find v(vout) at=$&hold_from
+meas tran drop_vg find v(xldo.vg) at=$&hold_from
+meas tran drop_vb find v(xldo.vb) at=$&hold_from
 let hold_pump = drop_supply + 1.5
 alterparam first = $&drop_supply
 alterparam down_at = 1

@@ -108,9 +108,11 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Held rail not settled.** The hold run that gives the settled rail at the 2% point started the loop from the correction passes at 2.7 V, so the gate climbed from 3.05 to 3.44 V through the run and loaded the pump, which is weak at VIN 1.845 V. At ff_cold the held rail reached only 1.569 V above VIN, against the plateau's 1.590 V, and dropout_pump_settled read 20.7 mV against 20 mV. Fix: the hold run starts the loop where the staircase left it at the crossing, starts VPUMP 0.1 V below the plateau and lasts 30 us. It reads 1.576 V, and the row 12.5 mV.
 
-**Test divider on the pumped rail.** The VPUMP/5 test divider was connected whenever the regulator was enabled. With its units cut to 0.3 MOhm for the rail tap's settling, it drew 2.3 to 2.6 uA from VPUMP. In dropout at ff_cold the pump is near its strength at VIN 1.845 V, the held rail fell to 1.566 V above VIN, and dropout_pump_settled read 19.8 mV against 20 mV. Fix: the mux decodes a test signal from the selects, and a shifter in ldo_pump connects the divider only while a test sequence runs. The row then read -0.3 mV at ff_cold, and the quiescent current at tt fell from 124.7 to 117.4 uA. At ss_cold, though, VPUMP then rises about 20 mV after each VIN step and falls only 3 to 4 mV/us with so little load, and the sign-off run of commit 23f39e6 read 37.0 mV there. This is not fixed and stands in signoff/pending.
+**Test divider on the pumped rail.** The VPUMP/5 test divider was connected whenever the regulator was enabled. With its units cut to 0.3 MOhm for the rail tap's settling, it drew 2.3 to 2.6 uA from VPUMP. In dropout at ff_cold the pump is near its strength at VIN 1.845 V, the held rail fell to 1.566 V above VIN, and dropout_pump_settled read 19.8 mV against 20 mV. Fix: the mux decodes a test signal from the selects, and a shifter in ldo_pump connects the divider only while a test sequence runs. The row then read -0.3 mV at ff_cold, and the quiescent current at tt fell from 124.7 to 117.4 uA. At ss_cold, though, VPUMP then rises about 20 mV after each VIN step and falls only 3 to 4 mV/us with so little load, and the sign-off run of commit 23f39e6 read 37.0 mV there. Fix: a fixed 1 uA bleed from VPUMP to VIN (two 0.8 MOhm units across the 1.6 V offset), which the next entry completes.
 
 **Lost measure limit after reset.** A `let` made before `reset` belongs to the old plot, so `meas ... when v(vout)=vout_limit` failed after the next transient. Fix: the limit is carried in a string variable.
+
+**Bleed too strong, and a hold at no plateau.** A first bleed of 2 uA (one 0.8 MOhm unit) gave -0.7 mV at ss_cold but 16.5 mV at ff_cold, because at VIN 1.845 V the pump's output resistance of about 50 kOhm takes 50 mV of offset a microampere, and the held rail settles over about 20 us. With 1 uA the ff_cold run stopped in the measurement, because VOUT crossed the 2% line on the 0.2 us edge into the 1.825 V plateau and the hold run was held at 1.837 V, on no plateau. Fix: the bleed is 1 uA, and the bench reads the held VIN and the loop's state 1 us after the crossing. The dropout bench then reads -0.1 mV at tt, -0.6 mV at ss_hot, 1.3 mV at ss_cold and 8.0 mV at ff_cold, and the quiescent current at tt is 118.9 uA (signoff sim, core extracted).
 
 **Lock-out rising threshold high.** With eight equal units above the tap and eight below, the tap sat at 0.482 of VIN instead of one half, and the lock-out released at VIN 2.57 V (tt) and 2.60 V (ss), too close to the 2.7 V minimum. The cause in the resistor model was not traced. Fix: the five units that are shorted once VIN is good are L = 660 um, which gives a rising threshold of 2.42 V (tt), 2.45 V (ss_cold) and 2.46 V (ss_hot) and leaves the falling threshold at 1.64 to 1.65 V, in block runs of ldo_bias alone with VIN ramped at 30 mV/us.
 
