@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SEQUENCER := build/rtl/ldo_seq_cosim.so
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: build schematics typ corners mc release recovery test crossings clock_stop core core-rc model seq clean FORCE
+.PHONY: build schematics typ corners mc release recovery test crossings clock_stop core core-rc model seq seq-flow clean FORCE
 
 LAYOUTS := build/layout/ldo_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -153,7 +153,18 @@ core-rc: build $(CORE_RC)/extracted/ldo_core.spice
 doc/ldo_core.png: build/layout/ldo_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-model seq:
+seq: seq-flow
+
+seq-flow:
+	flow/run.sh build/flow
+
+build/flow/results/sky130hd/ldo_seq/base/6_final.gds: rtl/ldo_seq.sv flow/config.mk flow/constraint.sdc
+	flow/run.sh build/flow
+
+doc/ldo_seq.png: build/flow/results/sky130hd/ldo_seq/base/6_final.gds flow/plot.py
+	$(PYTHON_EXE) flow/plot.py $< $@
+
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:
