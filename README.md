@@ -73,7 +73,7 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone of c
 | Peak ratio of the sense current | at most 0.25 | 0.103 | ff_cold | core extracted |
 | Start-up to within 2% | at most 150 us | 85.5 us | | core extracted |
 | Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.2 dB | tt | core extracted |
-| Model undershoot, logic bench, reset test, flow | | not built | | |
+| Model undershoot, logic bench, reset test | | not built | | |
 
 "Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
 
@@ -103,6 +103,8 @@ The project's own rows, from the same run:
 
 fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT.
 
+The sequencer's flow rows were not part of that run. The flow bench alone met all five on the routed layout (doc/flow.md).
+
 One own row is missed and stands in signoff/pending with its figure and attempts: the settled-rail check of the dropout bench at ss_cold (37.0 mV against 20 mV). Since the rail test divider is connected only in a test sequence, VPUMP falls too slowly after each VIN step there. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance at worst at ss_hot under 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row.
 
 Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop and the recovery to 0.2%) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
@@ -117,7 +119,7 @@ The clock-loss detector was dropped, because VOUT moves by under 0.03 mV in a 10
 
 ## Set-up and use
 
-The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and KLayout for the sequencer's flow, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 ```
 make typ     # builds the netlists, the core layout and the sequencer, then runs every bench at tt (make -j8 typ runs them side by side)
@@ -138,7 +140,10 @@ make test    # pytest on the measurement scripts, then signoff run on every conf
 | recovery | time to within 0.2% after a 1 to 50 mA step and after start-up at tt, ss_hot and ss_cold (doc/records.md) |
 | clock_stop | clk held low for 100 us at 50 mA, tt and ss_cold (doc/records.md) |
 | test | pytest, then `signoff run` on every configuration in signoff/ |
-| model, seq | not built yet, listed in signoff/pending |
+| seq-flow | the sequencer through the stock OpenROAD flow into build/flow, then its slack and violations (doc/flow.md) |
+| seq | runs seq-flow. The sequencer's self-checking bench and reset test are not built yet, listed in signoff/pending |
+| doc/ldo_seq.png | the picture of the routed sequencer |
+| model | not built yet, listed in signoff/pending |
 
 The records use records/alyservoldo.toml, which adds their benches and the crossing corners to the sign-off configuration, so CI never runs them.
 
@@ -177,6 +182,8 @@ The table gives each bench's runs in that sign-off, the correction passes a run 
 | weak_pump_sag | 1 | 1 to 1 | 191 | 206 | 1.08 |
 | in all | 124 | | 10818 | 10972 | 1.01 |
 
+The flow bench was not in that run. Alone it took about 1.5 minutes of CPU (doc/flow.md).
+
 signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault), run beside the main configuration.
 
 ## Layout of the repository
@@ -187,9 +194,10 @@ signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LV
 | layout | the Magic script that draws ldo_core, its merged extraction, the finger count check and the layout picture |
 | spice | the hand-written top level |
 | rtl | the test sequencer and its co-simulation wrapper |
+| flow | the sequencer's flow configuration, constraints, run script and timing scripts |
 | benches | ngspice decks, the common fixture and the C_off correction |
 | measure | post scripts of the benches |
 | tests | pytest tests of the post scripts and the finger count, with written inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | records | the configuration of the runs kept outside CI |
-| doc | design review table, design failures, the core layout, the records and the crossings |
+| doc | design review table, design failures, the core layout, the sequencer's flow, the records and the crossings |
