@@ -34,9 +34,11 @@ module ldo_seq (
   logic step_done;
 
   // synchronisers
+  // start_sync resets high, so its reset value never reads as tm_start seen
+  // low while tm_start is held high through reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      start_sync <= 2'b00;
+      start_sync <= 2'b11;
       rail_sync  <= 2'b00;
     end else begin
       start_sync <= {start_sync[0], tm_start};
