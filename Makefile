@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SEQUENCER := build/rtl/ldo_seq_cosim.so
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: build schematics typ corners mc release recovery test crossings clock_stop core core-rc model seq clean FORCE
+.PHONY: build schematics typ corners mc release recovery test crossings clock_stop core core-rc model seq seq-logic clean FORCE
 
 LAYOUTS := build/layout/ldo_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -153,8 +153,16 @@ core-rc: build $(CORE_RC)/extracted/ldo_core.spice
 doc/ldo_core.png: build/layout/ldo_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-model seq:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+seq: seq-logic
+
+# the sequencer's bench around the model and its reset test, in Icarus
+seq-logic:
+	@mkdir -p build/seq/logic
+	SIGNOFF_DIR=build/seq/logic sh tests/logic/run.sh > build/seq/logic/run.log 2>&1; status=$$?; grep -E '^(FAIL|[a-z_]+:|[a-z_]+ = )' build/seq/logic/run.log; exit $$status
+	@! grep -E '^(bench|reset)_failures = [1-9]' build/seq/logic/run.log > /dev/null
 
 clean:
 	rm -rf build

@@ -68,11 +68,13 @@ Findings of the first review
        asynchronous reset on every flop, selects decoded from two state bits,
        illegal states to idle, and the selects held low from VIN until
        started.
-     - rows select_startup (startup bench) and powerup_select. The Icarus run
-       from random flop contents belongs to the logic bench, which is not
-       built yet.
+     - rows select_startup (startup bench) and powerup_select, and the
+       reset test, which starts every flop of the sequencer unknown in Icarus
+       rather than at random values.
      - met, 0.0008 V from en and 0.044 V
-       in power-up at most
+       in power-up at most, and
+       logic.reset_failures 0
+       (doc/logic.md)
    * - R5
      - fb's resistance with the tester's capacitance puts a pole near 1 MHz,
        and a stale 1 V force opens the loop.
@@ -156,9 +158,12 @@ Findings of the first review
    * - M4
      - tm_start held high through reset reads as an edge.
      - minor
-     - A test is armed only after tm_start is seen low.
-     - in the RTL, checked by the logic bench, which is not built yet.
-     - open, listed
+     - A test is armed only after tm_start is seen low, and the tm_start
+       synchroniser resets high so that its reset value never reads as low.
+     - logic bench, power-up with tm_start held high, and the reset test's
+       reset inside the fb step with tm_start high.
+     - met, logic.bench_failures 0 and
+       logic.reset_failures 0 (doc/logic.md)
    * - M5
      - 45 degrees of margin sits on the 25% peak-ratio row.
      - minor

@@ -1,0 +1,2 @@
+module alyservoldo;
+endmodule

@@ -73,7 +73,7 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone of c
 | Peak ratio of the sense current | at most 0.25 | 0.103 | ff_cold | core extracted |
 | Start-up to within 2% | at most 150 us | 85.5 us | | core extracted |
 | Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.2 dB | tt | core extracted |
-| Model undershoot, logic bench, reset test, flow | | not built | | |
+| Model undershoot, flow | | not built | | |
 
 "Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
 
@@ -105,6 +105,8 @@ fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA ou
 
 One own row is missed and stands in signoff/pending with its figure and attempts: the settled-rail check of the dropout bench at ss_cold (37.0 mV against 20 mV). Since the rail test divider is connected only in a test sequence, VPUMP falls too slowly after each VIN step there. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance at worst at ss_hot under 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row.
 
+The sequencer's bench and reset test came after that run. Run alone with `signoff sim` on the RTL and the real-number model, they read 0 for logic.bench_failures and 0 for logic.reset_failures (doc/logic.md).
+
 Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop and the recovery to 0.2%) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
 
 ## Deviations from the plan
@@ -117,7 +119,7 @@ The clock-loss detector was dropped, because VOUT moves by under 0.03 mV in a 10
 
 ## Set-up and use
 
-The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Icarus Verilog 13, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 ```
 make typ     # builds the netlists, the core layout and the sequencer, then runs every bench at tt (make -j8 typ runs them side by side)
@@ -138,7 +140,8 @@ make test    # pytest on the measurement scripts, then signoff run on every conf
 | recovery | time to within 0.2% after a 1 to 50 mA step and after start-up at tt, ss_hot and ss_cold (doc/records.md) |
 | clock_stop | clk held low for 100 us at 50 mA, tt and ss_cold (doc/records.md) |
 | test | pytest, then `signoff run` on every configuration in signoff/ |
-| model, seq | not built yet, listed in signoff/pending |
+| seq | the sequencer's self-checking bench around the model and its reset test, in Icarus (doc/logic.md). The OpenROAD flow is not built yet |
+| model | not built yet, listed in signoff/pending |
 
 The records use records/alyservoldo.toml, which adds their benches and the crossing corners to the sign-off configuration, so CI never runs them.
 
@@ -146,7 +149,7 @@ The records use records/alyservoldo.toml, which adds their benches and the cross
 
 Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from initial conditions and then corrects C_off's charge with alterparam and reset (benches/settle.ctl). A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 12 us where the bench runs at 10 mA or more, and 40 us at lighter loads, where the loop's crossover is near 1 kHz. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
 
-The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each correction pass needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V. Verilator starts every flop at zero and ngspice's shim passes no seed, so the benches cannot start the flops at random values.
+The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each correction pass needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V. Verilator starts every flop at zero and ngspice's shim passes no seed, so the benches cannot start the flops at random values. The sequencer's own bench and reset test run in Icarus (doc/logic.md).
 
 ## CPU time
 
@@ -189,7 +192,7 @@ signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LV
 | rtl | the test sequencer and its co-simulation wrapper |
 | benches | ngspice decks, the common fixture and the C_off correction |
 | measure | post scripts of the benches |
-| tests | pytest tests of the post scripts and the finger count, with written inputs in tests/cases and the planted faults in tests/faults |
+| tests | pytest tests of the post scripts and the finger count, with written inputs in tests/cases, the sequencer's bench and reset test in tests/logic and the planted faults in tests/faults |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | records | the configuration of the runs kept outside CI |
-| doc | design review table, design failures, the core layout, the records and the crossings |
+| doc | design review table, design failures, the core layout, the sequencer, the records and the crossings |

@@ -117,3 +117,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Start-up lost its gate kick.** With the lock-out, the bias runs from en alone so that the lock-out comparator has its tail current, and the error amplifier then came up while enable still held the gate at vss. vb rose before the gate was released, so C_off no longer lifted the gate at enable (1.58 V at 8 us before), VOUT fell to -1.09 V under the 50 mA bench load and start-up at ss_cold and 50 mA missed the 2% band at 180 us. Fix: the four bias outputs pass through switches on enable, so the blocks start together as before.
 
 **Enable chatter at the lock-out thresholds.** With the enable switches in the sources of the bias outputs, each enable edge pulled the four source nodes and kicked vbn down by 100 mV. The lock-out comparator's tail fell with it, and enable toggled five times within 0.25 us at the rising threshold and twice at the falling one (ldo_bias alone, tt). Fix: the switches sit on the drain side, and the block run shows one clean edge at each threshold (2.42 and 1.65 V at tt, 2.45 and 1.64 V at ss_cold and ss_hot).
+
+## Sequencer
+
+**tm_start held high through reset started a test.** The tm_start synchroniser reset to zero, and the arming flop read that reset value as tm_start seen low. With tm_start held high through reset, the sequencer was armed on the first clock after rst_n was released and entered its rail wait on the third. The sequencer's bench around the model caught it in its power-up case, and the reset test in its reset inside the fb step. Fix: the tm_start synchroniser resets high, so the sequencer is armed only after tm_start has really been low for two clocks.
