@@ -12,6 +12,10 @@ module reset_test;
 
   int checks = 0;
   int failures = 0;
+  int seed = 1;
+
+  localparam int RANDOM_STARTS = 16;
+  localparam int RANDOM_LIMIT = 1200;
 
   // every flop of the sequencer starts unknown, as Icarus leaves it
   ldo_seq u_seq (
@@ -71,25 +75,59 @@ module reset_test;
     end
   endtask
 
-  // a whole sequence, outputs known at every clock, back to idle at the end
+  // a whole sequence through all three steps, outputs known at every clock, back to idle at the end
   task automatic run_sequence(input string name);
     int length;
+    logic [3:0] seen;
     @(negedge clk);
     tm_start = 1'b1;
     length = 0;
+    seen = 4'b0000;
     repeat (300) begin
       @(negedge clk);
       expect_known(name);
+      if (!$isunknown(sel)) seen[sel] = 1'b1;
       length++;
       if (length > 4 && sel === 2'b00 && u_seq.state == u_seq.IDLE) break;
     end
     tm_start = 1'b0;
+    check(seen[3:1] === 3'b111, $sformatf("%s: selects seen %b, expected all three", name, seen[3:1]));
     check(sel === 2'b00, $sformatf("%s: sel %b after %0d clocks, expected idle", name, sel, length));
   endtask
 
+  // Every flop takes a random value from a fixed seed at once, between two
+  // clock edges. The sequencer must then end in idle with known outputs within
+  // a wait, three steps of 256 clocks and a spurious start's wait, and run the
+  // next sequence.
+  task automatic random_start(input int start);
+    int idle;
+    int elapsed;
+    @(negedge clk);
+    #125;
+    $deposit(u_seq.state, $random(seed));
+    u_seq.start_sync = $random(seed);
+    u_seq.rail_sync = $random(seed);
+    u_seq.armed = $random(seed);
+    u_seq.step_count = $random(seed);
+    u_seq.step_length = $random(seed);
+    u_seq.wait_count = $random(seed);
+    u_seq.tm_fail = $random(seed);
+    u_seq.sel = $random(seed);
+    idle = 0;
+    elapsed = 0;
+    while (idle < 20 && elapsed < RANDOM_LIMIT) begin
+      @(negedge clk);
+      elapsed++;
+      expect_known($sformatf("random start %0d", start));
+      idle = sel === 2'b00 ? idle + 1 : 0;
+    end
+    check(idle == 20, $sformatf("random start %0d: not idle after %0d clocks", start, RANDOM_LIMIT));
+    run_sequence($sformatf("sequence after random start %0d", start));
+  endtask
+
   initial begin
-    #5ms;
-    check(1'b0, "reset test time-out at 5 ms");
+    #30ms;
+    check(1'b0, "reset test time-out at 30 ms");
     $display("reset_checks = %0d", checks);
     $display("reset_failures = %0d", failures);
     $finish;
@@ -131,6 +169,11 @@ module reset_test;
     run_sequence("sequence without the rail");
     check(tm_fail === 1'b1, $sformatf("sequence without the rail: tm_fail %b, expected 1", tm_fail));
     apply_reset("reset with tm_fail set");
+
+    // from random flop contents without a reset, illegal states included
+    tm_start = 1'b0;
+    rail_high = 1'b1;
+    for (int start = 0; start < RANDOM_STARTS; start++) random_start(start);
 
     $display("reset_checks = %0d", checks);
     $display("reset_failures = %0d", failures);

@@ -38,7 +38,9 @@ The self-checking bench (tests/logic/logic_bench.sv) runs the real-number model 
 | the pump recovered | tm_fail cleared at the start of the next sequence |
 | en low and high again with pump_load at 40 uA from en | tm_fail cleared within reset, then a sequence ended by the time-out with tm_fail set |
 
-The reset test (tests/logic/reset_test.sv) runs ldo_seq alone in Icarus, where every flop starts unknown. It first checks that sel and tm_fail are unknown. rst_n then falls before the first clock edge, and 1 ns later both outputs and every flop must be known. This is done before any clock edge, because a case default turns an unknown state into idle at the first clock and would hide a flop without its reset. The clock runs through four clocks of reset and its release. After that, a whole sequence must keep both outputs known and end in idle. Two further resets are applied under the running clock, one inside the fb step with tm_start held high and one with tm_fail set, and each must bring the outputs to their reset values 1 ns after rst_n falls, hold them there and leave the sequencer idle after the release.
+The reset test (tests/logic/reset_test.sv) runs ldo_seq alone in Icarus, where every flop starts unknown. It first checks that sel and tm_fail are unknown. rst_n then falls before the first clock edge, and 1 ns later both outputs and every flop must be known. This is done before any clock edge, because a case default turns an unknown state into idle at the first clock and would hide a flop without its reset. The clock runs through four clocks of reset and its release. After that, a whole sequence must pass through all three selects, keep both outputs known and end in idle. Two further resets are applied under the running clock, one inside the fb step with tm_start held high and one with tm_fail set, and each must bring the outputs to their reset values 1 ns after rst_n falls, hold them there and leave the sequencer idle after the release.
+
+The test then starts the sequencer 16 times from random contents of every flop, drawn from a fixed seed and illegal states included, with no reset. Each time, the outputs must stay known, sel must be open for 20 clocks within 1200 clocks, and the next sequence must pass through all three selects. reset_failures counts every failed check of the test, these included.
 
 Both run from one command bench, logic, in signoff/alyservoldo.toml (tests/logic/run.sh), and `make seq` runs them too. The planted fault tests/faults/logic_rail_gap.patch sends the rail step straight to the sense step, and the bench catches it in each sequence.
 
@@ -49,6 +51,6 @@ The figures come from `signoff sim signoff/alyservoldo.toml logic --corner tt`, 
 | Row | Limit | Figure | Checks run |
 |---|---|---|---|
 | logic.bench_failures | 0 | 0 | 9418 |
-| logic.reset_failures | 0 | 0 | 685 |
+| logic.reset_failures | 0 | 0 | 5522 |
 
 Before the tm_start synchroniser was reset high, both runs failed. tm_start held high through reset started a sequence three clocks after rst_n was released (doc/failures.md).
