@@ -46,7 +46,7 @@ Both run from one command bench, logic, in signoff/alyservoldo.toml (tests/logic
 
 ## Results
 
-The figures come from `signoff sim signoff/alyservoldo.toml logic --corner tt`, an RTL simulation in Icarus with the sequencer's bench around the model, which took 4.5 CPU-seconds.
+The figures come from `signoff sim signoff/alyservoldo.toml logic --corner tt` on commit ac91806, an RTL simulation in Icarus with the sequencer's bench around the model, which took 4.5 CPU-seconds.
 
 | Row | Limit | Figure | Checks run |
 |---|---|---|---|
