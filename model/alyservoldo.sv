@@ -20,9 +20,8 @@ module alyservoldo #(
     parameter real fb_ratio = 4.0 / 6.0,
     parameter real divider_resistance = 60e3,
     parameter real ea_gain = 25.0,
-    parameter real ea_pole = 5e6,
-    parameter real ea_zero = 20e6,
-    parameter real ea_offset = 0.0,
+    parameter real ea_natural = 4.3e6,
+    parameter real ea_damping = 0.67,
     parameter real vb_balance = 0.78,
     parameter real vset = 0.78,
     parameter real vb_ceiling_drop = 0.4,
@@ -34,12 +33,13 @@ module alyservoldo #(
     parameter real c_gate_drain = 2e-12,
 
     parameter real servo_gm = 0.34e-6,
+    parameter real servo_offset = 0.0,
     parameter real servo_current_max = 40e-9,
     parameter real start_current = 8e-6,
     parameter real start_offset = 0.1,
     parameter real start_headroom = 0.2,
-    parameter real pulldown_current = 16e-6,
-    parameter real pulldown_threshold = 0.2,
+    parameter real sink_current = 16e-6,
+    parameter real sink_threshold = 0.2,
     parameter real gate_floor_offset = 0.6,
     parameter real gate_off_resistance = 10e3,
 
@@ -50,13 +50,14 @@ module alyservoldo #(
     parameter real esr = 20e-3,
 
     parameter real vpump_offset = 1.6,
+    parameter real rail_ok_level = 1.3,
     parameter real pump_ready = 20e-6,
     parameter real pump_quiescent = 2e-6,
     parameter real c_reservoir = 400e-12,
     parameter real rail_timeout = 45e-6,
     parameter real clock_period = 500e-9,
 
-    parameter real deglitch = 1e-6,
+    parameter real enable_delay = 1e-6,
     parameter real bias_delay = 5e-6,
     parameter real lockout_rise = 2.4,
     parameter real lockout_fall = 1.65,
@@ -134,7 +135,7 @@ module alyservoldo #(
   // en deglitch, both edges
   always @(posedge tick) begin
     if (en == en_clean) en_time <= 0.0;
-    else if (en_time + step >= deglitch) begin
+    else if (en_time + step >= enable_delay) begin
       en_clean <= (en === 1'b1);
       en_time <= 0.0;
     end else en_time <= en_time + step;
@@ -151,9 +152,10 @@ module alyservoldo #(
   // charge pump, one packet on each clock edge while the rail is low
   always @(clk) pump_edge <= ~pump_edge;
 
+  // packet size that lifts the rail from VIN to the rail_ok level in pump_ready
   real packet_fraction;
-  assign packet_fraction = 1.0 - $pow(1.0 - clip(vpump_offset / vin, 0.0, 0.999),
-                                          clock_period / (2.0 * pump_ready));
+  assign packet_fraction = 1.0 - $pow(1.0 - clip(rail_ok_level / vin, 0.0, 0.999),
+                                      clock_period / (2.0 * pump_ready));
 
   logic pump_edge_seen = 1'b0;
   always @(posedge tick) begin
@@ -170,25 +172,35 @@ module alyservoldo #(
   always @(posedge tick) begin
     rail_high <= enable && (vpump - vin >= vpump_offset);
     if (!enable) rail_ok <= 1'b0;
-    else if (rail_high || enable_time >= rail_timeout) rail_ok <= 1'b1;
+    else if (vpump - vin >= rail_ok_level || enable_time >= rail_timeout) rail_ok <= 1'b1;
   end
 
-  // error amplifier and buffer, one pole and zero, clipped to its swing
+  // error amplifier and buffer, a pole pair clipped to the swing
   assign fb = vout * fb_ratio;
 
+  real ea_slope = 0.0;
   always @(posedge tick) begin
     real target;
     real ceiling;
+    real omega;
+    real slope;
+    real state;
     ceiling = vin - vb_ceiling_drop;
-    target = vb_balance + ea_gain * (vref - fb - ea_offset);
+    target = vb_balance + ea_gain * (vref - fb);
+    omega = 6.283185307 * ea_natural;
+    slope = ea_slope + (omega * omega * (target - ea_state) - omega / ea_damping * ea_slope) * step;
+    state = ea_state + slope * step;
     if (!bias_ready) begin
-      ea_state <= vss;
-      vb <= vss;
-    end else begin
-      ea_state <= ea_state + (target - ea_state) * 6.283185307 * ea_pole * step;
-      vb <= clip(ea_state + (target - ea_state) * ea_pole / ea_zero, vb_floor, ceiling);
+      state = vss;
+      slope = 0.0;
+    end else if (state > ceiling || state < vb_floor) begin
+      state = clip(state, vb_floor, ceiling);
+      slope = 0.0;
     end
-    ea_high <= bias_ready && (vb > ceiling - ea_high_margin);
+    ea_state <= state;
+    ea_slope <= slope;
+    vb <= state;
+    ea_high <= bias_ready && (state > ceiling - ea_high_margin);
   end
 
   // servo, start path and gate pull-down into vg
@@ -197,14 +209,14 @@ module alyservoldo #(
     real start;
     real sink;
     real gate_floor;
-    servo = servo_current_max * $tanh(servo_gm * (vb - vset) / servo_current_max);
+    servo = servo_current_max * $tanh(servo_gm * (vb - vset - servo_offset) / servo_current_max);
     start = 0.0;
     if (rail_ok && (ea_high || vb > vset + start_offset))
       start = start_current * clip((vpump - start_headroom - vg) / 0.1, 0.0, 1.0);
     gate_floor = vout + gate_floor_offset;
     sink = 0.0;
-    if (vb < vset - pulldown_threshold && vg > gate_floor)
-      sink = pulldown_current * clip((vg - gate_floor) / 0.05, 0.0, 1.0);
+    if (vb < vset - sink_threshold && vg > gate_floor)
+      sink = sink_current * clip((vg - gate_floor) / 0.05, 0.0, 1.0);
     if (!bias_ready) gate_current <= -(vg - vss) / gate_off_resistance;
     else gate_current <= servo + start - sink;
   end
