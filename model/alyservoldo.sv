@@ -46,6 +46,7 @@ module alyservoldo #(
     parameter real pass_vth = 0.64,
     parameter real pass_k = 0.4,
     parameter real pass_slope = 0.035,
+    parameter real pass_reduction = 0.7,
     parameter real c_out = 1e-6,
     parameter real esr = 20e-3,
 
@@ -116,8 +117,8 @@ module alyservoldo #(
     real overdrive;
     overdrive = smooth_overdrive(vgs);
     if (vds <= 0.0) return 0.0;
-    if (vds < overdrive) return pass_k * (overdrive * vds - 0.5 * vds * vds);
-    return 0.5 * pass_k * overdrive * overdrive;
+    if (vds < overdrive) return pass_k * (overdrive * vds - 0.5 * vds * vds) / (1.0 + pass_reduction * overdrive);
+    return 0.5 * pass_k * overdrive * overdrive / (1.0 + pass_reduction * overdrive);
   endfunction
 
   function automatic real clip(input real value, input real low, input real high);
