@@ -11,7 +11,7 @@ module logic_bench;
   localparam real FB_RATIO = 4.0 / 6.0;
   localparam real ATEST_TOLERANCE = 5e-3;
 
-  // a pump load that holds VPUMP near 3.4 V in the model, below its threshold
+  // a pump load that holds VPUMP below its threshold in the model
   localparam real WEAK_PUMP_LOAD = 40e-6;
 
   localparam int CLOCK_LIMIT = 16384;
