@@ -46,11 +46,11 @@ Both run from one command bench, logic, in signoff/alyservoldo.toml (tests/logic
 
 ## Results
 
-The figures come from `signoff sim signoff/alyservoldo.toml logic --corner tt` on commit ac91806, an RTL simulation in Icarus with the sequencer's bench around the model, which took 4.5 CPU-seconds.
+The figures come from `signoff sim signoff/alyservoldo.toml logic --corner tt` on commit bf77985, an RTL simulation in Icarus with the sequencer's bench around the model, which took 4.8 CPU-seconds.
 
 | Row | Limit | Figure | Checks run |
 |---|---|---|---|
-| logic.bench_failures | 0 | 0 | 9418 |
+| logic.bench_failures | 0 | 0 | 9607 |
 | logic.reset_failures | 0 | 0 | 5522 |
 
 Before the tm_start synchroniser was reset high, both runs failed. tm_start held high through reset started a sequence three clocks after rst_n was released (doc/failures.md).
