@@ -36,7 +36,7 @@ module logic_bench;
   logic fail_expected = 1'b0;
 
   // The model runs at a 5 ns step rather than its 1 ns default, so the bench
-  // takes a few CPU-seconds. Its start-up moved by under 0.1 us with it.
+  // takes a few CPU-seconds. rst_n was released under 0.1 us later at start-up.
   alyservoldo #(.step(5e-9)) u_ldo (
       .vin,
       .vss,
