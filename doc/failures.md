@@ -125,3 +125,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Run log removed by the flow script.** flow/run.sh removed every log in its output folder before a run. Under signoff that folder is the bench's own run folder, which already holds signoff's command.log, so signoff stopped with a missing-file error after the flow had finished. Fix: the script removes only the flow folders and the logs that it writes itself.
 
 **Output folder made inside FLOW_HOME.** The first flow/run.sh made its output folder before checking that it lay outside `$FLOW_HOME`, so a refused run still left an empty folder there. Fix: the folder is resolved and checked first, and made only after the check.
+
+## Sequencer
+
+**tm_start held high through reset started a test.** The tm_start synchroniser reset to zero, and the arming flop read that reset value as tm_start seen low. With tm_start held high through reset, the sequencer was armed on the first clock after rst_n was released and entered its rail wait on the third. The sequencer's bench around the model caught it in its power-up case, and the reset test in its reset inside the fb step. Fix: the tm_start synchroniser resets high, so the sequencer is armed only after tm_start has really been low for two clocks.
