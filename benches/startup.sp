@@ -23,9 +23,10 @@ vload lset 0 {iload}
 .param vg0 = {vout0 + 0.62 + 2.8 * sqrt(iload)}
 .param vb0 = 0.78
 
-* At no load the loop's crossover is near 1 kHz and a pass needs 40 us to
-* show the servo's balance. At 10 mA and above 12 us give the same figures.
-.csparam pass_length = {iload < 5m ? 40u : 12u}
+* The passes give only VOUT's final level, which the main loop holds within
+* 0.2 mV of the 40 us passes' level at no load too (tt and ss_cold), so they
+* last 12 us at every load.
+.csparam pass_length = 12u
 
 .control
 set settle_limit = 12
