@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SEQUENCER := build/rtl/ldo_seq_cosim.so
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: build schematics typ corners mc release recovery test crossings clock_stop core core-rc model seq seq-logic seq-flow clean FORCE
+.PHONY: build schematics typ corners mc release recovery test crossings clock_stop core core-rc curves plots model seq seq-logic seq-flow clean FORCE
 
 LAYOUTS := build/layout/ldo_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -111,6 +111,18 @@ clock_stop: build
 	signoff sim $(RECORDS) -j $(JOBS) clock_stop --corner tt,ss_cold --samples 0 --out build/clock_stop/runs > build/clock_stop/clock_stop.log 2>&1 || true
 	@grep -h -E '^clock_stop' build/clock_stop/clock_stop.log | cut -c1-400
 	@! grep -l -E 'not measured|SIGNOFF ERROR' build/clock_stop/clock_stop.log
+
+# the datasheet's sense curve and line step, outside CI
+curves: build
+	@mkdir -p build/curves
+	signoff sim $(RECORDS) -j $(JOBS) sense_sweep --corner tt --samples 0 --out build/curves/runs > build/curves/sense_sweep.log 2>&1 || true
+	signoff sim $(RECORDS) -j $(JOBS) line_step --corner tt,ss_hot --samples 0 --out build/curves/line > build/curves/line_step.log 2>&1 || true
+	@grep -h -E '^(sense_sweep|line_step) ' build/curves/sense_sweep.log build/curves/line_step.log | cut -c1-600
+	@! grep -l -E 'not measured|SIGNOFF ERROR|exited with' build/curves/sense_sweep.log build/curves/line_step.log
+
+# the datasheet's plots, from the last make test and make curves
+plots:
+	$(PYTHON) doc/plots.py --runs build/signoff/alyservoldo/spec --records build/curves/runs/spec
 
 # the core drawn and signed off alone, then the specification's rows on its extraction at tt
 core: build

@@ -48,3 +48,23 @@ The clock_stop bench settles the circuit at 50 mA and then holds clk low for 100
 | ss_cold | 0.007 mV | 10.1 mV/us |
 
 Both figures come from `make clock_stop` on the circuit of commit 59be5cd (schematic, with ldo_core from its extraction). The first circuit drooped by 5.5 and 3.9 mV/us in the same case. The later circuit draws more from VPUMP, and the share of each new load was not traced. VPUMP falls about 1.5 V in a 100 us stop at tt. VOUT still holds, because the gate needs about 3.05 V at 50 mA, but a stop much longer than 100 us would lose regulation. No run longer than 100 us was made. After the rail test divider in ldo_pump was made 0.3 MOhm a unit (commit 1467883), the same bench at tt alone read a droop of 17.0 mV/us and an excursion of 0.035 mV, and ss_cold was not rerun.
+
+## Line step
+
+The line_step bench settles the circuit at 50 mA and VIN 2.7 V, steps VIN to 3.6 V in 1 us, holds it for 40 us and steps it back in 1 us. The excursion is VOUT's largest distance from its level before the step, with its sign, after each edge. `make curves` runs it at tt and ss_hot, and the figures below come from `signoff sim records/alyservoldo.toml line_step` at those corners on commit 5f44148 (core extracted, the other cells schematic).
+
+| Corner | Excursion after the rise | Excursion after the fall | Lowest VPUMP - VIN |
+|---|---|---|---|
+| tt | +1.75 mV | +1.26 mV | 0.887 V |
+| ss_hot | +1.91 mV | +1.45 mV | 0.885 V |
+
+VPUMP - VIN falls by the 0.9 V step at once, because the reservoir holds VPUMP while VIN rises, and at tt the pump restores it to 1.6 V within about 6 us. The gate sits near 3.06 V at 50 mA, well below VPUMP through the step. On the falling edge the reservoir holds VPUMP near 5.1 V while VIN drops to 2.7 V, so VPUMP - VIN rises to 2.43 V and falls only as fast as VPUMP's load discharges it, to 2.0 V by the end of the record 35 us later. VPUMP stays under 5.5 V.
+
+## Sense current against load
+
+The sense_sweep bench runs one test sequence with tm_count = 160 at a load of 2 mA and steps the load through 2, 5, 10, 20, 30, 40 and 50 mA inside the 80 us sense step, 11 us a level, with the tester forcing 1 V. Each level is read over its last 5 us. `make curves` runs it at tt, and the figures come from `signoff sim records/alyservoldo.toml sense_sweep --corner tt` on commit 5f44148 (core extracted, nominal, no mismatch).
+
+| Load | 2 mA | 5 mA | 10 mA | 20 mA | 30 mA | 40 mA | 50 mA |
+|---|---|---|---|---|---|---|---|
+| Sense current | 2.013 uA | 5.017 uA | 9.951 uA | 19.888 uA | 29.828 uA | 39.765 uA | 49.693 uA |
+| Error against load / 1000 | +0.64% | +0.33% | -0.49% | -0.56% | -0.57% | -0.59% | -0.61% |

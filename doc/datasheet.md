@@ -1,0 +1,137 @@
+# alyservoldo: 1.8 V, 50 mA NMOS-pass LDO for SKY130
+
+alyservoldo is a linear regulator IP for the auxiliary rails of a SKY130 power-management chip. It makes 1.8 V at up to 50 mA from VIN of 2.7 to 3.6 V, with at most 250 mV of dropout at full load. The pass device is an NMOS source follower whose gate a charge pump lifts above VIN through a floating offset capacitor, so the regulator answers a load step with the speed of a follower and needs only 1 uF at its output. A production tester reads the feedback node, the pumped rail and the load current through one analog pin.
+
+## Features
+
+- 1.8 V output from a 1.2 V reference, 0 to 50 mA, stable with 1 uF and 20 mOhm ESR
+- NMOS pass array of 1000 thick-oxide fingers in a deep n-well, body at VOUT
+- cross-coupled charge pump on the chip's 2 MHz clock, held 1.6 V above VIN by a pulse-skip comparator, so that no device sees more than 5.5 V
+- fast path through a floating offset capacitor, with a slow servo amplifier setting its charge
+- start path and gate pull-down for start-up, dropout and load release
+- undervoltage lock-out on VIN with hysteresis, and a sequencer reset held until VOUT is up
+- load current sensed at 1:1000 by one finger of the array, with a clamp amplifier
+- ATEST test mux with a synthesisable sequencer, and tm_fail when the pump never reports its rail
+- no trim, so every figure in this sheet is untrimmed
+- a real-number SystemVerilog model for chip simulations, with the first microsecond of a load step and the delay from en to a ready output
+
+## Block diagram
+
+```
+ vref ─10k─┐
+           ▼                 VIN domain                                   VPUMP domain
+ vout ─┬─ divider (res_high_po) ─ fb ─► ldo_ea: folded cascode ─► native follower ─ vb ─┤C_off├─ vg ─► pass array ─► vout
+       │                   │                 └ replica ─► vset ─► ldo_servo (push-pull on VPUMP) ┘     sense finger ─► clamp ─► isns
+       │                   └ 200k ─ fb_tap              vb vs vset: start path up, pull-down with floor down
+ clk ─► ldo_pump: receiver, pulse-skip comparator, drivers, cross-coupled stage ─► VPUMP, rail_ok, rail_high
+ en  ─► ldo_bias: receiver, 1 us deglitch, VIN lock-out, constant-gm reference ─► bias sinks
+ clk, tm_start, tm_count, rail_high, rst_n ─► sky130_fd_sc_hd buffers on VOUT ─► ldo_seq ─► sel1, sel0, tm_fail
+ fb_tap, rail_tap (VPUMP/5), isns ─► ldo_mux on VOUT ─► atest
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vin | supply | 2.7 to 3.6 V | input rail, pump supply and deep n-well |
+| vss | ground | 0 V | |
+| vref | input | 1.2 V, source up to 10 kOhm | reference, drives gates only |
+| vout | output | 1.8 V, 0 to 50 mA | regulated output, also supplies the test logic |
+| en | input | 1.8 V CMOS | enable, received and deglitched (1 us) on VIN |
+| clk | input | 2 MHz, 1.8 V CMOS | pump and sequencer clock |
+| tm_start | input | 1.8 V CMOS | a rising edge, after tm_start was seen low, starts a test sequence |
+| tm_count[7:0] | input | 1.8 V CMOS | clocks per test step, 0 means 256, at least 32 for the fb step |
+| atest | analog | 0 V to VOUT + 0.3 V | tester pin, high impedance for the fb and rail steps, forced to 1 V for the sense step |
+| tm_fail | output | 1.8 V CMOS on VOUT | the pump did not report its rail within the time-out |
+
+## Operating conditions
+
+| Condition | Least | Typical | Greatest | Unit |
+|---|---|---|---|---|
+| VIN | 2.7 | 3.3 | 3.6 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Load current | 0 | | 50 | mA |
+| Output capacitor | | 1, with 20 mOhm ESR | | uF |
+| vref | | 1.2, through up to 10 kOhm | | V |
+| clk frequency | | 2 | | MHz |
+| Logic input high level (en, clk, tm_start, tm_count) | 1.62 | 1.8 | 1.98 | V |
+
+## Electrical characteristics
+
+The table gives every row that the sign-off judges, with its corners, its least, typical and greatest figure over them, and its limit. The corners are tt (3.3 V, 27 C), ss_hot (ss, 2.7 V, 125 C, resistors and capacitors high), ss_cold (ss, 2.7 V, -40 C, high) and ff_cold (ff, 3.6 V, -40 C, low). Typical is the mean of the tt figures, and for a mismatch row the mean of its two 3-sigma bounds at tt. A row's figures over 16 fixed-seed mismatch samples are the bounds of mean plus or minus 3 sigma. Rows judged at fewer corners, or at a VIN or temperature of their own, say so in the corners column or in their conditions. In every whole-circuit row ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and the other cells from their schematics.
+
+<!-- characteristics: written by doc/datasheet.py -->
+<!-- end of characteristics -->
+
+## Typical curves
+
+Each plot is drawn by doc/plots.py (`make plots`) from the runs named in its title.
+
+![Start-up at tt](startup.png)
+
+![1 to 50 mA step](undershoot.png)
+
+![VOUT against VIN through dropout](dropout.png)
+
+![Sense current against load](sense.png)
+
+![50 to 0 to 50 mA release](release.png)
+
+![Layout of ldo_core](ldo_core.png)
+
+## Application circuit
+
+```
+            VIN 2.7 to 3.6 V ──┬──────────── vin
+                               = 1 uF
+ 1.2 V reference ── 10 kOhm ───┼──────────── vref          vout ──┬── load, 0 to 50 mA
+                               │                                  = 1 uF, 20 mOhm ESR
+ chip logic, 1.8 V ────────────┼── en, clk (2 MHz), tm_start, tm_count[7:0]
+ tester ───────────────────────┼── atest          tm_fail ── tester
+                              vss
+```
+
+Place the output capacitor next to the vout pin, since its ESR of 20 mOhm is part of the loop's compensation at full load. The reference drives gates only, so a high-impedance source up to 10 kOhm serves, and its noise reaches VOUT multiplied by 1.5. The clock runs the charge pump, so the regulator needs it whenever it is enabled. A stop of 100 us at 50 mA moves VOUT by well under a millivolt, but VPUMP then falls by about 1.5 V, and a much longer stop loses regulation. en may be high while VIN rises, because the lock-out holds the regulator off until VIN passes about 2.4 V.
+
+## Production test on ATEST
+
+A rising edge of tm_start, after it has been seen low for two clocks, starts one test sequence. The sequencer first waits for the skip comparator to report the rail, for at most 255 clocks. It then routes each source to ATEST for tm_count clocks (0 means 256), with one clock open between steps, and returns to idle. tm_fail is set if the rail was not reported within the wait, and is cleared by the next start.
+
+| Step | ATEST carries | Tester | Expected reading |
+|---|---|---|---|
+| fb | the feedback node through 200 kOhm | high impedance, 10 pF | vref, 1.2 V |
+| rail | VPUMP / 5 | high impedance, 10 pF | (VIN + 1.6 V) / 5 |
+| sense | the sense finger's current | forces 1 V, reads the current | load current / 1000 |
+
+tm_count must be at least 32 (16 us at 2 MHz) for the fb step, whose 200 kOhm tap and the tester's 10 pF need about 2 us a time constant. The sense figure of the table above is read with tm_count = 24 in the mismatch bench, and the rail figure with 32. While the mux is open, ATEST may sit anywhere from 0 V to VOUT + 0.3 V, and less than 10 nA reaches fb_tap or rail_tap. A stray 1 V force during the fb step moves VOUT by under 20 mV.
+
+## Recorded figures
+
+These runs are too long for CI or have no row, and are recorded in doc/records.md and doc/crossings.md with the run that made each.
+
+| Record | Figure |
+|---|---|
+| Crossings (six combinations of process, VIN, temperature and passives) | every row held, doc/crossings.md |
+| Clock stop of 100 us at 50 mA | VOUT moves 0.027 mV at tt, VPUMP droops 15.4 mV/us |
+| Time to within 0.2% after a 1 to 50 mA step | 10.5 to 347.8 us (ss_cold to ss_hot) |
+| Time to within 0.2% after start-up at 50 mA | 102.4 to 372.4 us |
+| Line step, VIN 2.7 to 3.6 V and back in 1 us at 50 mA | see doc/records.md |
+| Load release with 10 us and 1 ms gaps, and the warm restart | doc/records.md |
+
+## Using the model in a chip simulation
+
+model/alyservoldo.sv is a real-number SystemVerilog module with the IP's pins, and a chip simulation instantiates it in one line:
+
+```
+alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);
+```
+
+vin, vss, vref, vout and atest are real, the others logic. The load is the instance's real variable `iload` in amperes, which the chip bench sets hierarchically (`u_ldo.iload = 50e-3;`). The model instantiates the real sequencer rtl/ldo_seq.sv, so tm_fail and the ATEST selects are the logic's own. Its parameters have typical defaults, and `make model` writes them for every corner from block simulations (doc/model.md). It carries the undershoot of a load step and its recovery, the delay from en to a ready VOUT, and the power-on lock-out. It does not carry noise, the pump's ripple, the mismatch of the sense ratio or any behaviour outside the operating conditions.
+
+## What is not covered
+
+- The rows judge the schematic of every cell but ldo_core, whose layout is drawn and extracted with capacitance only. The other cells are not drawn.
+- The straps' resistance of the drawn core is shown on the core's own decks (doc/core.md), not on the whole regulator.
+- Noise is not simulated. ngspice's devices are silent in transient, and the pump makes the circuit periodic.
+- The sequencer is routed through the stock OpenROAD flow (doc/flow.md), but its layout is not checked by DRC or LVS outside the flow, and it is not placed beside the analog cells.
+- In the whole-circuit benches the sequencer's flops start at zero, because ngspice's Verilator shim gives no other start. Unknown and random starts are tested in Icarus (doc/logic.md).
