@@ -225,7 +225,8 @@ Cases of the second review
        regulator on the resistance extraction is out of reach in CPU time.
      - straps 0.155 Ohm at tt, 7.6 mV of dropout at ss_hot, -0.50% and -0.32%
        of sense error at ss_cold, each under a tenth of its row's margin,
-       recorded; the benches' core netlist is capacitance only, open, listed
+       recorded on the core's own decks. The whole regulator was not run on
+       the resistance extraction (README, deviations from the plan)
    * - C4
      - Benches that force vb to vset never see the servo's own offset, and a
        dead servo could pass.
@@ -262,12 +263,12 @@ Findings of the review of the first circuit
        182 to 195 mV at ss_hot.
      - serious
      - Offset reference with an NMOS pair and its tail to vss, comparator taps
-       at three quarters of their rails.
-     - dropout bench from 15 us plateaus, a hold run from below at the 2%
-       point, row dropout_pump_settled (VPUMP - VIN within 20 mV of its held
-       value).
-     - dropout met (158.4 mV at ss_hot);
-       settled-rail check missed at ss_cold (37.0 mV), listed
+       at three quarters of their rails, and a 1 uA bleed from VPUMP to VIN
+       so that the rail follows VIN down in dropout.
+     - dropout bench from 15 us plateaus, a hold run from below on the plateau
+       after the 2% point, row dropout_pump_settled (VPUMP - VIN within 20 mV
+       of its held value).
+     - met, dropout and the settled-rail check at every corner (README)
    * - T2
      - With VIN ramped and en high, the latches set at VIN 1.25 V and rst_n was
        released with VOUT at 1.0 V.
@@ -277,7 +278,8 @@ Findings of the review of the first circuit
        1.714 V, selects held low from VIN until started.
      - powerup bench from zero, VIN ramped in 100 us with en high, rows
        powerup_settle, powerup_reset and powerup_select at tt and ss_cold.
-       The flops cannot start at random values in d_cosim (listed).
+       The flops start at zero in d_cosim. Unknown and random starts are
+       run in the Icarus reset test (doc/logic.md).
      - met, 67.2 us at ss_cold, rst_n
        released at 0.96 of VOUT at least, selects 0.044 V at most
    * - T3
