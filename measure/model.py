@@ -97,7 +97,7 @@ SERVO_DECK = BIAS + """vpump vpump 0 {vdd + 1.6}
 vout vout 0 1.8
 vset vset 0 <vset>
 vb vb 0 <vset>
-vgate vg 0 2.5
+vgate vg 0 3.0
 xservo vin 0 vref vpump vout enable ib_servo vb vset 0 vin vg started started_n rst_n ldo_servo
 <pump>
 iea vin ib_ea 4u
@@ -124,7 +124,7 @@ xbias vin 0 vref en enable enable_b ib_ea ib_servo ib_pump ib_clamp ldo_bias
 vout vout 0 1.8
 vset vset 0 <vset>
 vb vb 0 <vset>
-vgate vg 0 2.5
+vgate vg 0 3.0
 xservo vin 0 vref vpump vout enable ib_servo vb vset 0 rail_ok vg started started_n rst_n ldo_servo
 xpump vin 0 vout vref clk enable ib_pump vpump rail_ok rail_high rail_tap 0 ldo_pump
 iea vin ib_ea 4u
@@ -301,7 +301,11 @@ def pass_law(vgs, current, light=LIGHT_LOAD, heavy=HEAVY_LOAD, no_load=NO_LOAD):
             errors.append(slope / transconductance - 1)
         return errors
 
-    fit = least_squares(residual, [0.7, np.log(0.4), np.log(0.04), np.log(0.5)])
+    # the fit finds a false minimum from some starts, so it keeps the best of a few
+    gate_light = points[0][1]
+    starts = [[gate_light + shift, np.log(gain), np.log(0.03), np.log(reduction)]
+              for shift in (0.0, -0.1) for gain in (0.4, 1.0) for reduction in (0.1, 1.0)]
+    fit = min((least_squares(residual, start) for start in starts), key=lambda result: result.cost)
     if not fit.success or np.max(np.abs(fit.fun)) > 0.01:
         raise MeasureError("the follower's law does not meet VGS and gm at both loads within 1%")
     threshold, gain, slope, reduction = unpack(fit.x)

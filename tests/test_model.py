@@ -1,0 +1,174 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import model
+from measure.waveform import MeasureError
+from tests.helpers import write_wave
+
+CASES = Path(__file__).parent / "cases"
+
+
+def pole_pair(frequency, gain, natural, damping):
+    s = 1j * frequency / natural
+    return -gain / (1 + s / damping + s * s)
+
+
+def test_ea_response_known_pair():
+    frequency = np.logspace(3, 7, 81)
+    figures = model.ea_response(frequency, pole_pair(frequency, 24.0, 4.5e6, 0.68))
+    assert figures["ea_gain"] == pytest.approx(24.0, rel=1e-3)
+    assert figures["ea_natural"] == pytest.approx(4.5e6, rel=1e-3)
+    assert figures["ea_damping"] == pytest.approx(0.68, rel=1e-3)
+
+
+def test_ea_response_non_inverting_fails():
+    frequency = np.logspace(3, 7, 81)
+    with pytest.raises(MeasureError, match="not inverting"):
+        model.ea_response(frequency, -pole_pair(frequency, 24.0, 4.5e6, 0.68))
+
+
+def test_ea_response_that_fits_no_pair_fails():
+    frequency = np.logspace(3, 7, 81)
+    gain = pole_pair(frequency, 24.0, 4.5e6, 0.68) / (1 + 1j * frequency / 1e6) ** 3
+    with pytest.raises(MeasureError, match="does not fit"):
+        model.ea_response(frequency, gain)
+
+
+def ea_sweep(vin=3.3, ceiling=2.5, floor=0.02, trip=1.8):
+    fb = np.linspace(1.0, 1.4, 401)
+    vb = floor + (ceiling - floor) * 0.5 * (1 - np.tanh((fb - 1.2) / 0.01))
+    ea_high = np.where(vb > trip, vin, 0.0)
+    return fb, vb, ea_high
+
+
+def test_ea_swing_known_levels_in_both_orders():
+    fb, vb, ea_high = ea_sweep()
+    for order in (slice(None), slice(None, None, -1)):
+        figures = model.ea_swing(fb[order], vb[order], ea_high[order], 3.3)
+        assert figures["vb_ceiling_drop"] == pytest.approx(0.8, abs=1e-3)
+        assert figures["vb_floor"] == pytest.approx(0.02, abs=1e-3)
+        assert figures["ea_high_margin"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_ea_swing_without_trip_fails():
+    fb, vb, _ = ea_sweep()
+    with pytest.raises(MeasureError, match="does not trip"):
+        model.ea_swing(fb, vb, np.zeros_like(vb), 3.3)
+
+
+def test_pass_law_known_device():
+    known = (0.8, 0.7, 0.04, 0.75)
+    vgs = np.linspace(0.0, 1.8, 1801)
+    current = model.pass_current(known, vgs)
+    figures = model.pass_law(vgs, current)
+    assert figures["pass_vth"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["pass_k"] == pytest.approx(0.7, rel=1e-2)
+    assert figures["pass_reduction"] == pytest.approx(0.75, rel=2e-2)
+    assert figures["pass_vgs_heavy"] > figures["pass_vgs_light"]
+    assert figures["pass_gm_heavy"] == pytest.approx(np.interp(0.05, current, np.gradient(current, vgs)), rel=1e-6)
+    assert abs(figures["pass_vgs_error_no_load_mv"]) < 1.0
+
+
+def test_pass_law_short_sweep_fails():
+    vgs = np.linspace(0.0, 0.9, 901)
+    with pytest.raises(MeasureError, match="does not reach"):
+        model.pass_law(vgs, model.pass_current((0.8, 0.7, 0.04, 0.75), vgs))
+
+
+def servo_sweep(gm=1e-6, offset=-0.003, limit=40e-9):
+    difference = np.arange(-0.3, 0.3001, 0.005)
+    current = limit * np.tanh(gm * (difference - offset) / limit)
+    current = np.where(difference >= 0.0975, 9e-6, current)
+    current = np.where(difference <= -0.2125, -7.5e-6, current)
+    return difference, current
+
+
+def test_servo_currents_known_answer():
+    figures = model.servo_currents(*servo_sweep())
+    assert figures["servo_gm"] == pytest.approx(1e-6, rel=0.1)
+    assert figures["servo_offset"] == pytest.approx(-0.003, abs=1e-3)
+    assert figures["servo_current_max"] == pytest.approx(40e-9, rel=0.05)
+    assert figures["start_current"] == pytest.approx(9e-6)
+    assert figures["sink_current"] == pytest.approx(7.5e-6)
+    assert figures["start_offset"] == pytest.approx(0.095, abs=1e-3)
+    assert figures["sink_threshold"] == pytest.approx(0.21, abs=1e-3)
+
+
+def test_servo_with_reversed_sign_fails():
+    difference, current = servo_sweep()
+    with pytest.raises(MeasureError, match="not positive"):
+        model.servo_currents(difference, -current)
+
+
+def test_pump_start_known_delays():
+    time = np.linspace(0, 50e-6, 50001)
+    vin = np.full_like(time, 3.3)
+    en = np.where(time > 1e-6, 1.8, 0.0)
+    enable = np.where(time > 5e-6, 3.3, 0.0)
+    rail_ok = np.where(time > 15e-6, 3.3, 0.0)
+    vpump = vin + np.clip((time - 5e-6) / 10e-6, 0, None).clip(0, 1.6)
+    figures = model.pump_start(time, vpump, vin, rail_ok, enable, en)
+    assert figures["enable_delay"] == pytest.approx(4e-6, abs=2e-9)
+    assert figures["pump_ready"] == pytest.approx(10e-6, abs=2e-9)
+    assert figures["rail_ok_level"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["vpump_offset"] == pytest.approx(1.6, abs=1e-6)
+
+
+def test_pump_that_never_reports_fails():
+    time = np.linspace(0, 50e-6, 5001)
+    vin = np.full_like(time, 3.3)
+    high = np.where(time > 5e-6, 3.3, 0.0)
+    with pytest.raises(MeasureError, match="never rises"):
+        model.pump_start(time, vin + 1.0, vin, np.zeros_like(time), high, high)
+
+
+def test_error_pct_both_signs():
+    assert model.error_pct(23.0, 20.0) == pytest.approx(15.0)
+    assert model.error_pct(17.0, 20.0) == pytest.approx(-15.0)
+    with pytest.raises(MeasureError, match="not positive"):
+        model.error_pct(20.0, 0.0)
+
+
+def test_model_undershoot_known_dip(tmp_path):
+    time = np.arange(0, 15e-6, 5e-9)
+    step = 3e-6
+    load = np.interp(time, [0, step, step + 1e-6, 1], [1e-3, 1e-3, 50e-3, 50e-3])
+    middle = step + 0.5e-6
+    dip = np.where(time > middle, 0.025 * np.sin(np.pi * np.clip((time - middle) / 2e-6, 0, 1)), 0.0)
+    write_wave(tmp_path / "model_undershoot.dat", {"time": time, "v(vout)": 1.8 - dip, "iload": load, "v(vb)": 0 * time})
+    assert model.model_undershoot(tmp_path) == pytest.approx(25.0, rel=1e-3)
+
+
+def test_model_settle_unconverged_fails(tmp_path):
+    shutil.copy(CASES / "model_settle_unconverged.txt", tmp_path / "model_settle.txt")
+    with pytest.raises(MeasureError, match="did not converge"):
+        model.model_settle(tmp_path)
+
+
+def test_model_settle_garbled_fails(tmp_path):
+    shutil.copy(CASES / "model_settle_garbled.txt", tmp_path / "model_settle.txt")
+    with pytest.raises(MeasureError, match="cannot read"):
+        model.model_settle(tmp_path)
+
+
+def test_model_settle_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        model.model_settle(tmp_path)
+
+
+def test_fill_leaves_no_field():
+    assert model.fill("vset vset 0 <vset>", vset=0.75) == "vset vset 0 0.75"
+    with pytest.raises(MeasureError, match="no value"):
+        model.fill("vb vb 0 <vset>\ntran 5n <length>", vset=0.75)
+
+
+def test_expand_root_copies_includes(tmp_path):
+    deck = model.expand_root(".include $ROOT/benches/fixture.sp\n.end\n", tmp_path)
+    copy = tmp_path / "included_benches_fixture.sp"
+    assert f".include {copy}" in deck
+    assert "$ROOT" not in copy.read_text()
+    with pytest.raises(MeasureError, match="missing"):
+        model.expand_root(".include $ROOT/benches/none.sp\n", tmp_path)
