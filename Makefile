@@ -1,5 +1,5 @@
 CELLS := ldo_bias ldo_ea ldo_servo ldo_pump ldo_core ldo_mux
-BENCHES := function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step rail_tap mux powerup bias_hv weak_pump_never weak_pump_sag
+BENCHES := model function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step rail_tap mux powerup bias_hv weak_pump_never weak_pump_sag
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/alyservoldo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SEQUENCER := build/rtl/ldo_seq_cosim.so
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: build schematics typ corners mc release recovery test crossings clock_stop core core-rc model seq clean FORCE
+.PHONY: build schematics typ corners mc release recovery test crossings clock_stop core core-rc model model-records seq clean FORCE
 
 LAYOUTS := build/layout/ldo_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -153,7 +153,24 @@ core-rc: build $(CORE_RC)/extracted/ldo_core.spice
 doc/ldo_core.png: build/layout/ldo_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-model seq:
+# the model against the transistors' undershoot at every corner
+model: build
+	@mkdir -p build/model
+	signoff sim $(CONFIG) -j $(JOBS) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/model/runs > build/model/model.log 2>&1 || true
+	@grep -E '^row' build/model/model.log
+	$(PYTHON) -m measure.model_table build/model/runs/spec/model $(CORNERS)
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/model/model.log
+
+# the model's servo convergence and load releases up to a 3 ms gap, beside the transistors' 100 us gap
+model-records: build
+	@mkdir -p build/model_records
+	signoff sim $(RECORDS) -j $(JOBS) model_records --corner tt,ss_hot --samples 0 --out build/model_records/runs > build/model_records/model.log 2>&1 || true
+	signoff sim $(CONFIG) load_release --corner ss_hot --samples 0 --out build/model_records/transistors > build/model_records/transistors.log 2>&1 || true
+	@grep -h -E '^(row|model_records|load_release) ' build/model_records/model.log build/model_records/transistors.log | cut -c1-400
+	@! grep -l -E 'not measured|SIGNOFF ERROR' build/model_records/model.log build/model_records/transistors.log
+	$(PYTHON) doc/model_plots.py build/model_records
+
+seq:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

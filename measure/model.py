@@ -24,6 +24,11 @@ LIGHT_LOAD = 1e-3
 HEAVY_LOAD = 50e-3
 NO_LOAD = 30e-6
 SERVO_WINDOW = 0.02
+SETTLE_PASS_NS = 20000
+SETTLE_LIMIT = 10
+START_WAIT_NS = 50000
+BEFORE_NS = 3000
+RECORD_NS = 15000
 
 BIAS = """vsupply vin 0 {vdd}
 vreference reference 0 1.2
@@ -361,8 +366,33 @@ def pump_start(time, vpump, vin, rail_ok, enable, en):
     }
 
 
-def model_bench(parameters, corner):
+def load_ramp(start, stop, edge_ns=1000):
+    """SystemVerilog lines that move the bench's load linearly in 1 ns steps."""
+    return (
+        f"repeat ({edge_ns}) #1 u_ldo.iload = u_ldo.iload + {(stop - start) / edge_ns:.9g};\n"
+        f"      u_ldo.iload = {stop:.9g};"
+    )
+
+
+UNDERSHOOT_EXPERIMENT = f"""file = $fopen("model_undershoot.dat", "w");
+    $fdisplay(file, "time v(vout) iload v(vb)");
+    fork
+      begin
+        #<before>;
+        {load_ramp(LIGHT_LOAD, HEAVY_LOAD)}
+      end
+      repeat (<samples>) begin
+        $fdisplay(file, "%.6e %.9f %.9e %.9f", $realtime * 1e-9, vout, u_ldo.iload, u_ldo.vb);
+        #5;
+      end
+    join
+    $fclose(file);"""
+
+
+def model_bench(parameters, corner, load=LIGHT_LOAD, experiment=None):
     overrides = ",\n      ".join(f".{name}({value:.9g})" for name, value in parameters.items())
+    if experiment is None:
+        experiment = fill(UNDERSHOOT_EXPERIMENT, before=BEFORE_NS, samples=RECORD_NS // 5)
     return f"""`timescale 1ns / 1ps
 module model_bench;
   real vin = {corner['vdd']:.6g};
@@ -394,7 +424,7 @@ module model_bench;
   endtask
 
   initial begin
-    u_ldo.iload = {LIGHT_LOAD};
+    u_ldo.iload = {load:.9g};
     share = u_ldo.c_off / (u_ldo.c_off + u_ldo.c_gate_source + u_ldo.c_gate_drain);
     #1000 en = 1'b1;
     wait (u_ldo.rst_n === 1'b1);
@@ -414,33 +444,13 @@ module model_bench;
     $fdisplay(file, "vout_settled %.6f", vout);
     $fclose(file);
 
-    file = $fopen("model_undershoot.dat", "w");
-    $fdisplay(file, "time v(vout) iload v(vb)");
-    fork
-      begin
-        repeat ({BEFORE_NS}) #1;
-        repeat (1000) begin
-          #1 u_ldo.iload = u_ldo.iload + {(HEAVY_LOAD - LIGHT_LOAD) / 1000:.9g};
-        end
-        u_ldo.iload = {HEAVY_LOAD};
-      end
-      repeat ({RECORD_NS // 5}) begin
-        $fdisplay(file, "%.6e %.9f %.9e %.9f", $realtime * 1e-9, vout, u_ldo.iload, u_ldo.vb);
-        #5;
-      end
-    join
-    $fclose(file);
+    {experiment}
     $finish;
   end
 endmodule
 """
 
 
-SETTLE_PASS_NS = 20000
-SETTLE_LIMIT = 10
-START_WAIT_NS = 50000
-BEFORE_NS = 3000
-RECORD_NS = 15000
 
 
 def model_settle(folder):
@@ -460,8 +470,9 @@ def model_undershoot(folder):
     return 1e3 * metrics.undershoot(time, vout, start, time[-1], before=2e-6)
 
 
-def run_model(folder, parameters, corner):
-    (folder / "model_bench.sv").write_text(model_bench(parameters, corner))
+def run_model(folder, parameters, corner, load=LIGHT_LOAD, experiment=None):
+    """Compile and run the model bench, and return the correction's record."""
+    (folder / "model_bench.sv").write_text(model_bench(parameters, corner, load, experiment))
     sources = [str(path) for path in MODEL_SOURCES] + ["model_bench.sv"]
     for command in (["iverilog", "-g2012", "-o", "model_bench.vvp", *sources], ["vvp", "-n", "model_bench.vvp"]):
         try:
@@ -473,7 +484,7 @@ def run_model(folder, parameters, corner):
         (folder / f"model_{command[0]}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "error" in result.stderr.lower():
             raise MeasureError(f"{command[0]} failed, see model_{command[0]}.log")
-    return model_settle(folder), model_undershoot(folder)
+    return model_settle(folder)
 
 
 def corner_values():
@@ -555,7 +566,8 @@ def measure(folder):
     parameters = {name: figures[name] for name in MODEL_PARAMETERS}
     (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
-    settle, model_mv = run_model(folder, parameters, corner)
+    settle = run_model(folder, parameters, corner)
+    model_mv = model_undershoot(folder)
     figures["model_passes"] = settle["passes"]
     figures["model_vout_settled_v"] = settle["vout_settled"]
 
