@@ -389,7 +389,27 @@ UNDERSHOOT_EXPERIMENT = f"""file = $fopen("model_undershoot.dat", "w");
     $fclose(file);"""
 
 
-def model_bench(parameters, corner, load=LIGHT_LOAD, experiment=None):
+SETTLE = f"""    #1000 en = 1'b1;
+    wait (u_ldo.rst_n === 1'b1);
+    #{START_WAIT_NS};
+
+    passes = 0;
+    settle_pass;
+    while (passes < {SETTLE_LIMIT} && (residual > 2e-3 || residual < -2e-3)) begin
+      u_ldo.vg = u_ldo.vg + share * residual;
+      passes = passes + 1;
+      settle_pass;
+    end
+    file = $fopen("model_settle.txt", "w");
+    $fdisplay(file, "settled %0d", (residual <= 2e-3 && residual >= -2e-3));
+    $fdisplay(file, "passes %0d", passes);
+    $fdisplay(file, "residual %.6e", residual);
+    $fdisplay(file, "vout_settled %.6f", vout);
+    $fclose(file);
+"""
+
+
+def model_bench(parameters, corner, load=LIGHT_LOAD, experiment=None, settle=True):
     overrides = ",\n      ".join(f".{name}({value:.9g})" for name, value in parameters.items())
     if experiment is None:
         experiment = fill(UNDERSHOOT_EXPERIMENT, before=BEFORE_NS, samples=RECORD_NS // 5)
@@ -426,24 +446,7 @@ module model_bench;
   initial begin
     u_ldo.iload = {load:.9g};
     share = u_ldo.c_off / (u_ldo.c_off + u_ldo.c_gate_source + u_ldo.c_gate_drain);
-    #1000 en = 1'b1;
-    wait (u_ldo.rst_n === 1'b1);
-    #{START_WAIT_NS};
-
-    passes = 0;
-    settle_pass;
-    while (passes < {SETTLE_LIMIT} && (residual > 2e-3 || residual < -2e-3)) begin
-      u_ldo.vg = u_ldo.vg + share * residual;
-      passes = passes + 1;
-      settle_pass;
-    end
-    file = $fopen("model_settle.txt", "w");
-    $fdisplay(file, "settled %0d", (residual <= 2e-3 && residual >= -2e-3));
-    $fdisplay(file, "passes %0d", passes);
-    $fdisplay(file, "residual %.6e", residual);
-    $fdisplay(file, "vout_settled %.6f", vout);
-    $fclose(file);
-
+{SETTLE if settle else ""}
     {experiment}
     $finish;
   end
@@ -470,9 +473,9 @@ def model_undershoot(folder):
     return 1e3 * metrics.undershoot(time, vout, start, time[-1], before=2e-6)
 
 
-def run_model(folder, parameters, corner, load=LIGHT_LOAD, experiment=None):
-    """Compile and run the model bench, and return the correction's record."""
-    (folder / "model_bench.sv").write_text(model_bench(parameters, corner, load, experiment))
+def run_model(folder, parameters, corner, load=LIGHT_LOAD, experiment=None, settle=True):
+    """Compile and run the model bench, and return the correction's record where it settles first."""
+    (folder / "model_bench.sv").write_text(model_bench(parameters, corner, load, experiment, settle))
     sources = [str(path) for path in MODEL_SOURCES] + ["model_bench.sv"]
     for command in (["iverilog", "-g2012", "-o", "model_bench.vvp", *sources], ["vvp", "-n", "model_bench.vvp"]):
         try:
@@ -484,7 +487,7 @@ def run_model(folder, parameters, corner, load=LIGHT_LOAD, experiment=None):
         (folder / f"model_{command[0]}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "error" in result.stderr.lower():
             raise MeasureError(f"{command[0]} failed, see model_{command[0]}.log")
-    return model_settle(folder)
+    return model_settle(folder) if settle else None
 
 
 def corner_values():

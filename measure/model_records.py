@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from measure import load_release, model
+from measure import load_release, metrics, model
 from measure.waveform import MeasureError, load, report, run_dir
 
 CONVERGENCE_LOAD = 10e-3
@@ -13,6 +13,10 @@ RELEASE_GAPS_NS = {"10us": 10_000, "100us": 100_000, "1ms": 1_000_000, "3ms": 3_
 RELEASE_TAIL_NS = 100_000
 RELEASE_BEFORE_NS = 5_000
 RELEASE_SAMPLE_NS = 20
+STARTUP_EN_NS = 1000
+STARTUP_LENGTH_NS = 200_000
+STARTUP_BAND = 0.02
+STARTUP_LOADS = {"no_load": 0.0, "50ma": 50e-3}
 
 
 def convergence_experiment(displacement):
@@ -46,6 +50,25 @@ def release_experiment(gap_ns):
     $fclose(file);"""
 
 
+def startup_experiment():
+    return f"""file = $fopen("startup.dat", "w");
+    $fdisplay(file, "time v(vout) v(en)");
+    fork
+      #{STARTUP_EN_NS} en = 1'b1;
+      repeat ({STARTUP_LENGTH_NS // 50}) begin
+        $fdisplay(file, "%.6e %.9f %d", $realtime * 1e-9, vout, en);
+        #50;
+      end
+    join
+    $fclose(file);"""
+
+
+def startup_figures(time, vout, en, level, band=STARTUP_BAND):
+    """Time from en rising until VOUT stays within band of level."""
+    start = metrics.first_rise(time, en, 0.5)
+    return {"settle_us": 1e6 * metrics.settle_time(time, vout, start, level, band)}
+
+
 def convergence_figures(time, offset, band=CONVERGENCE_BAND):
     """Largest offset of vb from the servo's balance, time to stay within band, and the decay's time constant."""
     start = time[0]
@@ -71,6 +94,15 @@ def measure(folder):
     figures = model.block_parameters(folder, corner)
     parameters = {name: figures[name] for name in model.MODEL_PARAMETERS}
     results = {}
+
+    # the model's own DC level, vb at its balance
+    level = 1.2 / parameters["fb_ratio"]
+    for name, current in STARTUP_LOADS.items():
+        run = folder / f"startup_{name}"
+        run.mkdir(exist_ok=True)
+        model.run_model(run, parameters, corner, current, startup_experiment(), settle=False)
+        wave = load(run / "startup.dat", ["time", "v(vout)", "v(en)"])
+        results[f"startup_{name}_settle_us"] = startup_figures(wave["time"], wave["v(vout)"], wave["v(en)"], level)["settle_us"]
 
     for side, displacement in (("up", CONVERGENCE_DISPLACEMENT), ("down", -CONVERGENCE_DISPLACEMENT)):
         run = folder / f"convergence_{side}"

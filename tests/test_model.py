@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import model
+from measure import model, model_records
 from measure.waveform import MeasureError
 from tests.helpers import write_wave
 
@@ -172,3 +172,26 @@ def test_expand_root_copies_includes(tmp_path):
     assert "$ROOT" not in copy.read_text()
     with pytest.raises(MeasureError, match="missing"):
         model.expand_root(".include $ROOT/benches/none.sp\n", tmp_path)
+
+
+def test_convergence_known_decay_from_both_sides():
+    time = np.arange(0, 3e-3, 1e-6)
+    for sign in (1, -1):
+        figures = model_records.convergence_figures(time, sign * 0.08 * np.exp(-time / 400e-6))
+        assert figures["largest_mv"] == pytest.approx(sign * 80.0)
+        assert figures["time_constant_us"] == pytest.approx(400.0, rel=1e-3)
+        assert figures["within_band_us"] == pytest.approx(400.0 * np.log(40), abs=1.5)
+
+
+def test_convergence_still_outside_fails():
+    time = np.arange(0, 3e-3, 1e-6)
+    with pytest.raises(MeasureError, match="still"):
+        model_records.convergence_figures(time, 0.08 * np.exp(-time / 4e-3))
+
+
+def test_startup_known_settle():
+    time = np.arange(0, 200e-6, 50e-9)
+    en = np.where(time > 1e-6, 1.0, 0.0)
+    vout = 1.8 * np.clip((time - 1e-6) / 60e-6, 0, 1)
+    figures = model_records.startup_figures(time, vout, en, 1.8)
+    assert figures["settle_us"] == pytest.approx(60 * 0.98, abs=0.1)
