@@ -117,3 +117,15 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Start-up lost its gate kick.** With the lock-out, the bias runs from en alone so that the lock-out comparator has its tail current, and the error amplifier then came up while enable still held the gate at vss. vb rose before the gate was released, so C_off no longer lifted the gate at enable (1.58 V at 8 us before), VOUT fell to -1.09 V under the 50 mA bench load and start-up at ss_cold and 50 mA missed the 2% band at 180 us. Fix: the four bias outputs pass through switches on enable, so the blocks start together as before.
 
 **Enable chatter at the lock-out thresholds.** With the enable switches in the sources of the bias outputs, each enable edge pulled the four source nodes and kicked vbn down by 100 mV. The lock-out comparator's tail fell with it, and enable toggled five times within 0.25 us at the rising threshold and twice at the falling one (ldo_bias alone, tt). Fix: the switches sit on the drain side, and the block run shows one clean edge at each threshold (2.42 and 1.65 V at tt, 2.45 and 1.64 V at ss_cold and ss_hot).
+
+## Model and its bench
+
+**Plain square law.** A smooth square law fitted over 10 uA to 60 mA missed the pass array's current by up to 21% at tt, because the short-channel fingers conduct less than the square law at high overdrive. Fix: a mobility reduction term, fitted to VGS and gm at 1 and 50 mA. Its VGS at no load is 20 to 35 mV high (doc/model.md).
+
+**False minimum of the follower fit.** From one starting point the fit stopped at a false minimum at ff_cold, 4% from the targets, and the bench failed. Fix: the fit starts from eight points and keeps the best.
+
+**Slow sweep through ea_high.** A .dc sweep of VOUT across the trip of ea_high took 8 CPU-s for 60 points, and vb jumped 0.7 V between neighbouring points. Fix: a 20 us ramp in transient, which takes about 1 CPU-s.
+
+**Servo sweep slowed by the pump.** With ldo_pump in the servo deck, each .dc step took about 0.12 CPU-s, 36 s for the sweep at tt. Fix: the sweep runs without the pump, and VPUMP's draw comes from one operating point with it.
+
+**Gate sink cut by its floor.** With vg held at 2.5 V in the servo deck, the sink read only 0.72 uA at ss_cold, because the gate floor lies near VOUT + 0.7 V there, and the bench failed. Fix: vg is held at 3.0 V.

@@ -1,0 +1,69 @@
+# Real-number model
+
+model/alyservoldo.sv is a SystemVerilog model of the regulator with the IP's ports, for chip simulations that need the first microsecond of a load step and the delay from en to a ready VOUT. It compiles in Icarus (`iverilog -g2012`) together with rtl/ldo_seq.sv, which it instantiates as `u_seq`, so the test mux's selects and tm_fail come from the sequencer itself. A chip simulation instantiates it as one line:
+
+```
+alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);
+```
+
+The analog ports are `real`. The model integrates its loop with explicit Euler steps of 1 ns on an internal tick, and every block reads the values of the step before. Each block below is one short `always` block.
+
+## Blocks
+
+| Block | Equation |
+|---|---|
+| lock-out and enable | en must hold a new level for enable_delay before enable follows it. VIN above lockout_rise sets the lock-out and VIN below lockout_fall clears it. The error amplifier's bias is ready bias_delay after enable. |
+| charge pump | On every clk edge while rail_high is low, VPUMP rises by a fraction of 2 VIN - VPUMP. The fraction lifts the rail from VIN to rail_ok_level within pump_ready. Between edges VPUMP falls by its load over the 400 pF reservoir, which is pump_quiescent, pump_load and the start path's and servo's current into the gate. |
+| skip comparator, rail_ok | rail_high is set while VPUMP - VIN is at least vpump_offset. rail_ok latches when VPUMP - VIN reaches rail_ok_level or the 45 us timer ends, and clears with enable. |
+| error amplifier and buffer | vb = vb_balance + ea_gain (vref - fb) through a pole pair at ea_natural with damping ea_damping, clipped between vb_floor and VIN - vb_ceiling_drop. ea_high is set above the ceiling less ea_high_margin. |
+| servo, start path, sink | The servo gives servo_gm (vb - vset - servo_offset) into vg, limited to servo_current_max. The start path gives start_current while rail_ok is set and ea_high is set or vb is start_offset above vset, and falls to zero as vg comes within 0.2 V of VPUMP. The sink takes sink_current while vb is sink_threshold below vset and vg is above the gate floor. While the bias is off, vg is pulled to vss. |
+| offset capacitor | Each step moves vg by (c_off dvb + c_gate_source dVOUT + i dt) / (c_off + c_gate_source + c_gate_drain). |
+| follower | I = pass_k Vov^2 / (2 (1 + pass_reduction Vov)), with Vov = 2 pass_slope ln(1 + exp((VGS - pass_vth) / (2 pass_slope))), and the triode form below VDS = Vov. |
+| output | 1 uF with 20 mOhm ESR, loaded by iload and the 60 kOhm divider. isns is the pass current over 1000. |
+| started, reset | started is set once rail_ok is set, ea_high is clear and VOUT is within 4.8% of its level. rst_n follows started. |
+| test mux | ATEST is fb in the fb step, VPUMP/5 in the rail step and the tester's forced 1 V in the sense step, and 0.0 while the mux is open. |
+
+## Bench variables
+
+A bench sets or reads these variables of the instance hierarchically.
+
+| Variable | Type | Use |
+|---|---|---|
+| iload | real, A | load current on VOUT, default 0 |
+| pump_load | real, A | extra bench load on VPUMP, default 0, for benches that make the pump weak |
+| vpump | real, V | the pumped rail |
+| rail_high | logic | the skip comparator's report into the sequencer |
+| rst_n | logic | the sequencer's reset, low until started is set |
+| isns | real, A | the sense current, the pass current over 1000 |
+| u_seq.sel, u_seq.tm_fail | logic | the sequencer's own selects and tm_fail |
+
+## Parameters
+
+Every parameter is a `parameter real` of the module with a typical default, so the model runs without any generated file. The model bench (`python3 -m measure.model`) extracts them at each corner from small decks of the blocks, through the same cells and models as every other bench, and writes them into model_parameters.txt of its run folder and into the parameter list of a generated bench top.
+
+| Parameter | Deck | Extraction |
+|---|---|---|
+| ea_gain, ea_natural, ea_damping | ldo_ea with ldo_bias, fb driven through the divider, vb loaded by ldo_core, .ac | vb/fb from 1 kHz to 5 MHz fitted by a gain over one pole pair |
+| vb_balance, vset, fb_ratio | same, .op and a 20 us ramp of VOUT | vb and vset at fb = vref, and fb against VOUT |
+| vb_ceiling_drop, vb_floor, ea_high_margin | same ramp | vb's extremes and its level where ea_high falls |
+| pass_vth, pass_k, pass_slope, pass_reduction | ldo_core, gate swept in .dc with VOUT at 1.8 V | the law above through VGS and gm at 1 and 50 mA |
+| c_off, c_gate_source, c_gate_drain | ldo_core, .ac at 100 kHz at the 50 mA gate | vg's shares of vb and VOUT, and C_off from vb's current |
+| servo_gm, servo_offset, servo_current_max, start_current, start_offset, sink_current, sink_threshold | ldo_servo with ldo_bias, vb swept in .dc, vg held at 3.0 V | the current into vg |
+| pump_quiescent | ldo_servo and ldo_pump with ldo_bias, .op with VPUMP forced | VPUMP's current |
+| enable_delay, pump_ready, rail_ok_level, vpump_offset | ldo_pump, ldo_servo and ldo_bias from en rising, 50 us of transient with the clock running | en to enable, enable to rail_ok, the rail at rail_ok and its level above VIN over the last 5 us |
+
+bias_delay, the lock-out thresholds, the rail_ok timer, the gate floor offset and the disabled gate's pull-down resistance keep their design values and are not extracted.
+
+## Model bench
+
+The model bench `model` is one command bench in signoff/alyservoldo.toml. At each corner it runs the decks above, compiles the model once in its run folder and runs it in Icarus. The model starts from zero with en rising at 1 mA, and after rst_n is released it corrects C_off's charge as the transistor benches do, in 20 us passes, until vb is within 2 mV of the servo's balance. The load then steps from 1 to 50 mA in 1 us. In the same run the bench simulates the whole regulator's undershoot from benches/undershoot.sp at the same corner, and prints `undershoot_model_mv`, `undershoot_transistors_mv` and `undershoot_error_pct`, which the locked row model_undershoot holds within 15%. Any failed simulation, fit or parse ends the bench with a non-zero exit.
+
+The own row model_ea_gain holds the extracted gain from fb to vb between 20 and 30 at ss_cold and ff_cold. The planted fault tests/faults/ea_gain_segment.patch wires the third gain resistor segment straight to d, which that row must catch.
+
+## Results
+
+RESULTS
+
+## Limits of the model
+
+The follower's law meets VGS and gm exactly at 1 and 50 mA, and its VGS at the 30 uA of no load is 20 to 35 mV above the array's, so no-load figures of the model are coarser than loaded ones. The error amplifier's response is fitted only to 5 MHz. The pump's ripple is one packet a clock edge, and its flying nodes are not modelled. The test mux carries no RC, and the model makes no noise.
