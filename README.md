@@ -73,9 +73,10 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone of c
 | Peak ratio of the sense current | at most 0.25 | 0.103 | ff_cold | core extracted |
 | Start-up to within 2% | at most 150 us | 85.5 us | | core extracted |
 | Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.2 dB | tt | core extracted |
-| Model undershoot, logic bench, reset test, flow | | not built | | |
+| Model undershoot against the transistors, 1 to 50 mA in 1 us | within 15% | +4.3% | ss_hot | model, and core extracted |
+| Logic bench, reset test, flow | | not built | | |
 
-"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
+"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". The model row comes from `make model` on commit 486d60b, not from that sign-off run (doc/model.md). Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
 
 The project's own rows, from the same run:
 
@@ -100,12 +101,13 @@ The project's own rows, from the same run:
 | weak_pump_sag | at least 0.9 | 1.004 | tt |
 | release_back | at most 50 us | 0 us (never outside 2%) | every corner |
 | release_return | at least 1.72 V | 1.760 V | ss_hot |
+| model_ea_gain, EA gain from fb to vb (make model, commit 486d60b) | 20 to 30 | 29.19 | ff_cold |
 
 fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT.
 
-One own row is missed and stands in signoff/pending with its figure and attempts: the settled-rail check of the dropout bench at ss_cold (37.0 mV against 20 mV). Since the rail test divider is connected only in a test sequence, VPUMP falls too slowly after each VIN step there. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance at worst at ss_hot under 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row.
+One own row is missed and stands in signoff/pending with its figure and attempts: the settled-rail check of the dropout bench at ss_cold (37.0 mV against 20 mV). Since the rail test divider is connected only in a test sequence, VPUMP falls too slowly after each VIN step there. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance at worst at ss_hot under 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row. The gain resistor fault was applied to a scratch copy and run through the model bench at ss_cold and ff_cold outside that sign-off run, where model_ea_gain read 17.96 at ss_cold against its minimum of 20 (doc/model.md).
 
-Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop and the recovery to 0.2%) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
+Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop, the recovery to 0.2%, and the model's start-up, servo convergence and releases up to a 3 ms gap) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
 
 ## Deviations from the plan
 
@@ -138,7 +140,9 @@ make test    # pytest on the measurement scripts, then signoff run on every conf
 | recovery | time to within 0.2% after a 1 to 50 mA step and after start-up at tt, ss_hot and ss_cold (doc/records.md) |
 | clock_stop | clk held low for 100 us at 50 mA, tt and ss_cold (doc/records.md) |
 | test | pytest, then `signoff run` on every configuration in signoff/ |
-| model, seq | not built yet, listed in signoff/pending |
+| model | the model bench at every corner and a table of the model's undershoot against the transistors' (doc/model.md) |
+| model-records | the model's start-up, servo convergence and load releases with gaps up to 3 ms at tt and ss_hot, beside the transistors' 100 us release at ss_hot, and the plots doc/model_convergence.png and doc/model_release.png (doc/records.md) |
+| seq | not built yet, listed in signoff/pending |
 
 The records use records/alyservoldo.toml, which adds their benches and the crossing corners to the sign-off configuration, so CI never runs them.
 
@@ -177,6 +181,8 @@ The table gives each bench's runs in that sign-off, the correction passes a run 
 | weak_pump_sag | 1 | 1 to 1 | 191 | 206 | 1.08 |
 | in all | 124 | | 10818 | 10972 | 1.01 |
 
+The model bench (make model on commit 486d60b) took 378 CPU-s in all for its four corners, measured with /usr/bin/time around `make model` with two runs side by side. Within each run, the block decks, the model and the transistors' undershoot took 69 s at ss_cold, 70 s at tt, 97 s at ss_hot and 112 s at ff_cold, most of it the transistors' undershoot. The planted gain fault reruns the bench at ss_cold and ff_cold. Neither is in the sign-off run above.
+
 signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault), run beside the main configuration.
 
 ## Layout of the repository
@@ -187,6 +193,7 @@ signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LV
 | layout | the Magic script that draws ldo_core, its merged extraction, the finger count check and the layout picture |
 | spice | the hand-written top level |
 | rtl | the test sequencer and its co-simulation wrapper |
+| model | the real-number SystemVerilog model of the regulator (doc/model.md) |
 | benches | ngspice decks, the common fixture and the C_off correction |
 | measure | post scripts of the benches |
 | tests | pytest tests of the post scripts and the finger count, with written inputs in tests/cases and the planted faults in tests/faults |

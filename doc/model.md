@@ -62,7 +62,25 @@ The own row model_ea_gain holds the extracted gain from fb to vb between 20 and 
 
 ## Results
 
-RESULTS
+The table comes from `make model` on commit 486d60b. ldo_core is simulated from its extraction with capacitance only, and every other cell from its schematic, both in the block decks and in the transistors' undershoot. The model's correction took one pass at every corner, and the transistors' one or two.
+
+| Corner | Model undershoot | Transistors' undershoot | Error | EA gain | gm at 50 mA | CPU of the run |
+|---|---|---|---|---|---|---|
+| tt | 21.93 mV | 21.12 mV | +3.8% | 26.60 | 0.199 S | 70 s |
+| ss_hot | 31.50 mV | 30.22 mV | +4.3% | 24.02 | 0.153 S | 97 s |
+| ss_cold | 20.67 mV | 20.21 mV | +2.3% | 23.83 | 0.235 S | 69 s |
+| ff_cold | 15.86 mV | 15.26 mV | +3.9% | 29.19 | 0.244 S | 112 s |
+
+The CPU column is the CPU time of the simulators that the bench started, as it prints it (`cpu_s`). The model's part of it is a few seconds, and the transistors' undershoot is most of the rest.
+
+The gain resistor fault was applied with `patch -p1` to a scratch copy of commit fc108eb, rebuilt with `make build` and run through `signoff sim signoff/alyservoldo.toml model --corner ss_cold,ff_cold`. signoff's own fault check was not run. The gain fell by a quarter and the undershoot rose by about 29% in the model and in the transistors alike.
+
+| Corner | EA gain | Model undershoot | Transistors' undershoot | Error |
+|---|---|---|---|---|
+| ss_cold, fault | 17.96 | 26.60 mV | 26.14 mV | +1.7% |
+| ff_cold, fault | 22.01 | 20.45 mV | 19.75 mV | +3.5% |
+
+model_ea_gain misses its minimum of 20 at ss_cold with the fault, so the row catches it there.
 
 ## Limits of the model
 
