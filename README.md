@@ -119,7 +119,7 @@ The clock-loss detector was dropped, because VOUT moves by under 0.03 mV in a 10
 
 ## Set-up and use
 
-The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Icarus Verilog 13 for the model, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 ```
 make typ     # builds the netlists, the core layout and the sequencer, then runs every bench at tt (make -j8 typ runs them side by side)
