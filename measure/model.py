@@ -101,7 +101,7 @@ echo core_source_share $&source_share >> core_ac.txt
 SERVO_DECK = BIAS + """vpump vpump 0 {vdd + 1.6}
 vout vout 0 1.8
 vset vset 0 <vset>
-vb vb 0 <vset>
+vb vb 0 <vb>
 vgate vg 0 3.0
 xservo vin 0 vref vpump vout enable ib_servo vb vset 0 vin vg started started_n rst_n ldo_servo
 <pump>
@@ -128,7 +128,7 @@ rclock clock_drive clk 1k
 xbias vin 0 vref en enable enable_b ib_ea ib_servo ib_pump ib_clamp ldo_bias
 vout vout 0 1.8
 vset vset 0 <vset>
-vb vb 0 <vset>
+vb vb 0 <vb>
 vgate vg 0 3.0
 xservo vin 0 vref vpump vout enable ib_servo vb vset 0 rail_ok vg started started_n rst_n ldo_servo
 xpump vin 0 vout vref clk enable ib_pump vpump rail_ok rail_high rail_tap 0 ldo_pump
@@ -351,6 +351,20 @@ def servo_currents(difference, gate_current, window=SERVO_WINDOW):
     }
 
 
+def gate_floor(overdrive, gate_current):
+    """Centre and width of the logistic through which the sink fades as the gate nears its floor."""
+    sink = -gate_current
+    full = sink.max()
+    if full < 1e-6 or sink[np.argmax(overdrive)] < 0.9 * full:
+        raise MeasureError("the gate sink does not reach its full current over the sweep")
+    order = np.argsort(overdrive)
+    overdrive, fraction = overdrive[order], sink[order] / full
+    if fraction[0] > 0.1:
+        raise MeasureError("the gate sink does not fade below 10% over the sweep")
+    levels = [overdrive[np.nonzero(fraction >= level)[0][0]] for level in (0.1, 0.5, 0.9)]
+    return {"gate_floor_offset": levels[1], "gate_floor_width": (levels[2] - levels[0]) / (2 * np.log(9))}
+
+
 def pump_start(time, vpump, vin, rail_ok, enable, en):
     """Delay from en to enable, enable to rail_ok, the rail at rail_ok and its settled level above VIN."""
     level = 0.5 * vin.max()
@@ -526,12 +540,18 @@ def block_parameters(folder, corner):
     # the pump's latches make every dc step slow, so the sweep runs without it
     sweep = f"dc vb {vset - 0.3:.6f} {vset + 0.3:.6f} 5m\nlet gate_current = i(vgate)\n"
     sweep += f"let vb_minus_vset = v(vb) - {vset:.6f}\nwrdata servo_dc.dat vb_minus_vset gate_current"
-    run_spice(folder, "servo", spice_deck("servo block", fill(SERVO_DECK, vset=vset, pump="", analysis=sweep)))
+    run_spice(folder, "servo", spice_deck("servo block", fill(SERVO_DECK, vset=vset, vb=vset, pump="", analysis=sweep)))
     draw = "op\nlet draw = i(vpump)\necho servo_pump_draw $&draw > servo_op.txt"
     pump = "xpump vin 0 vout vref 0 enable ib_pump vpump rail_ok rail_high rail_tap 0 ldo_pump"
-    run_spice(folder, "servo_draw", spice_deck("servo and pump draw on VPUMP", fill(SERVO_DECK, vset=vset, pump=pump, analysis=draw)))
+    run_spice(folder, "servo_draw", spice_deck("servo and pump draw on VPUMP", fill(SERVO_DECK, vset=vset, vb=vset, pump=pump, analysis=draw)))
     currents = columns(folder / "servo_dc.dat")
     figures.update(servo_currents(currents["vb_minus_vset"], currents["gate_current"]))
+    # the gate sink with vb well below vset, against the gate's height above VOUT
+    sweep = "dc vgate 1.9 3.3 10m\nlet overdrive = v(vg) - 1.8\nlet gate_current = i(vgate)\n"
+    sweep += "wrdata servo_floor.dat overdrive gate_current"
+    run_spice(folder, "servo_floor", spice_deck("servo gate floor", fill(SERVO_DECK, vset=vset, vb=vset - 0.3, pump="", analysis=sweep)))
+    floor = columns(folder / "servo_floor.dat")
+    figures.update(gate_floor(floor["overdrive"], floor["gate_current"]))
     draw = read_named(folder / "servo_op.txt", ("servo_pump_draw",))
     figures["pump_quiescent"] = abs(draw["servo_pump_draw"])
 
@@ -544,7 +564,7 @@ def block_parameters(folder, corner):
 MODEL_PARAMETERS = (
     "fb_ratio", "ea_gain", "ea_natural", "ea_damping", "vb_balance", "vset", "vb_ceiling_drop", "vb_floor",
     "ea_high_margin", "c_off", "c_gate_source", "c_gate_drain", "servo_gm", "servo_offset", "servo_current_max",
-    "start_current", "start_offset", "sink_current", "sink_threshold", "pass_vth", "pass_k", "pass_slope",
+    "start_current", "start_offset", "sink_current", "sink_threshold", "gate_floor_offset", "gate_floor_width", "pass_vth", "pass_k", "pass_slope",
     "pass_reduction",
     "vpump_offset", "rail_ok_level", "pump_ready", "pump_quiescent", "enable_delay",
 )

@@ -41,6 +41,7 @@ module alyservoldo #(
     parameter real sink_current = 1.624e-05,
     parameter real sink_threshold = 0.205,
     parameter real gate_floor_offset = 0.6,
+    parameter real gate_floor_width = 0.12,
     parameter real gate_off_resistance = 10e3,
 
     parameter real pass_vth = 0.8142,
@@ -214,10 +215,11 @@ module alyservoldo #(
     start = 0.0;
     if (rail_ok && (ea_high || vb > vset + start_offset))
       start = start_current * clip((vpump - start_headroom - vg) / 0.1, 0.0, 1.0);
+    // the sink fades softly toward its floor, and still draws a little below it
     gate_floor = vout + gate_floor_offset;
     sink = 0.0;
-    if (vb < vset - sink_threshold && vg > gate_floor)
-      sink = sink_current * clip((vg - gate_floor) / 0.05, 0.0, 1.0);
+    if (vb < vset - sink_threshold)
+      sink = sink_current / (1.0 + $exp(clip((gate_floor - vg) / gate_floor_width, -40.0, 40.0)));
     if (!bias_ready) gate_current <= -(vg - vss) / gate_off_resistance;
     else gate_current <= servo + start - sink;
   end

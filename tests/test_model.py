@@ -195,3 +195,18 @@ def test_startup_known_settle():
     vout = 1.8 * np.clip((time - 1e-6) / 60e-6, 0, 1)
     figures = model_records.startup_figures(time, vout, en, 1.8)
     assert figures["settle_us"] == pytest.approx(60 * 0.98, abs=0.1)
+
+
+def test_gate_floor_known_logistic_in_both_orders():
+    overdrive = np.arange(0.1, 1.5, 0.005)
+    current = -17e-6 / (1 + np.exp(-(overdrive - 0.6) / 0.1))
+    for order in (slice(None), slice(None, None, -1)):
+        figures = model.gate_floor(overdrive[order], current[order])
+        assert figures["gate_floor_offset"] == pytest.approx(0.6, abs=0.005)
+        assert figures["gate_floor_width"] == pytest.approx(0.1, rel=0.03)
+
+
+def test_gate_floor_reversed_sink_fails():
+    overdrive = np.arange(0.1, 1.5, 0.005)
+    with pytest.raises(MeasureError, match="does not reach"):
+        model.gate_floor(overdrive, 17e-6 / (1 + np.exp(-(overdrive - 0.6) / 0.1)))
