@@ -159,7 +159,7 @@ model: build
 	signoff sim $(CONFIG) -j $(JOBS) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/model/runs > build/model/model.log 2>&1 || true
 	@grep -E '^row' build/model/model.log
 	$(PYTHON) -m measure.model_table build/model/runs/spec/model $(CORNERS)
-	@! grep -l -E 'not measured|SIGNOFF ERROR' build/model/model.log
+	@! grep -l -E 'not measured|SIGNOFF ERROR|exited with' build/model/model.log
 
 # the model's servo convergence and load releases up to a 3 ms gap, beside the transistors' 100 us gap
 model-records: build
@@ -167,7 +167,7 @@ model-records: build
 	signoff sim $(RECORDS) -j $(JOBS) model_records --corner tt,ss_hot --samples 0 --out build/model_records/runs > build/model_records/model.log 2>&1 || true
 	signoff sim $(CONFIG) load_release --corner ss_hot --samples 0 --out build/model_records/transistors > build/model_records/transistors.log 2>&1 || true
 	@grep -h -E '^(row|model_records|load_release) ' build/model_records/model.log build/model_records/transistors.log | cut -c1-400
-	@! grep -l -E 'not measured|SIGNOFF ERROR' build/model_records/model.log build/model_records/transistors.log
+	@! grep -l -E 'not measured|SIGNOFF ERROR|exited with' build/model_records/model.log build/model_records/transistors.log
 	$(PYTHON) doc/model_plots.py build/model_records
 
 seq:

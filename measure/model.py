@@ -555,7 +555,7 @@ def block_parameters(folder, corner):
     draw = read_named(folder / "servo_op.txt", ("servo_pump_draw",))
     figures["pump_quiescent"] = abs(draw["servo_pump_draw"])
 
-    run_spice(folder, "pump", spice_deck("pump block", fill(PUMP_DECK, vset=vset, length=PUMP_LENGTH)))
+    run_spice(folder, "pump", spice_deck("pump block", fill(PUMP_DECK, vset=vset, vb=vset, length=PUMP_LENGTH)))
     rail = columns(folder / "pump_tran.dat")
     figures.update(pump_start(rail["time"], rail["v(vpump)"], rail["v(vin)"], rail["v(rail_ok)"], rail["v(enable)"], rail["v(en)"]))
     return figures
