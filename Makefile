@@ -161,13 +161,16 @@ model: build
 	$(PYTHON) -m measure.model_table build/model/runs/spec/model $(CORNERS)
 	@! grep -l -E 'not measured|SIGNOFF ERROR|exited with' build/model/model.log
 
-# the model's servo convergence and load releases up to a 3 ms gap, beside the transistors' 100 us gap
+# the model's start-up, servo convergence and load releases up to a 3 ms gap, beside the transistors'
+# start-up and 100 us gap
 model-records: build
 	@mkdir -p build/model_records
 	signoff sim $(RECORDS) -j $(JOBS) model_records --corner tt,ss_hot --samples 0 --out build/model_records/runs > build/model_records/model.log 2>&1 || true
 	signoff sim $(CONFIG) load_release --corner ss_hot --samples 0 --out build/model_records/transistors > build/model_records/transistors.log 2>&1 || true
+	signoff sim $(CONFIG) -j $(JOBS) startup --corner tt,ss_hot --samples 0 --out build/model_records/startup > build/model_records/startup.log 2>&1 || true
 	@grep -h -E '^(row|model_records|load_release) ' build/model_records/model.log build/model_records/transistors.log | cut -c1-400
-	@! grep -l -E 'not measured|SIGNOFF ERROR|exited with' build/model_records/model.log build/model_records/transistors.log
+	@grep -H 'settle_us' build/model_records/startup/spec/startup/*/post.log
+	@! grep -l -E 'not measured|SIGNOFF ERROR|exited with' build/model_records/model.log build/model_records/transistors.log build/model_records/startup.log
 	$(PYTHON) doc/model_plots.py build/model_records
 
 seq:

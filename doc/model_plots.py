@@ -41,15 +41,16 @@ def release(records, transistors):
         wave = load(records / "ss_hot" / f"release_{gap}" / "release.dat", ["time", "v(vout)", "v(lset)"])
         back = wave["time"][wave["v(lset)"] < 1e-3][-1]
         keep = wave["time"] > back - 60e-6
-        axes.plot((wave["time"][keep] - back) * 1e6, wave["v(vout)"][keep], linewidth=1, label=f"model, {gap} gap")
+        axes.plot((wave["time"][keep] - back) * 1e6, wave["v(vout)"][keep], linewidth=1, label=f"model, {gap} gap", zorder=2)
     wave = load(transistors, ["time", "v(vout)", "v(lset)"])
     back = wave["time"][wave["v(lset)"] < 1e-3][-1]
     keep = wave["time"] > back - 60e-6
-    axes.plot((wave["time"][keep] - back) * 1e6, wave["v(vout)"][keep], "k--", linewidth=1, label="transistors, 100 us gap")
+    axes.plot((wave["time"][keep] - back) * 1e6, wave["v(vout)"][keep], color="grey", linewidth=4, alpha=0.5,
+              label="transistors, 100 us gap", zorder=1)
     axes.set_xlim(-60, 60)
     axes.set_xlabel("time from the return to 50 mA (us)")
     axes.set_ylabel("VOUT (V)")
-    axes.set_title("50-0-50 mA at ss_hot, model and core extracted")
+    axes.set_title("50-0-50 mA at ss_hot, model against transistors (core extracted)")
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(OUT / "model_release.png", dpi=90)

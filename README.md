@@ -76,7 +76,7 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone of c
 | Model undershoot against the transistors, 1 to 50 mA in 1 us | within 15% | +4.3% | ss_hot | model, and core extracted |
 | Logic bench, reset test, flow | | not built | | |
 
-"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". The model row comes from `make model` on commit 486d60b, not from that sign-off run (doc/model.md). Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
+"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". The model row comes from `make model` on commit ee5a9c0, not from that sign-off run (doc/model.md). Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
 
 The project's own rows, from the same run:
 
@@ -101,7 +101,7 @@ The project's own rows, from the same run:
 | weak_pump_sag | at least 0.9 | 1.004 | tt |
 | release_back | at most 50 us | 0 us (never outside 2%) | every corner |
 | release_return | at least 1.72 V | 1.760 V | ss_hot |
-| model_ea_gain, EA gain from fb to vb (make model, commit 486d60b) | 20 to 30 | 29.19 | ff_cold |
+| model_ea_gain, EA gain from fb to vb (make model, commit ee5a9c0) | 20 to 30 | 29.19 | ff_cold |
 
 fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT.
 
@@ -181,7 +181,7 @@ The table gives each bench's runs in that sign-off, the correction passes a run 
 | weak_pump_sag | 1 | 1 to 1 | 191 | 206 | 1.08 |
 | in all | 124 | | 10818 | 10972 | 1.01 |
 
-The model bench (make model on commit 486d60b) took 378 CPU-s in all for its four corners, measured with /usr/bin/time around `make model` with two runs side by side. Within each run, the block decks, the model and the transistors' undershoot took 69 s at ss_cold, 70 s at tt, 97 s at ss_hot and 112 s at ff_cold, most of it the transistors' undershoot. The planted gain fault reruns the bench at ss_cold and ff_cold. Neither is in the sign-off run above.
+The model bench (make model on commit ee5a9c0) took 396 CPU-s in all for its four corners, measured with /usr/bin/time around `make model` with two runs side by side. Within each run, the block decks, the model and the transistors' undershoot took 71 s at ss_cold, 73 s at tt, 101 s at ss_hot and 120 s at ff_cold, most of it the transistors' undershoot. The planted gain fault reruns the bench at ss_cold and ff_cold. Neither is in the sign-off run above.
 
 signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault), run beside the main configuration.
 

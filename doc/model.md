@@ -16,7 +16,7 @@ The analog ports are `real`. The model integrates its loop with explicit Euler s
 | charge pump | On every clk edge while rail_high is low, VPUMP rises by a fraction of 2 VIN - VPUMP. The fraction lifts the rail from VIN to rail_ok_level within pump_ready. Between edges VPUMP falls by its load over the 400 pF reservoir, which is pump_quiescent, pump_load and the start path's and servo's current into the gate. |
 | skip comparator, rail_ok | rail_high is set while VPUMP - VIN is at least vpump_offset. rail_ok latches when VPUMP - VIN reaches rail_ok_level or the 45 us timer ends, and clears with enable. |
 | error amplifier and buffer | vb = vb_balance + ea_gain (vref - fb) through a pole pair at ea_natural with damping ea_damping, clipped between vb_floor and VIN - vb_ceiling_drop. ea_high is set above the ceiling less ea_high_margin. |
-| servo, start path, sink | The servo gives servo_gm (vb - vset - servo_offset) into vg, limited to servo_current_max. The start path gives start_current while rail_ok is set and ea_high is set or vb is start_offset above vset, and falls to zero as vg comes within 0.2 V of VPUMP. The sink takes sink_current while vb is sink_threshold below vset and vg is above the gate floor. While the bias is off, vg is pulled to vss. |
+| servo, start path, sink | The servo gives servo_gm (vb - vset - servo_offset) into vg, limited to servo_current_max. The start path gives start_current while rail_ok is set and ea_high is set or vb is start_offset above vset, and falls to zero as vg comes within 0.2 V of VPUMP. The sink takes sink_current while vb is sink_threshold below vset, faded by a logistic of vg about VOUT + gate_floor_offset with the width gate_floor_width, because the floor pair hands the sink over gradually. While the bias is off, vg is pulled to vss. |
 | offset capacitor | Each step moves vg by (c_off dvb + c_gate_source dVOUT + i dt) / (c_off + c_gate_source + c_gate_drain). |
 | follower | I = pass_k Vov^2 / (2 (1 + pass_reduction Vov)), with Vov = 2 pass_slope ln(1 + exp((VGS - pass_vth) / (2 pass_slope))), and the triode form below VDS = Vov. |
 | output | 1 uF with 20 mOhm ESR, loaded by iload and the 60 kOhm divider. isns is the pass current over 1000. |
@@ -49,10 +49,11 @@ Every parameter is a `parameter real` of the module with a typical default, so t
 | pass_vth, pass_k, pass_slope, pass_reduction | ldo_core, gate swept in .dc with VOUT at 1.8 V | the law above through VGS and gm at 1 and 50 mA |
 | c_off, c_gate_source, c_gate_drain | ldo_core, .ac at 100 kHz at the 50 mA gate | vg's shares of vb and VOUT, and C_off from vb's current |
 | servo_gm, servo_offset, servo_current_max, start_current, start_offset, sink_current, sink_threshold | ldo_servo with ldo_bias, vb swept in .dc, vg held at 3.0 V | the current into vg |
+| gate_floor_offset, gate_floor_width | ldo_servo with ldo_bias, vb 0.3 V below vset, vg swept in .dc | the sink's 50% point above VOUT, and its 10 to 90% span over 2 ln 9 |
 | pump_quiescent | ldo_servo and ldo_pump with ldo_bias, .op with VPUMP forced | VPUMP's current |
 | enable_delay, pump_ready, rail_ok_level, vpump_offset | ldo_pump, ldo_servo and ldo_bias from en rising, 50 us of transient with the clock running | en to enable, enable to rail_ok, the rail at rail_ok and its level above VIN over the last 5 us |
 
-bias_delay, the lock-out thresholds, the rail_ok timer, the gate floor offset and the disabled gate's pull-down resistance keep their design values and are not extracted.
+bias_delay, the lock-out thresholds, the rail_ok timer, the start path's headroom below VPUMP and the disabled gate's pull-down resistance keep their design values and are not extracted.
 
 ## Model bench
 
@@ -62,14 +63,14 @@ The own row model_ea_gain holds the extracted gain from fb to vb between 20 and 
 
 ## Results
 
-The table comes from `make model` on commit 486d60b. ldo_core is simulated from its extraction with capacitance only, and every other cell from its schematic, both in the block decks and in the transistors' undershoot. The model's correction took one pass at every corner, and the transistors' one or two.
+The table comes from `make model` on commit ee5a9c0. ldo_core is simulated from its extraction with capacitance only, and every other cell from its schematic, both in the block decks and in the transistors' undershoot. The model's correction took one pass at every corner, and the transistors' one or two.
 
 | Corner | Model undershoot | Transistors' undershoot | Error | EA gain | gm at 50 mA | CPU of the run |
 |---|---|---|---|---|---|---|
-| tt | 21.93 mV | 21.12 mV | +3.8% | 26.60 | 0.199 S | 70 s |
-| ss_hot | 31.50 mV | 30.22 mV | +4.3% | 24.02 | 0.153 S | 97 s |
-| ss_cold | 20.67 mV | 20.21 mV | +2.3% | 23.83 | 0.235 S | 69 s |
-| ff_cold | 15.86 mV | 15.26 mV | +3.9% | 29.19 | 0.244 S | 112 s |
+| tt | 21.93 mV | 21.12 mV | +3.8% | 26.60 | 0.199 S | 73 s |
+| ss_hot | 31.50 mV | 30.22 mV | +4.3% | 24.02 | 0.153 S | 101 s |
+| ss_cold | 20.67 mV | 20.21 mV | +2.3% | 23.83 | 0.235 S | 71 s |
+| ff_cold | 15.86 mV | 15.26 mV | +3.9% | 29.19 | 0.244 S | 120 s |
 
 The CPU column is the CPU time of the simulators that the bench started, as it prints it (`cpu_s`). The model's part of it is a few seconds, and the transistors' undershoot is most of the rest.
 
@@ -80,7 +81,7 @@ The gain resistor fault was applied with `patch -p1` to a scratch copy of commit
 | ss_cold, fault | 17.96 | 26.60 mV | 26.14 mV | +1.7% |
 | ff_cold, fault | 22.01 | 20.45 mV | 19.75 mV | +3.5% |
 
-model_ea_gain misses its minimum of 20 at ss_cold with the fault, so the row catches it there.
+model_ea_gain misses its minimum of 20 at ss_cold with the fault, so the row catches it there. The model's long records (start-up, servo convergence and load releases up to a 3 ms gap) are in doc/records.md.
 
 ## Limits of the model
 

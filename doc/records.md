@@ -48,3 +48,52 @@ The clock_stop bench settles the circuit at 50 mA and then holds clk low for 100
 | ss_cold | 0.007 mV | 10.1 mV/us |
 
 Both figures come from `make clock_stop` on the circuit of commit 59be5cd (schematic, with ldo_core from its extraction). The first circuit drooped by 5.5 and 3.9 mV/us in the same case. The later circuit draws more from VPUMP, and the share of each new load was not traced. VPUMP falls about 1.5 V in a 100 us stop at tt. VOUT still holds, because the gate needs about 3.05 V at 50 mA, but a stop much longer than 100 us would lose regulation. No run longer than 100 us was made. After the rail test divider in ldo_pump was made 0.3 MOhm a unit (commit 1467883), the same bench at tt alone read a droop of 17.0 mV/us and an excursion of 0.035 mV, and ss_cold was not rerun.
+
+## Model records
+
+`make model-records` runs the real-number model (doc/model.md) through records/alyservoldo.toml at tt and ss_hot, after the model bench's block decks have given its parameters at the same corner, and beside it the transistors' load_release bench with its 100 us gap at ss_hot. The figures below come from that target on commit ee5a9c0, where the plot script was changed afterwards only in its line styles. Model figures use parameters from ldo_core's extraction and the other cells' schematics. Transistor figures come from the whole regulator on the same netlists. The startup bench at tt and ss_hot was run on the same commit with `signoff sim signoff/alyservoldo.toml startup --corner tt,ss_hot`, which the target now also runs.
+
+### Load release with gaps up to 3 ms
+
+The model settles at 50 mA as the model bench does, releases the load to zero in 1 us, holds no load for the gap and steps back to 50 mA in 1 us. VOUT stayed within 2% of 1.8 V through every gap, so the time back within 2% reads 0 us in every run. doc/model_release.png shows VOUT around the return at ss_hot.
+
+| Gap | Corner | VOUT peak after the release | VOUT at the end of the gap | Lowest VOUT after the return | Transistors, lowest after the return |
+|---|---|---|---|---|---|
+| 10 us | ss_hot | 1.8281 V | 1.8280 V | 1.7759 V | 1.7748 V (Load release above) |
+| 100 us | ss_hot | 1.8281 V | 1.8254 V | 1.7559 V | 1.7596 V |
+| 1 ms | ss_hot | 1.8281 V | 1.7982 V | 1.7350 V | 1.7398 V (Load release above) |
+| 3 ms | ss_hot | 1.8281 V | 1.8004 V | 1.7549 V | not run |
+| 10 us | tt | 1.8202 V | 1.8200 V | 1.7815 V | not run |
+| 100 us | tt | 1.8202 V | 1.8173 V | 1.7681 V | 1.7703 V (Load release above) |
+| 1 ms | tt | 1.8202 V | 1.7983 V | 1.7673 V | not run |
+| 3 ms | tt | 1.8202 V | 1.8005 V | 1.7686 V | not run |
+
+Where a transistor run exists, the model's lowest VOUT after the return lies within 5 mV of it. The transistors' 100 us run of this target read a peak of 1.8276 V and 1.8256 V at the end of the gap. In the model VOUT has fallen below 1.8 V by the end of a 1 ms gap and is back at 1.800 V after 3 ms, because the servo restores C_off's charge over milliseconds, so the 3 ms return dips less than the 1 ms one. The 3 ms gap was run on the model alone, and its lowest VOUT of 1.7549 V at ss_hot is a model figure.
+
+### Servo convergence
+
+The model settles at 10 mA, then C_off's charge is moved so that the fast loop puts vb about 75 mV above or below the servo's balance, and the record follows vb for 3 ms. The time constant is fitted to the decay between half the largest offset and 4 mV. doc/model_convergence.png shows the four runs.
+
+| Corner | Side | Largest offset | Time constant | Time to stay within 2 mV |
+|---|---|---|---|---|
+| tt | above | 75.3 mV | 500 us | 1842 us |
+| tt | below | -75.1 mV | 500 us | 1841 us |
+| ss_hot | above | 74.9 mV | 634 us | 2311 us |
+| ss_hot | below | -74.5 mV | 634 us | 2308 us |
+
+vb converges from both sides with the same time constant, so the servo is linear over this offset. No transistor run this long was made.
+
+### Start-up
+
+The model starts from zero with en rising at 1 us, and the figure is the time from en until VOUT stays within 2% of the model's DC level, vref over the divider's tap ratio.
+
+| Corner | Load | Model | Transistors (startup bench) |
+|---|---|---|---|
+| tt | no load | 44.0 us | 38.1 us |
+| tt | 50 mA | 51.3 us | 45.5 us |
+| ss_hot | no load | 38.9 us | 44.1 us |
+| ss_hot | 50 mA | 48.8 us | 53.4 us |
+
+The model is 13 to 16% slow at tt and 9 to 12% fast at ss_hot. Its bias delay after enable is a design value of 5 us, not a block figure, and the start path's gate ramp depends on the gate capacitance of the 50 mA operating point.
+
+`make model-records` took 604 CPU-s and 412 s of wall time on this machine with two runs side by side, and the startup bench 978 CPU-s.
