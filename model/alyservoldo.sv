@@ -56,6 +56,7 @@ module alyservoldo #(
     parameter real pump_ready = 7.095e-06,
     parameter real pump_quiescent = 7.223e-06,
     parameter real c_reservoir = 400e-12,
+    parameter real diode_drop = 0.6,
     parameter real rail_timeout = 45e-6,
     parameter real clock_period = 500e-9,
 
@@ -162,12 +163,15 @@ module alyservoldo #(
   logic pump_edge_seen = 1'b0;
   always @(posedge tick) begin
     real drain;
+    real next;
     drain = (pump_quiescent + pump_load + (gate_current > 0.0 ? gate_current : 0.0)) * step / c_reservoir;
     pump_edge_seen <= pump_edge;
-    if (!enable) vpump <= vpump + (vin - vpump) * step / 10e-6;
-    else if (pump_edge != pump_edge_seen && !rail_high)
-      vpump <= vpump + packet_fraction * (2.0 * vin - vpump) - drain;
-    else vpump <= vpump - drain;
+    if (!enable) next = vpump + (vin - vpump) * step / 10e-6;
+    else if (pump_edge != pump_edge_seen && !rail_high) next = vpump + packet_fraction * (2.0 * vin - vpump) - drain;
+    else next = vpump - drain;
+
+    // the stage's switches hold a heavily loaded rail within a diode drop of VIN
+    vpump <= next > vin - diode_drop ? next : vin - diode_drop;
   end
 
   // skip comparator and rail_ok latch with its timer

@@ -13,7 +13,7 @@ The analog ports are `real`. The model integrates its loop with explicit Euler s
 | Block | Equation |
 |---|---|
 | lock-out and enable | en must hold a new level for enable_delay before enable follows it. VIN above lockout_rise sets the lock-out and VIN below lockout_fall clears it. The error amplifier's bias is ready bias_delay after enable. |
-| charge pump | On every clk edge while rail_high is low, VPUMP rises by a fraction of 2 VIN - VPUMP. The fraction lifts the rail from VIN to rail_ok_level within pump_ready. Between edges VPUMP falls by its load over the 400 pF reservoir, which is pump_quiescent, pump_load and the start path's and servo's current into the gate. |
+| charge pump | On every clk edge while rail_high is low, VPUMP rises by a fraction of 2 VIN - VPUMP. The fraction lifts the rail from VIN to rail_ok_level within pump_ready. Between edges VPUMP falls by its load over the 400 pF reservoir, which is pump_quiescent, pump_load and the start path's and servo's current into the gate, and it never falls more than diode_drop below VIN. |
 | skip comparator, rail_ok | rail_high is set while VPUMP - VIN is at least vpump_offset. rail_ok latches when VPUMP - VIN reaches rail_ok_level or the 45 us timer ends, and clears with enable. |
 | error amplifier and buffer | vb = vb_balance + ea_gain (vref - fb) through a pole pair at ea_natural with damping ea_damping, clipped between vb_floor and VIN - vb_ceiling_drop. ea_high is set above the ceiling less ea_high_margin. |
 | servo, start path, sink | The servo gives servo_gm (vb - vset - servo_offset) into vg, limited to servo_current_max. The start path gives start_current while rail_ok is set and ea_high is set or vb is start_offset above vset, and falls to zero as vg comes within 0.2 V of VPUMP. The sink takes sink_current while vb is sink_threshold below vset, faded by a logistic of vg about VOUT + gate_floor_offset with the width gate_floor_width, because the floor pair hands the sink over gradually. While the bias is off, vg is pulled to vss. |
@@ -30,7 +30,7 @@ A bench sets or reads these variables of the instance hierarchically.
 | Variable | Type | Use |
 |---|---|---|
 | iload | real, A | load current on VOUT, default 0 |
-| pump_load | real, A | extra bench load on VPUMP, default 0, for benches that make the pump weak |
+| pump_load | real, A | extra bench load on VPUMP, default 0, for benches that make the pump weak. With the default parameters at VIN 3.3 V, 30 uA still lets the rail reach its threshold, 60 uA holds it about 0.3 V below, and 100 uA leads to tm_fail after a test sequence |
 | vpump | real, V | the pumped rail |
 | rail_high | logic | the skip comparator's report into the sequencer |
 | rst_n | logic | the sequencer's reset, low until started is set |
