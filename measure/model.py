@@ -24,6 +24,11 @@ LIGHT_LOAD = 1e-3
 HEAVY_LOAD = 50e-3
 NO_LOAD = 30e-6
 SERVO_WINDOW = 0.02
+SETTLE_PASS_NS = 20000
+SETTLE_LIMIT = 10
+START_WAIT_NS = 50000
+BEFORE_NS = 3000
+RECORD_NS = 15000
 
 BIAS = """vsupply vin 0 {vdd}
 vreference reference 0 1.2
@@ -96,8 +101,8 @@ echo core_source_share $&source_share >> core_ac.txt
 SERVO_DECK = BIAS + """vpump vpump 0 {vdd + 1.6}
 vout vout 0 1.8
 vset vset 0 <vset>
-vb vb 0 <vset>
-vgate vg 0 2.5
+vb vb 0 <vb>
+vgate vg 0 3.0
 xservo vin 0 vref vpump vout enable ib_servo vb vset 0 vin vg started started_n rst_n ldo_servo
 <pump>
 iea vin ib_ea 4u
@@ -123,8 +128,8 @@ rclock clock_drive clk 1k
 xbias vin 0 vref en enable enable_b ib_ea ib_servo ib_pump ib_clamp ldo_bias
 vout vout 0 1.8
 vset vset 0 <vset>
-vb vb 0 <vset>
-vgate vg 0 2.5
+vb vb 0 <vb>
+vgate vg 0 3.0
 xservo vin 0 vref vpump vout enable ib_servo vb vset 0 rail_ok vg started started_n rst_n ldo_servo
 xpump vin 0 vout vref clk enable ib_pump vpump rail_ok rail_high rail_tap 0 ldo_pump
 iea vin ib_ea 4u
@@ -301,7 +306,11 @@ def pass_law(vgs, current, light=LIGHT_LOAD, heavy=HEAVY_LOAD, no_load=NO_LOAD):
             errors.append(slope / transconductance - 1)
         return errors
 
-    fit = least_squares(residual, [0.7, np.log(0.4), np.log(0.04), np.log(0.5)])
+    # the fit finds a false minimum from some starts, so it keeps the best of a few
+    gate_light = points[0][1]
+    starts = [[gate_light + shift, np.log(gain), np.log(0.03), np.log(reduction)]
+              for shift in (0.0, -0.1) for gain in (0.4, 1.0) for reduction in (0.1, 1.0)]
+    fit = min((least_squares(residual, start) for start in starts), key=lambda result: result.cost)
     if not fit.success or np.max(np.abs(fit.fun)) > 0.01:
         raise MeasureError("the follower's law does not meet VGS and gm at both loads within 1%")
     threshold, gain, slope, reduction = unpack(fit.x)
@@ -342,6 +351,20 @@ def servo_currents(difference, gate_current, window=SERVO_WINDOW):
     }
 
 
+def gate_floor(overdrive, gate_current):
+    """Centre and width of the logistic through which the sink fades as the gate nears its floor."""
+    sink = -gate_current
+    full = sink.max()
+    if full < 1e-6 or sink[np.argmax(overdrive)] < 0.9 * full:
+        raise MeasureError("the gate sink does not reach its full current over the sweep")
+    order = np.argsort(overdrive)
+    overdrive, fraction = overdrive[order], sink[order] / full
+    if fraction[0] > 0.1:
+        raise MeasureError("the gate sink does not fade below 10% over the sweep")
+    levels = [overdrive[np.nonzero(fraction >= level)[0][0]] for level in (0.1, 0.5, 0.9)]
+    return {"gate_floor_offset": levels[1], "gate_floor_width": (levels[2] - levels[0]) / (2 * np.log(9))}
+
+
 def pump_start(time, vpump, vin, rail_ok, enable, en):
     """Delay from en to enable, enable to rail_ok, the rail at rail_ok and its settled level above VIN."""
     level = 0.5 * vin.max()
@@ -357,8 +380,53 @@ def pump_start(time, vpump, vin, rail_ok, enable, en):
     }
 
 
-def model_bench(parameters, corner):
+def load_ramp(start, stop, edge_ns=1000):
+    """SystemVerilog lines that move the bench's load linearly in 1 ns steps."""
+    return (
+        f"repeat ({edge_ns}) #1 u_ldo.iload = u_ldo.iload + {(stop - start) / edge_ns:.9g};\n"
+        f"      u_ldo.iload = {stop:.9g};"
+    )
+
+
+UNDERSHOOT_EXPERIMENT = f"""file = $fopen("model_undershoot.dat", "w");
+    $fdisplay(file, "time v(vout) iload v(vb)");
+    fork
+      begin
+        #<before>;
+        {load_ramp(LIGHT_LOAD, HEAVY_LOAD)}
+      end
+      repeat (<samples>) begin
+        $fdisplay(file, "%.6e %.9f %.9e %.9f", $realtime * 1e-9, vout, u_ldo.iload, u_ldo.vb);
+        #5;
+      end
+    join
+    $fclose(file);"""
+
+
+SETTLE = f"""    #1000 en = 1'b1;
+    wait (u_ldo.rst_n === 1'b1);
+    #{START_WAIT_NS};
+
+    passes = 0;
+    settle_pass;
+    while (passes < {SETTLE_LIMIT} && (residual > 2e-3 || residual < -2e-3)) begin
+      u_ldo.vg = u_ldo.vg + share * residual;
+      passes = passes + 1;
+      settle_pass;
+    end
+    file = $fopen("model_settle.txt", "w");
+    $fdisplay(file, "settled %0d", (residual <= 2e-3 && residual >= -2e-3));
+    $fdisplay(file, "passes %0d", passes);
+    $fdisplay(file, "residual %.6e", residual);
+    $fdisplay(file, "vout_settled %.6f", vout);
+    $fclose(file);
+"""
+
+
+def model_bench(parameters, corner, load=LIGHT_LOAD, experiment=None, settle=True):
     overrides = ",\n      ".join(f".{name}({value:.9g})" for name, value in parameters.items())
+    if experiment is None:
+        experiment = fill(UNDERSHOOT_EXPERIMENT, before=BEFORE_NS, samples=RECORD_NS // 5)
     return f"""`timescale 1ns / 1ps
 module model_bench;
   real vin = {corner['vdd']:.6g};
@@ -390,53 +458,16 @@ module model_bench;
   endtask
 
   initial begin
-    u_ldo.iload = {LIGHT_LOAD};
+    u_ldo.iload = {load:.9g};
     share = u_ldo.c_off / (u_ldo.c_off + u_ldo.c_gate_source + u_ldo.c_gate_drain);
-    #1000 en = 1'b1;
-    wait (u_ldo.rst_n === 1'b1);
-    #{START_WAIT_NS};
-
-    passes = 0;
-    settle_pass;
-    while (passes < {SETTLE_LIMIT} && (residual > 2e-3 || residual < -2e-3)) begin
-      u_ldo.vg = u_ldo.vg + share * residual;
-      passes = passes + 1;
-      settle_pass;
-    end
-    file = $fopen("model_settle.txt", "w");
-    $fdisplay(file, "settled %0d", (residual <= 2e-3 && residual >= -2e-3));
-    $fdisplay(file, "passes %0d", passes);
-    $fdisplay(file, "residual %.6e", residual);
-    $fdisplay(file, "vout_settled %.6f", vout);
-    $fclose(file);
-
-    file = $fopen("model_undershoot.dat", "w");
-    $fdisplay(file, "time v(vout) iload v(vb)");
-    fork
-      begin
-        repeat ({BEFORE_NS}) #1;
-        repeat (1000) begin
-          #1 u_ldo.iload = u_ldo.iload + {(HEAVY_LOAD - LIGHT_LOAD) / 1000:.9g};
-        end
-        u_ldo.iload = {HEAVY_LOAD};
-      end
-      repeat ({RECORD_NS // 5}) begin
-        $fdisplay(file, "%.6e %.9f %.9e %.9f", $realtime * 1e-9, vout, u_ldo.iload, u_ldo.vb);
-        #5;
-      end
-    join
-    $fclose(file);
+{SETTLE if settle else ""}
+    {experiment}
     $finish;
   end
 endmodule
 """
 
 
-SETTLE_PASS_NS = 20000
-SETTLE_LIMIT = 10
-START_WAIT_NS = 50000
-BEFORE_NS = 3000
-RECORD_NS = 15000
 
 
 def model_settle(folder):
@@ -456,8 +487,9 @@ def model_undershoot(folder):
     return 1e3 * metrics.undershoot(time, vout, start, time[-1], before=2e-6)
 
 
-def run_model(folder, parameters, corner):
-    (folder / "model_bench.sv").write_text(model_bench(parameters, corner))
+def run_model(folder, parameters, corner, load=LIGHT_LOAD, experiment=None, settle=True):
+    """Compile and run the model bench, and return the correction's record where it settles first."""
+    (folder / "model_bench.sv").write_text(model_bench(parameters, corner, load, experiment, settle))
     sources = [str(path) for path in MODEL_SOURCES] + ["model_bench.sv"]
     for command in (["iverilog", "-g2012", "-o", "model_bench.vvp", *sources], ["vvp", "-n", "model_bench.vvp"]):
         try:
@@ -469,7 +501,7 @@ def run_model(folder, parameters, corner):
         (folder / f"model_{command[0]}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "error" in result.stderr.lower():
             raise MeasureError(f"{command[0]} failed, see model_{command[0]}.log")
-    return model_settle(folder), model_undershoot(folder)
+    return model_settle(folder) if settle else None
 
 
 def corner_values():
@@ -508,16 +540,22 @@ def block_parameters(folder, corner):
     # the pump's latches make every dc step slow, so the sweep runs without it
     sweep = f"dc vb {vset - 0.3:.6f} {vset + 0.3:.6f} 5m\nlet gate_current = i(vgate)\n"
     sweep += f"let vb_minus_vset = v(vb) - {vset:.6f}\nwrdata servo_dc.dat vb_minus_vset gate_current"
-    run_spice(folder, "servo", spice_deck("servo block", fill(SERVO_DECK, vset=vset, pump="", analysis=sweep)))
+    run_spice(folder, "servo", spice_deck("servo block", fill(SERVO_DECK, vset=vset, vb=vset, pump="", analysis=sweep)))
     draw = "op\nlet draw = i(vpump)\necho servo_pump_draw $&draw > servo_op.txt"
     pump = "xpump vin 0 vout vref 0 enable ib_pump vpump rail_ok rail_high rail_tap 0 ldo_pump"
-    run_spice(folder, "servo_draw", spice_deck("servo and pump draw on VPUMP", fill(SERVO_DECK, vset=vset, pump=pump, analysis=draw)))
+    run_spice(folder, "servo_draw", spice_deck("servo and pump draw on VPUMP", fill(SERVO_DECK, vset=vset, vb=vset, pump=pump, analysis=draw)))
     currents = columns(folder / "servo_dc.dat")
     figures.update(servo_currents(currents["vb_minus_vset"], currents["gate_current"]))
+    # the gate sink with vb well below vset, against the gate's height above VOUT
+    sweep = "dc vgate 1.9 3.3 10m\nlet overdrive = v(vg) - 1.8\nlet gate_current = i(vgate)\n"
+    sweep += "wrdata servo_floor.dat overdrive gate_current"
+    run_spice(folder, "servo_floor", spice_deck("servo gate floor", fill(SERVO_DECK, vset=vset, vb=vset - 0.3, pump="", analysis=sweep)))
+    floor = columns(folder / "servo_floor.dat")
+    figures.update(gate_floor(floor["overdrive"], floor["gate_current"]))
     draw = read_named(folder / "servo_op.txt", ("servo_pump_draw",))
     figures["pump_quiescent"] = abs(draw["servo_pump_draw"])
 
-    run_spice(folder, "pump", spice_deck("pump block", fill(PUMP_DECK, vset=vset, length=PUMP_LENGTH)))
+    run_spice(folder, "pump", spice_deck("pump block", fill(PUMP_DECK, vset=vset, vb=vset, length=PUMP_LENGTH)))
     rail = columns(folder / "pump_tran.dat")
     figures.update(pump_start(rail["time"], rail["v(vpump)"], rail["v(vin)"], rail["v(rail_ok)"], rail["v(enable)"], rail["v(en)"]))
     return figures
@@ -526,7 +564,7 @@ def block_parameters(folder, corner):
 MODEL_PARAMETERS = (
     "fb_ratio", "ea_gain", "ea_natural", "ea_damping", "vb_balance", "vset", "vb_ceiling_drop", "vb_floor",
     "ea_high_margin", "c_off", "c_gate_source", "c_gate_drain", "servo_gm", "servo_offset", "servo_current_max",
-    "start_current", "start_offset", "sink_current", "sink_threshold", "pass_vth", "pass_k", "pass_slope",
+    "start_current", "start_offset", "sink_current", "sink_threshold", "gate_floor_offset", "gate_floor_width", "pass_vth", "pass_k", "pass_slope",
     "pass_reduction",
     "vpump_offset", "rail_ok_level", "pump_ready", "pump_quiescent", "enable_delay",
 )
@@ -551,7 +589,8 @@ def measure(folder):
     parameters = {name: figures[name] for name in MODEL_PARAMETERS}
     (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
-    settle, model_mv = run_model(folder, parameters, corner)
+    settle = run_model(folder, parameters, corner)
+    model_mv = model_undershoot(folder)
     figures["model_passes"] = settle["passes"]
     figures["model_vout_settled_v"] = settle["vout_settled"]
 

@@ -17,48 +17,50 @@
 module alyservoldo #(
     parameter real step = 1e-9,
 
-    parameter real fb_ratio = 4.0 / 6.0,
+    parameter real fb_ratio = 0.6665,
     parameter real divider_resistance = 60e3,
-    parameter real ea_gain = 25.0,
-    parameter real ea_natural = 4.3e6,
-    parameter real ea_damping = 0.67,
-    parameter real vb_balance = 0.78,
-    parameter real vset = 0.78,
-    parameter real vb_ceiling_drop = 0.4,
-    parameter real vb_floor = 0.05,
-    parameter real ea_high_margin = 0.7,
+    parameter real ea_gain = 26.6,
+    parameter real ea_natural = 5.485e+06,
+    parameter real ea_damping = 0.6378,
+    parameter real vb_balance = 0.7504,
+    parameter real vset = 0.7504,
+    parameter real vb_ceiling_drop = 0.8018,
+    parameter real vb_floor = 0.004359,
+    parameter real ea_high_margin = 0.7167,
 
-    parameter real c_off = 140e-12,
-    parameter real c_gate_source = 15e-12,
-    parameter real c_gate_drain = 2e-12,
+    parameter real c_off = 1.614e-10,
+    parameter real c_gate_source = 1.241e-11,
+    parameter real c_gate_drain = 2.189e-12,
 
-    parameter real servo_gm = 0.34e-6,
-    parameter real servo_offset = 0.0,
-    parameter real servo_current_max = 40e-9,
-    parameter real start_current = 8e-6,
+    parameter real servo_gm = 3.427e-07,
+    parameter real servo_offset = -0.001033,
+    parameter real servo_current_max = 4.079e-08,
+    parameter real start_current = 8.544e-06,
     parameter real start_offset = 0.1,
     parameter real start_headroom = 0.2,
-    parameter real sink_current = 16e-6,
-    parameter real sink_threshold = 0.2,
+    parameter real sink_current = 1.624e-05,
+    parameter real sink_threshold = 0.205,
     parameter real gate_floor_offset = 0.6,
+    parameter real gate_floor_width = 0.12,
     parameter real gate_off_resistance = 10e3,
 
-    parameter real pass_vth = 0.64,
-    parameter real pass_k = 0.4,
-    parameter real pass_slope = 0.035,
-    parameter real pass_reduction = 0.7,
+    parameter real pass_vth = 0.8142,
+    parameter real pass_k = 0.6932,
+    parameter real pass_slope = 0.04073,
+    parameter real pass_reduction = 0.758,
     parameter real c_out = 1e-6,
     parameter real esr = 20e-3,
 
-    parameter real vpump_offset = 1.6,
-    parameter real rail_ok_level = 1.3,
-    parameter real pump_ready = 20e-6,
-    parameter real pump_quiescent = 2e-6,
+    parameter real vpump_offset = 1.62,
+    parameter real rail_ok_level = 1.353,
+    parameter real pump_ready = 7.095e-06,
+    parameter real pump_quiescent = 7.223e-06,
     parameter real c_reservoir = 400e-12,
+    parameter real diode_drop = 0.6,
     parameter real rail_timeout = 45e-6,
     parameter real clock_period = 500e-9,
 
-    parameter real enable_delay = 1e-6,
+    parameter real enable_delay = 3.872e-06,
     parameter real bias_delay = 5e-6,
     parameter real lockout_rise = 2.4,
     parameter real lockout_fall = 1.65,
@@ -161,12 +163,15 @@ module alyservoldo #(
   logic pump_edge_seen = 1'b0;
   always @(posedge tick) begin
     real drain;
+    real next;
     drain = (pump_quiescent + pump_load + (gate_current > 0.0 ? gate_current : 0.0)) * step / c_reservoir;
     pump_edge_seen <= pump_edge;
-    if (!enable) vpump <= vpump + (vin - vpump) * step / 10e-6;
-    else if (pump_edge != pump_edge_seen && !rail_high)
-      vpump <= vpump + packet_fraction * (2.0 * vin - vpump) - drain;
-    else vpump <= vpump - drain;
+    if (!enable) next = vpump + (vin - vpump) * step / 10e-6;
+    else if (pump_edge != pump_edge_seen && !rail_high) next = vpump + packet_fraction * (2.0 * vin - vpump) - drain;
+    else next = vpump - drain;
+
+    // the stage's switches hold a heavily loaded rail within a diode drop of VIN
+    vpump <= next > vin - diode_drop ? next : vin - diode_drop;
   end
 
   // skip comparator and rail_ok latch with its timer
@@ -214,10 +219,11 @@ module alyservoldo #(
     start = 0.0;
     if (rail_ok && (ea_high || vb > vset + start_offset))
       start = start_current * clip((vpump - start_headroom - vg) / 0.1, 0.0, 1.0);
+    // the sink fades softly toward its floor, and still draws a little below it
     gate_floor = vout + gate_floor_offset;
     sink = 0.0;
-    if (vb < vset - sink_threshold && vg > gate_floor)
-      sink = sink_current * clip((vg - gate_floor) / 0.05, 0.0, 1.0);
+    if (vb < vset - sink_threshold)
+      sink = sink_current / (1.0 + $exp(clip((gate_floor - vg) / gate_floor_width, -40.0, 40.0)));
     if (!bias_ready) gate_current <= -(vg - vss) / gate_off_resistance;
     else gate_current <= servo + start - sink;
   end

@@ -74,8 +74,10 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone of c
 | Start-up to within 2% | at most 150 us | 85.5 us | | core extracted |
 | Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.2 dB | tt | core extracted |
 | Model undershoot | | not built | | |
+| Model undershoot against the transistors, 1 to 50 mA in 1 us | within 15% | +4.3% | ss_hot | model, and core extracted |
+| Logic bench, reset test, flow | | not built | | |
 
-"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
+"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". The model row comes from `make model` on commit ee5a9c0, not from that sign-off run (doc/model.md). Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
 
 The project's own rows, from the same run:
 
@@ -100,6 +102,7 @@ The project's own rows, from the same run:
 | weak_pump_sag | at least 0.9 | 1.004 | tt |
 | release_back | at most 50 us | 0 us (never outside 2%) | every corner |
 | release_return | at least 1.72 V | 1.760 V | ss_hot |
+| model_ea_gain, EA gain from fb to vb (make model, commit ee5a9c0) | 20 to 30 | 29.19 | ff_cold |
 
 fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT.
 
@@ -110,6 +113,9 @@ One own row is missed and stands in signoff/pending with its figure and attempts
 The sequencer's bench and reset test came after that run. Run alone with `signoff sim` on the RTL and the real-number model, they read 0 for logic.bench_failures and 0 for logic.reset_failures (doc/logic.md).
 
 Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop and the recovery to 0.2%) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
+One own row is missed and stands in signoff/pending with its figure and attempts: the settled-rail check of the dropout bench at ss_cold (37.0 mV against 20 mV). Since the rail test divider is connected only in a test sequence, VPUMP falls too slowly after each VIN step there. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance at worst at ss_hot under 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row. The gain resistor fault was applied to a scratch copy and run through the model bench at ss_cold and ff_cold outside that sign-off run, where model_ea_gain read 17.96 at ss_cold against its minimum of 20 (doc/model.md).
+
+Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop, the recovery to 0.2%, and the model's start-up, servo convergence and releases up to a 3 ms gap) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
 
 ## Deviations from the plan
 
@@ -122,6 +128,7 @@ The clock-loss detector was dropped, because VOUT moves by under 0.03 mV in a 10
 ## Set-up and use
 
 The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Icarus Verilog 13, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and KLayout for the sequencer's flow, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Icarus Verilog 13 for the model, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 ```
 make typ     # builds the netlists, the core layout and the sequencer, then runs every bench at tt (make -j8 typ runs them side by side)
@@ -147,6 +154,9 @@ make test    # pytest on the measurement scripts, then signoff run on every conf
 | seq | runs seq-logic and seq-flow |
 | doc/ldo_seq.png | the picture of the routed sequencer |
 | model | not built yet, listed in signoff/pending |
+| model | the model bench at every corner and a table of the model's undershoot against the transistors' (doc/model.md) |
+| model-records | the model's start-up, servo convergence and load releases with gaps up to 3 ms at tt and ss_hot, beside the transistors' 100 us release at ss_hot, and the plots doc/model_convergence.png and doc/model_release.png (doc/records.md) |
+| seq | not built yet, listed in signoff/pending |
 
 The records use records/alyservoldo.toml, which adds their benches and the crossing corners to the sign-off configuration, so CI never runs them.
 
@@ -186,6 +196,7 @@ The table gives each bench's runs in that sign-off, the correction passes a run 
 | in all | 124 | | 10818 | 10972 | 1.01 |
 
 The flow bench was not in that run. Alone it took about 1.5 minutes of CPU (doc/flow.md).
+The model bench (make model on commit ee5a9c0) took 396 CPU-s in all for its four corners, measured with /usr/bin/time around `make model` with two runs side by side. Within each run, the block decks, the model and the transistors' undershoot took 71 s at ss_cold, 73 s at tt, 101 s at ss_hot and 120 s at ff_cold, most of it the transistors' undershoot. The planted gain fault reruns the bench at ss_cold and ff_cold. Neither is in the sign-off run above.
 
 signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault), run beside the main configuration.
 
@@ -198,6 +209,7 @@ signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LV
 | spice | the hand-written top level |
 | rtl | the test sequencer and its co-simulation wrapper |
 | flow | the sequencer's flow configuration, constraints, run script and timing scripts |
+| model | the real-number SystemVerilog model of the regulator (doc/model.md) |
 | benches | ngspice decks, the common fixture and the C_off correction |
 | measure | post scripts of the benches |
 | tests | pytest tests of the post scripts and the finger count, with written inputs in tests/cases, the sequencer's bench and reset test in tests/logic and the planted faults in tests/faults |

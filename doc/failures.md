@@ -129,3 +129,17 @@ Each entry is a failure met while building the circuit, with its cause and the f
 ## Sequencer
 
 **tm_start held high through reset started a test.** The tm_start synchroniser reset to zero, and the arming flop read that reset value as tm_start seen low. With tm_start held high through reset, the sequencer was armed on the first clock after rst_n was released and entered its rail wait on the third. The sequencer's bench around the model caught it in its power-up case, and the reset test in its reset inside the fb step. Fix: the tm_start synchroniser resets high, so the sequencer is armed only after tm_start has really been low for two clocks.
+
+## Model and its bench
+
+**Plain square law.** A smooth square law fitted over 10 uA to 60 mA missed the pass array's current by up to 21% at tt, because the short-channel fingers conduct less than the square law at high overdrive. Fix: a mobility reduction term, fitted to VGS and gm at 1 and 50 mA. Its VGS at no load is 20 to 35 mV high (doc/model.md).
+
+**False minimum of the follower fit.** From one starting point the fit stopped at a false minimum at ff_cold, 4% from the targets, and the bench failed. Fix: the fit starts from eight points and keeps the best.
+
+**Slow sweep through ea_high.** A .dc sweep of VOUT across the trip of ea_high took 8 CPU-s for 60 points, and vb jumped 0.7 V between neighbouring points. Fix: a 20 us ramp in transient, which takes about 1 CPU-s.
+
+**Servo sweep slowed by the pump.** With ldo_pump in the servo deck, each .dc step took about 0.12 CPU-s, 36 s for the sweep at tt. Fix: the sweep runs without the pump, and VPUMP's draw comes from one operating point with it.
+
+**Gate sink cut by its floor.** With vg held at 2.5 V in the servo deck, the sink read only 0.72 uA at ss_cold, because the gate floor lies near VOUT + 0.7 V there, and the bench failed. Fix: vg is held at 3.0 V.
+
+**Hard gate floor in the model.** The first model held the gate sink at its full current down to VOUT + 0.6 V and cut it within 50 mV. After a release to no load the model's gate stayed higher than the transistors', and the lowest VOUT after the return read 1.7829 V after a 100 us gap and 1.7671 V after 1 ms at ss_hot, against 1.7596 and 1.7398 V on the transistors. In the servo block the sink fades over about 0.5 V of gate height and still draws a few percent below its 50% point. Fix: the model bench extracts the floor's 50% point and width from a sweep of vg, and the model fades the sink by a logistic. The same records then read 1.7559 and 1.7350 V.
