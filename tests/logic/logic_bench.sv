@@ -11,8 +11,9 @@ module logic_bench;
   localparam real FB_RATIO = 4.0 / 6.0;
   localparam real ATEST_TOLERANCE = 5e-3;
 
-  // a pump load that holds VPUMP below its threshold in the model
-  localparam real WEAK_PUMP_LOAD = 40e-6;
+  // Beyond the pump's 60 to 70 uA at its threshold, as the 75 kOhm of the
+  // weak_pump_never bench, so that VPUMP never reports with any corner's parameters.
+  localparam real WEAK_PUMP_LOAD = 100e-6;
 
   localparam int CLOCK_LIMIT = 16384;
   localparam int RESET_LIMIT = 400;
@@ -255,8 +256,9 @@ module logic_bench;
 
     // en low, then a pump that never reaches its threshold from en
     en = 1'b0;
-    repeat (4) @(negedge clk);
-    check(u_ldo.rst_n === 1'b0, "rst_n still high 4 clocks after en fell");
+    // en's deglitch in the model is ldo_bias's measured delay, about 4 us at tt
+    repeat (12) @(negedge clk);
+    check(u_ldo.rst_n === 1'b0, "rst_n still high 12 clocks after en fell");
     u_ldo.pump_load = WEAK_PUMP_LOAD;
     fork
       follow_reset("restart with a weak pump");
