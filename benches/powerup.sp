@@ -14,7 +14,7 @@ vload lset 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xldo.rst_n) v(xldo.started) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2)
-tran 10n 270u
+tran 10n 230u
 wrdata powerup.dat v(vin) v(vout) v(xldo.rst_n) v(xldo.started) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2)
 .endc
 

@@ -44,7 +44,7 @@ alterparam vb0 = 0
 alterparam vpump0 = {vdd - 0.5}
 reset
 save v(vout) v(en) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2)
-tran 10n 170u
+tran 10n 130u
 wrdata startup.dat v(vout) v(en) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2)
 .endc
 

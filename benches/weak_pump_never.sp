@@ -13,13 +13,13 @@ ven en_drive 0 pwl(0 0 2u 0 2.005u {vlogic})
 vload lset 0 1m
 
 * tm_start rises every 20 us, so a test starts soon after rst_n is released
-vstart start_drive 0 pulse(0 {vlogic} 100u 5n 5n 10u 20u)
+vstart start_drive 0 pulse(0 {vlogic} 80u 5n 5n 10u 20u)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xldo.vpump) v(xldo.rail_ok) v(xldo.rail_high) v(xldo.rst_n) v(tm_start) v(tm_fail)
-tran 10n 265u
+tran 10n 245u
 wrdata weak_pump.dat v(vout) v(xldo.vpump) v(xldo.rail_ok) v(xldo.rail_high) v(xldo.rst_n) v(tm_start) v(tm_fail)
 .endc
 
