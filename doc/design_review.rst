@@ -233,9 +233,11 @@ Cases of the second review
      - The correction finds the charge at which the servo's mean output
        current is zero, in each sample, and prints vb - vset and the residual
        current.
-     - every bench but start-up and power-up. The run of several time
-       constants that shows vb converging from both sides is not built.
-     - fixed, the long run is listed
+     - every bench but start-up and power-up. The model's servo convergence
+       from about 75 mV on both sides at tt and ss_hot (make model-records,
+       doc/records.md).
+     - fixed, time constant 500 us at tt and 634 us at ss_hot from both
+       sides (model)
    * - C5
      - A start-up record that ends while VOUT still drifts takes a wrong final
        value, and the 2% band passes too early.

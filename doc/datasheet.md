@@ -107,7 +107,7 @@ tm_count must be at least 32 (16 us at 2 MHz) for the fb step, whose 200 kOhm ta
 
 ## Recorded figures
 
-These runs are too long for CI or have no row, and are recorded in doc/records.md and doc/crossings.md with the run that made each.
+These runs are too long for CI or have no row. doc/records.md and doc/crossings.md give each with the run that made it and whether it comes from the transistors or the model. The transistor runs simulate ldo_core from its extraction and the other cells from their schematics.
 
 | Record | Figure |
 |---|---|
@@ -115,8 +115,11 @@ These runs are too long for CI or have no row, and are recorded in doc/records.m
 | Clock stop of 100 us at 50 mA | VOUT moves 0.027 mV at tt, VPUMP droops 15.4 mV/us |
 | Time to within 0.2% after a 1 to 50 mA step | 10.5 to 347.8 us (ss_cold to ss_hot) |
 | Time to within 0.2% after start-up at 50 mA | 102.4 to 372.4 us |
-| Line step, VIN 2.7 to 3.6 V and back in 1 us at 50 mA | see doc/records.md |
-| Load release with 10 us and 1 ms gaps, and the warm restart | doc/records.md |
+| Line step, VIN 2.7 to 3.6 V and back in 1 us at 50 mA | VOUT +1.75 and +1.26 mV at tt, +1.91 and +1.45 mV at ss_hot |
+| Sense current against load, 2 to 50 mA, tt, no mismatch | within -0.61% to +0.64% of load / 1000 |
+| Load release at ss_hot, lowest VOUT after the return | 1.7748 V after 10 us, 1.7398 V after 1 ms (transistors), 1.7549 V after 3 ms (model) |
+| Warm restart at ss_cold and 50 mA, en low for 20 us | back within 2% in 71.0 us |
+| Servo convergence from about 75 mV on either side (model) | time constant 500 us at tt, 634 us at ss_hot |
 
 ## Using the model in a chip simulation
 
@@ -126,7 +129,7 @@ model/alyservoldo.sv is a real-number SystemVerilog module with the IP's pins, a
 alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);
 ```
 
-vin, vss, vref, vout and atest are real, the others logic. The load is the instance's real variable `iload` in amperes, which the chip bench sets hierarchically (`u_ldo.iload = 50e-3;`). The model instantiates the real sequencer rtl/ldo_seq.sv, so tm_fail and the ATEST selects are the logic's own. Its parameters have typical defaults, and `make model` writes them for every corner from block simulations (doc/model.md). It carries the undershoot of a load step and its recovery, the delay from en to a ready VOUT, and the power-on lock-out. It does not carry noise, the pump's ripple, the mismatch of the sense ratio or any behaviour outside the operating conditions.
+vin, vss, vref, vout and atest are real, the others logic. The load is the instance's real variable `iload` in amperes, which the chip bench sets hierarchically (`u_ldo.iload = 50e-3;`). The model instantiates the real sequencer rtl/ldo_seq.sv, so tm_fail and the ATEST selects are the logic's own. Its parameters have typical defaults, and `make model` writes them for every corner from block simulations (doc/model.md). It carries the undershoot of a load step and its recovery, the delay from en to a ready VOUT, and the power-on lock-out. It does not carry noise, the pump's flying nodes, the mismatch of the sense ratio or any behaviour outside the operating conditions. Compile it with the sequencer, for example `iverilog -g2012 model/alyservoldo.sv rtl/ldo_seq.sv chip_bench.sv`.
 
 ## What is not covered
 

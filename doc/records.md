@@ -13,7 +13,7 @@ The load_release bench settles the circuit at 50 mA, releases the load to zero i
 | 100 us | ss_hot | 1.8274 V | 1.8253 V | 1.7597 V |
 | 1 ms | ss_hot | 1.8274 V | 1.8038 V | 1.7398 V |
 
-On the circuit of commit b9f2982, before the gate pull-down, the same bench read a peak of 1.8382 V at tt, still outside 2% at the end of the 100 us gap. The pull-down floor is soft (doc/failures.md), so a longer gap leaves the gate lower and the return dips further, to 1.7597 V after 100 us and 1.7398 V after 1 ms at ss_hot, against the 1.72 V limit of the 100 us row. The 3 ms gap has not been run.
+On the circuit of commit b9f2982, before the gate pull-down, the same bench read a peak of 1.8382 V at tt, still outside 2% at the end of the 100 us gap. The pull-down floor is soft (doc/failures.md), so a longer gap leaves the gate lower and the return dips further, to 1.7597 V after 100 us and 1.7398 V after 1 ms at ss_hot, against the 1.72 V limit of the 100 us row. The 3 ms gap was run on the model alone (below).
 
 ## Warm restart
 
