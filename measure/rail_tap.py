@@ -1,3 +1,5 @@
+import numpy as np
+
 from measure import metrics, settle
 from measure.waveform import MeasureError, load, main
 
@@ -7,12 +9,17 @@ BAND = 0.01
 
 
 def selected(wave, first, second):
-    """Start and end of the step in which select first is high and second low."""
+    """Start and end of the first step in which select first is high and second low."""
     on = (wave[first] > HIGH) & (wave[second] < HIGH)
     if not on.any():
         raise MeasureError(f"the step with {first} high and {second} low never starts")
-    time = wave["time"][on]
-    return time[0], time[-1]
+
+    # The two select buffers switch a fraction of a nanosecond apart, so the
+    # edge from the rail step into the sense step can show one point of the fb
+    # code. Only the first stretch is the step.
+    start = int(np.argmax(on))
+    stop = start + int(np.argmin(on[start:])) if not on[start:].all() else len(on)
+    return wave["time"][start], wave["time"][stop - 1]
 
 
 def measure(folder):

@@ -583,3 +583,18 @@ def test_rail_tap_needs_the_tap(run):
     write_wave(run / "rail_tap.dat", {"time": time, "v(atest)": time, "v(xldo.sel0)": time, "v(xldo.sel1)": time})
     with pytest.raises(MeasureError, match="no column v\\(xldo.rail_tap\\)"):
         rail_tap.measure(run)
+
+
+def test_rail_tap_ignores_the_sense_edge_glitch(run):
+    # sel0 rises one point before sel1 at the start of the sense step
+    write_rail_tap(run, 1.2, 3.7e-6)
+    wave = load(run / "rail_tap.dat", ["time", "v(atest)", "v(xldo.rail_tap)", "v(xldo.sel0)", "v(xldo.sel1)"])
+    time = wave["time"]
+    sel0 = np.where((time >= 2e-6) & (time < 18e-6) | (time >= 34.499e-6), 1.8, 0.0)
+    sel1 = np.where((time >= 18.5e-6) & (time < 34.5e-6) | (time >= 34.5e-6 + 1e-9), 1.8, 0.0)
+    write_wave(run / "rail_tap.dat", {"time": time, "v(atest)": wave["v(atest)"], "v(xldo.rail_tap)": wave["v(xldo.rail_tap)"],
+                                      "v(xldo.sel0)": sel0, "v(xldo.sel1)": sel1})
+    clean = rail_tap.measure(run)
+    write_rail_tap(run, 1.2, 3.7e-6)
+    # the glitch moves the rail step's end by 1 ns
+    assert clean["error_mv"] == pytest.approx(rail_tap.measure(run)["error_mv"], rel=1e-3)

@@ -143,3 +143,5 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Gate sink cut by its floor.** With vg held at 2.5 V in the servo deck, the sink read only 0.72 uA at ss_cold, because the gate floor lies near VOUT + 0.7 V there, and the bench failed. Fix: vg is held at 3.0 V.
 
 **Hard gate floor in the model.** The first model held the gate sink at its full current down to VOUT + 0.6 V and cut it within 50 mV. After a release to no load the model's gate stayed higher than the transistors', and the lowest VOUT after the return read 1.7829 V after a 100 us gap and 1.7671 V after 1 ms at ss_hot, against 1.7596 and 1.7398 V on the transistors. In the servo block the sink fades over about 0.5 V of gate height and still draws a few percent below its 50% point. Fix: the model bench extracts the floor's 50% point and width from a sweep of vg, and the model fades the sink by a logistic. The same records then read 1.7559 and 1.7350 V.
+
+**Rail tap read at the sense edge.** In the sign-off run of commit 3fcac63 the rail_tap post script stopped at ss_hot with the fb step ending after the rail step began. The record ends just after the sense step starts, and there the sel0 buffer rose 0.06 ns before sel1, so one point carried the fb code and the script took it as the fb step's end. Fix: the script takes the first stretch of each select code as its step. Run again on that sign-off run's waveform, it reads 1.47 mV.
