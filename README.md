@@ -55,67 +55,65 @@ xldo vin vss vref vout en clk tm_start tm_count7 tm_count6 tm_count5 tm_count4
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 23f39e6 with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest its limit.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 3fcac63 with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest its limit. doc/datasheet.md gives every row with its least, typical and greatest figure.
 
-| Row | Limit | Worst figure | At | Netlist |
+That run ended SIGNOFF FAIL on one item. The rail_tap post script stopped at ss_hot, because a sub-nanosecond skew between the select buffers at the record's end read as a second fb step (doc/failures.md). Commit a fix of that script followed, and the script run again on that run's waveform reads 1.47 mV. The whole sign-off was not run again on the fixed commit. Every other row was met, and all four faults were caught.
+
+| Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| VOUT error at 0, 10 and 50 mA (function_typ) | at most 2% | 0.0061% | tt, 10 mA | core extracted |
+| VOUT error at 0, 10 and 50 mA (function_typ) | at most 2% | 0.0059% | tt, 10 mA | core extracted |
 | VOUT error at 0, 10 and 50 mA (function) | at most 2% | 0.0175% | ss_hot, no load | core extracted |
-| Dropout at 50 mA | at most 250 mV | 158.4 mV | ss_hot | core extracted |
+| Dropout at 50 mA | at most 250 mV | 158.7 mV | ss_hot | core extracted |
 | Undershoot, 1 to 50 mA in 1 us | at most 80 mV | 30.2 mV | ss_hot | core extracted |
 | VOUT at 10 mA, mean plus or minus 3 sigma | 1.7784 to 1.8216 V | 1.8108 V | ss_hot | core extracted |
-| Sense error at 50 mA, mean plus or minus 3 sigma | within 15% | 7.5% | | core extracted |
-| Sense error at 20 mA, mean plus or minus 3 sigma | within 30% | 9.7% | | core extracted |
-| Pump ripple on VOUT at 50 mA | at most 2 mV pp | 0.0047 mV pp | | core extracted |
-| Quiescent current at no load | at most 250 uA | 117.5 uA | tt | core extracted |
+| Sense error at 50 mA, mean plus or minus 3 sigma | within 15% | -10.7% | ff_cold | core extracted |
+| Sense error at 20 mA, mean plus or minus 3 sigma | within 30% | -17.8% | ss_cold | core extracted |
+| Pump ripple on VOUT at 50 mA | at most 2 mV pp | 0.0045 mV pp | ff_cold | core extracted |
+| Quiescent current at no load | at most 250 uA | 118.9 uA | tt | core extracted |
+| Model undershoot against the transistors | within 15% | +4.2% | ss_hot | model, and core extracted |
 | Peak ratio, 0.1 to 1 mA steps | at most 0.25 | 0.079 | ss_cold | core extracted |
 | Peak ratio, 49 to 50 mA steps | at most 0.25 | 0 (no opposite peak) | every corner | core extracted |
 | Peak ratio of the sense current | at most 0.25 | 0.103 | ff_cold | core extracted |
-| Start-up to within 2% | at most 150 us | 85.5 us | | core extracted |
+| Start-up to within 2% | at most 150 us | 85.5 us | ss_cold, 50 mA | core extracted |
+| Failed checks of the logic bench | 0 | 0 | | RTL and model in Icarus |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
+| Setup and hold slack, slow corner | at least 0 | 395.9 and 0.314 ns | | routed sequencer |
+| Setup and hold slack, fast corner | at least 0 | 398.7 and 0.103 ns | | routed sequencer |
+| Routing DRC and antenna violations | 0 | 0 | | routed sequencer |
 | Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.2 dB | tt | core extracted |
-| Model undershoot | | not built | | |
-| Model undershoot against the transistors, 1 to 50 mA in 1 us | within 15% | +4.3% | ss_hot | model, and core extracted |
-| Logic bench, reset test, flow | | not built | | |
 
-"Core extracted" means ldo_core from its layout and the other cells from their schematics. signoff prints such mixed runs as "on the schematic". The model row comes from `make model` on commit ee5a9c0, not from that sign-off run (doc/model.md). Every locked row that is built is met at every corner. The VOUT accuracy row keeps 10.8 mV of its 21.6 mV to spare and start-up 64 us of its 150 us. Where a corner cell is empty, the figure was read from the run's report, which gives the worst value without its corner.
+The sense errors at 3 sigma are wider than in the run of commit 23f39e6 (7.5% and 9.7% then), with the same seeds. Between the two runs the tm_start synchroniser came to reset high and a 1 uA bleed was put on VPUMP. Which of them moved the sense figures was not traced. Both rows keep about a quarter of their limit.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| select_startup, highest select from en | at most 0.3 V | 0.0003 V | |
+| select_startup, highest select from en | at most 0.3 V | 0.0003 V | ss_cold |
 | fb_step_ratio | at most 0.25 | 0 | tt and ss_hot |
 | fb_stray_force | at most 20 mV | 19.8 mV | ss_hot |
 | mux_fb_leak and mux_rail_leak | within 10 nA | -0.14 nA | ff_cold at 125 C |
 | mux_fb_gate and mux_rail_gate | at most 50 kOhm | 42.1 kOhm | ss_cold |
-| rail_tap_settling, ATEST at the end of the rail step | within 5 mV | 1.48 mV | ss_hot |
-| dropout_pump_settled | within 20 mV | **37.0 mV** | ss_cold |
-| dropout_exit | at most 1.85 V | 1.806 V | ss_cold |
+| rail_tap_settling, ATEST at the end of the rail step | within 5 mV | 1.47 mV (post script run again, above) | ss_hot |
+| dropout_pump_settled | within 20 mV | 8.5 mV | ff_cold |
+| dropout_exit | at most 1.85 V | 1.807 V | ff_cold |
 | vb_ceiling | at least 0.3 V | 1.43 V | ss_cold |
 | vpump_stress | at most 5.5 V | 5.296 V | ff_cold |
-| powerup_settle | at most 150 us | 66.6 us | |
-| powerup_reset, VOUT at rst_n's release | at least 0.9 | 0.960 | tt |
-| powerup_select | at most 0.3 V | 0.037 V | |
-| bias_hv_ring, vb at ss_cold and 3.6 V | at most 5 mV pp | 0.27 mV pp | ss_cold, 3.6 V |
+| powerup_settle | at most 150 us | 66.1 us | ss_cold |
+| powerup_reset, VOUT at rst_n's release | at least 0.9 | 0.961 | tt |
+| powerup_select | at most 0.3 V | 0.037 V | ss_cold |
+| bias_hv_ring, vb at ss_cold and 3.6 V | at most 5 mV pp | 0.30 mV pp | ss_cold, 3.6 V |
 | bias_hv_function | at most 2% | 0.003% | ss_cold, 3.6 V |
 | weak_pump_never, tm_fail against VOUT | at least 0.9 | 1.016 | tt |
 | weak_pump_sag | at least 0.9 | 1.004 | tt |
 | release_back | at most 50 us | 0 us (never outside 2%) | every corner |
 | release_return | at least 1.72 V | 1.760 V | ss_hot |
-| model_ea_gain, EA gain from fb to vb (make model, commit ee5a9c0) | 20 to 30 | 29.19 | ff_cold |
+| model_ea_gain, EA gain from fb to vb | 20 to 30 | 29.19 | ff_cold |
 
-fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT.
+fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT. model_ea_gain keeps 0.8 at ff_cold.
 
-The sequencer's flow rows were not part of that run. The flow bench alone met all five on the routed layout (doc/flow.md).
+`signoff run` on signoff/ldo_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance under 5 Ohm, and the layout fault caught). The faults of the main configuration were caught: the mux fault by mux_fb_leak, the logic fault by logic_bench and the gain resistor fault by model_ea_gain at ss_cold.
 
-One own row is missed and stands in signoff/pending with its figure and attempts: the settled-rail check of the dropout bench at ss_cold (37.0 mV against 20 mV). Since the rail test divider is connected only in a test sequence, VPUMP falls too slowly after each VIN step there. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance at worst at ss_hot under 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row.
-
-The sequencer's bench and reset test came after that run. Run alone with `signoff sim` on the RTL and the real-number model, they read 0 for logic.bench_failures and 0 for logic.reset_failures (doc/logic.md).
-
-Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop and the recovery to 0.2%) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
-One own row is missed and stands in signoff/pending with its figure and attempts: the settled-rail check of the dropout bench at ss_cold (37.0 mV against 20 mV). Since the rail test divider is connected only in a test sequence, VPUMP falls too slowly after each VIN step there. `signoff run` on signoff/ldo_core.toml ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance at worst at ss_hot under 5 Ohm, and the layout fault caught), and the mux fault is caught by the mux_fb_leak row. The gain resistor fault was applied to a scratch copy and run through the model bench at ss_cold and ff_cold outside that sign-off run, where model_ea_gain read 17.96 at ss_cold against its minimum of 20 (doc/model.md).
-
-Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop, the recovery to 0.2%, and the model's start-up, servo convergence and releases up to a 3 ms gap) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
+Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop, the recovery to 0.2%, the line step, the sense sweep, and the model's start-up, servo convergence and releases up to a 3 ms gap) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
 
 ## Deviations from the plan
 
@@ -132,7 +130,6 @@ The whole-circuit benches start the sequencer's flops at zero rather than at ran
 ## Set-up and use
 
 The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Icarus Verilog 13, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and KLayout for the sequencer's flow, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
-The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Icarus Verilog 13 for the model, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 ```
 make typ     # builds the netlists, the core layout and the sequencer, then runs every bench at tt (make -j8 typ runs them side by side)
@@ -156,11 +153,11 @@ make test    # pytest on the measurement scripts, then signoff run on every conf
 | seq-logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (doc/logic.md) |
 | seq-flow | the sequencer through the stock OpenROAD flow into build/flow, then its slack and violations (doc/flow.md) |
 | seq | runs seq-logic and seq-flow |
+| curves | the sense sweep at tt and the line step at tt and ss_hot, for the datasheet (doc/records.md) |
+| plots | the datasheet's plots from the last make test and make curves (doc/plots.py) |
 | doc/ldo_seq.png | the picture of the routed sequencer |
-| model | not built yet, listed in signoff/pending |
 | model | the model bench at every corner and a table of the model's undershoot against the transistors' (doc/model.md) |
 | model-records | the model's start-up, servo convergence and load releases with gaps up to 3 ms at tt and ss_hot, beside the transistors' 100 us release at ss_hot, and the plots doc/model_convergence.png and doc/model_release.png (doc/records.md) |
-| seq | not built yet, listed in signoff/pending |
 
 The records use records/alyservoldo.toml, which adds their benches and the crossing corners to the sign-off configuration, so CI never runs them.
 
@@ -172,37 +169,34 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 23f39e6 took 1575 s of wall time and 11080 s (185 CPU-min) of user time plus 65 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else running. That includes the set-up, the build, pytest and both configurations, which `make test` runs side by side.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. This is not shown. `.ci/run` on a clean clone of commit 3fcac63 took 2644 s of wall time and 18505 s (308 CPU-min) of user time plus 123 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The same benches ran 1.72 s of wall time per simulated microsecond there, against 1.01 s in the run of commit 23f39e6 (1575 s wall, 185 CPU-min), although the simulated time fell from 10818 to 10162 us. The cause of the slower run was not found. A run of commit 6eb8177 a few hours earlier, with the model, logic and flow benches and their faults but longer start-up, power-up and undershoot records, took 2059 s and 225 CPU-min at 1.20 s per simulated microsecond, while two other simulations ran beside it. From the 23f39e6 rate, the present benches would need about 10260 s of runs, and the model bench (four runs of about 75 to 120 CPU-s each), its gain fault (two more), the flow (about 90 s) and the logic bench (a few seconds) about 800 s more, near 190 CPU-min in all. That estimate was not measured.
 
-The table gives each bench's runs in that sign-off, the correction passes a run took, the simulated time (a 1 us probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. The mismatch bench is over a third of the total.
+The table gives each bench's runs in the run of 3fcac63, the correction passes a run took, the simulated time (a 1 us probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. The command benches model, logic and flow are not in it.
 
-| Bench | Runs | Correction passes a run | Simulated (us) | Run time (s) | Run time per simulated us (s) |
+| Bench | Runs | Correction passes a run | Simulated (us) | CPU (s) | CPU s per simulated us |
 |---|---|---|---|---|---|
-| bias_hv | 1 | 1 to 1 | 61 | 50 | 0.82 |
-| clamp | 4 | 2 to 3 | 314 | 329 | 1.05 |
-| dropout | 4 | 2 to 2 | 940 | 1032 | 1.10 |
-| fb_step | 2 | 1 to 2 | 146 | 181 | 1.24 |
-| function | 12 | 1 to 2 | 620 | 669 | 1.08 |
-| load_release | 4 | 1 to 2 | 688 | 578 | 0.84 |
-| mismatch | 64 | 1 to 3 | 4096 | 4098 | 1.00 |
+| bias_hv | 1 | 1 to 1 | 61 | 80 | 1.31 |
+| clamp | 4 | 2 to 3 | 314 | 602 | 1.92 |
+| dropout | 4 | 2 to 2 | 940 | 1628 | 1.73 |
+| fb_step | 2 | 1 to 2 | 146 | 291 | 1.99 |
+| function | 12 | 1 to 2 | 620 | 1022 | 1.65 |
+| load_release | 4 | 1 to 2 | 688 | 820 | 1.19 |
+| mismatch | 64 | 1 to 3 | 4084 | 7219 | 1.77 |
 | mux | 2 | none | 0 | 1 | - |
-| powerup | 2 | none | 540 | 421 | 0.78 |
-| psrr | 1 | 1 to 1 | 63 | 55 | 0.87 |
-| quiescent | 1 | 1 to 1 | 61 | 52 | 0.86 |
-| rail_tap | 1 | 2 to 2 | 61 | 62 | 1.02 |
-| ripple | 4 | 1 to 2 | 156 | 162 | 1.04 |
-| stability_heavy | 4 | 1 to 2 | 188 | 244 | 1.30 |
-| stability_light | 4 | 1 to 2 | 544 | 450 | 0.83 |
-| startup | 8 | 1 to 2 | 1640 | 1820 | 1.11 |
-| undershoot | 4 | 1 to 2 | 244 | 238 | 0.97 |
-| weak_pump_never | 1 | none | 265 | 325 | 1.23 |
-| weak_pump_sag | 1 | 1 to 1 | 191 | 206 | 1.08 |
-| in all | 124 | | 10818 | 10972 | 1.01 |
+| powerup | 2 | none | 460 | 575 | 1.25 |
+| psrr | 1 | 1 to 1 | 63 | 86 | 1.36 |
+| quiescent | 1 | 1 to 1 | 61 | 99 | 1.62 |
+| rail_tap | 1 | 2 to 2 | 61 | 84 | 1.38 |
+| ripple | 4 | 1 to 2 | 156 | 267 | 1.71 |
+| stability_heavy | 4 | 1 to 2 | 188 | 455 | 2.42 |
+| stability_light | 4 | 1 to 2 | 544 | 927 | 1.70 |
+| startup | 8 | 1 to 2 | 1204 | 2430 | 2.02 |
+| undershoot | 4 | 1 to 2 | 136 | 223 | 1.64 |
+| weak_pump_never | 1 | none | 245 | 369 | 1.51 |
+| weak_pump_sag | 1 | 1 to 1 | 191 | 280 | 1.47 |
+| in all | 124 | | 10162 | 17457 | 1.72 |
 
-The flow bench was not in that run. Alone it took about 1.5 minutes of CPU (doc/flow.md).
-The model bench (make model on commit ee5a9c0) took 396 CPU-s in all for its four corners, measured with /usr/bin/time around `make model` with two runs side by side. Within each run, the block decks, the model and the transistors' undershoot took 71 s at ss_cold, 73 s at tt, 101 s at ss_hot and 120 s at ff_cold, most of it the transistors' undershoot. The planted gain fault reruns the bench at ss_cold and ff_cold. Neither is in the sign-off run above.
-
-signoff/ldo_core.toml added about 4 minutes of CPU (DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault), run beside the main configuration.
+signoff/ldo_core.toml ran beside the main configuration, with DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault.
 
 ## Layout of the repository
 
