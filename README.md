@@ -169,7 +169,7 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. This is not shown. `.ci/run` on a clean clone of commit 3fcac63 took 2644 s of wall time and 18505 s (308 CPU-min) of user time plus 123 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The same benches ran 1.72 s of wall time per simulated microsecond there, against 1.01 s in the run of commit 23f39e6 (1575 s wall, 185 CPU-min), although the simulated time fell from 10818 to 10162 us. The cause of the slower run was not found. A run of commit 6eb8177 a few hours earlier, with the model, logic and flow benches and their faults but longer start-up, power-up and undershoot records, took 2059 s and 225 CPU-min at 1.20 s per simulated microsecond, while two other simulations ran beside it. From the 23f39e6 rate, the present benches would need about 10260 s of runs, and the model bench (four runs of about 75 to 120 CPU-s each), its gain fault (two more), the flow (about 90 s) and the logic bench (a few seconds) about 800 s more, near 190 CPU-min in all. That estimate was not measured.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. This is not shown. `.ci/run` on a clean clone of commit 3fcac63 took 2644 s of wall time and 18505 s (308 CPU-min) of user time plus 123 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The same benches ran 1.72 s of wall time per simulated microsecond there, against 1.01 s in the run of commit 23f39e6 (1575 s wall, 185 CPU-min), although the simulated time fell from 10818 to 10162 us. The cause of the slower run was not found. A trial merge of the same parts (commit 6eb8177, not on main) a few hours earlier, with the model, logic and flow benches and their faults but longer start-up, power-up and undershoot records, took 2059 s and 225 CPU-min at 1.20 s per simulated microsecond, while two other simulations ran beside it. From the 23f39e6 rate, the present benches would need about 10260 s of runs, and the model bench (four runs of about 75 to 120 CPU-s each), its gain fault (two more), the flow (about 90 s) and the logic bench (a few seconds) about 800 s more, and the build, pytest and the core's configuration about 600 s, near 195 CPU-min in all. That estimate was not measured.
 
 The table gives each bench's runs in the run of 3fcac63, the correction passes a run took, the simulated time (a 1 us probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. The command benches model, logic and flow are not in it.
 
