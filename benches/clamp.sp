@@ -29,11 +29,14 @@ set settle_step = 10n
 .include $ROOT/benches/settle.ctl
 
 .control
+* 23 clocks a step put the sense step from about 27 to 38 us, which holds the
+* settled sense before the load step and 6.5 us after it
 alterparam test_at = 1u
-alterparam step_at = 44u
+alterparam step_at = 31u
+alterparam tm_count = 23
 reset
 save i(vforce) v(lset)
-tran 5n 50.5u
+tran 5n 37.5u
 wrdata clamp.dat i(vforce) v(lset)
 .endc
 

@@ -28,7 +28,7 @@ set settle_step = 10n
 alterparam release_at = 3u
 reset
 save v(vout) v(lset)
-let stop = 3u + gap_length + 50u
+let stop = 3u + gap_length + 20u
 tran 10n $&stop
 wrdata load_release.dat v(vout) v(lset)
 .endc

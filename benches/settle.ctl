@@ -30,8 +30,21 @@ set servo_gm_design = 0.34e-6
 set loop_gain_dc = 16.7
 set settle_pass = 0
 set settled = 0
+set estimate_passes = 0
 set vb_previous = 0
 set current_previous = 0
+
+* short estimate passes, none unless a bench asks
+if $?settle_estimate_limit = 0
+  set settle_estimate_limit = 0
+end
+if $?settle_estimate_length = 0
+  set settle_estimate_length = 3e-6
+end
+set estimating = 0
+if $settle_estimate_limit > 0
+  set estimating = 1
+end
 
 * probe of the replica gate and vset, which dc currents set at once
 reset
@@ -44,23 +57,36 @@ let vg_start = vout_probe + replica_probe - 1.8
 alterparam vg0 = $&vg_start
 alterparam vb0 = $&vset_probe
 
+* A bench may start with up to settle_estimate_limit short passes, which
+* read the residual from the servo current in their last third. In the
+* mismatch runs that came within about 10% of a whole pass's figure, where
+* the samples' offsets put the first guess up to 20 mV off. Once a short
+* pass reads under 5 mV, its correction leaves a whole pass well under the
+* 2 mV that it must show to end the correction.
 while $settle_pass < $settle_limit
+  set pass_length = $settle_length
+  set average_share = 0.5
+  if $estimating
+    set pass_length = $settle_estimate_length
+    set average_share = 0.6667
+  end
+
   reset
   save v(vout) v(xldo.vb) v(xldo.vset) v(xldo.vg) v(xldo.vpump) $servo_up $servo_start $servo_down
-  tran $settle_step $settle_length
+  tran $settle_step $pass_length
   let servo_net = $servo_up + $servo_start - $servo_down
+  let average_from = $average_share * $pass_length
 
-  let half = $settle_length / 2
-  meas tran vb_end avg v(xldo.vb) from=$&half to=$settle_length
-  meas tran vset_end avg v(xldo.vset) from=$&half to=$settle_length
-  meas tran vpump_end avg v(xldo.vpump) from=$&half to=$settle_length
-  meas tran servo_current avg servo_net from=$&half to=$settle_length
-  meas tran vout_end avg v(vout) from=$&half to=$settle_length
+  meas tran vb_end avg v(xldo.vb) from=$&average_from to=$pass_length
+  meas tran vset_end avg v(xldo.vset) from=$&average_from to=$pass_length
+  meas tran vpump_end avg v(xldo.vpump) from=$&average_from to=$pass_length
+  meas tran servo_current avg servo_net from=$&average_from to=$pass_length
+  meas tran vout_end avg v(vout) from=$&average_from to=$pass_length
 
   * the next pass starts where this one ended, so it starts no new transient
-  meas tran vb_last find v(xldo.vb) at=$settle_length
-  meas tran vg_last find v(xldo.vg) at=$settle_length
-  meas tran vout_last find v(vout) at=$settle_length
+  meas tran vb_last find v(xldo.vb) at=$pass_length
+  meas tran vg_last find v(xldo.vg) at=$pass_length
+  meas tran vout_last find v(vout) at=$pass_length
 
   * servo transconductance from the last two passes, else the design value
   let servo_gm = $servo_gm_design
@@ -81,13 +107,21 @@ while $settle_pass < $settle_limit
   let next_pass = $settle_pass + 1
   set settle_pass = "$&next_pass"
 
-  if abs(residual) < 2m
-    set settled = 1
-    alterparam vout0 = $&vout_last
-    alterparam vg0 = $&vg_last
-    alterparam vb0 = $&vb_last
-    alterparam vpump0 = $&vpump_end
-    break
+  if $estimating
+    let next_estimate = $estimate_passes + 1
+    set estimate_passes = "$&next_estimate"
+    if abs(residual) < 5m or $estimate_passes >= $settle_estimate_limit
+      set estimating = 0
+    end
+  else
+    if abs(residual) < 2m
+      set settled = 1
+      alterparam vout0 = $&vout_last
+      alterparam vg0 = $&vg_last
+      alterparam vb0 = $&vb_last
+      alterparam vpump0 = $&vpump_end
+      break
+    end
   end
 
   * C_off loses the residual, and VOUT and the gate rise by its share through the EA

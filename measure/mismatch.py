@@ -2,8 +2,8 @@ from measure import metrics, settle
 from measure.waveform import MeasureError, load, main
 
 # windows of the final run, set by the deck's load and test timing
-SENSE_20MA_WINDOW = (29.3e-6, 31.8e-6)
-SENSE_50MA_WINDOW = (35.8e-6, 38.8e-6)
+SENSE_50MA_WINDOW = (29.1e-6, 31.1e-6)
+SENSE_20MA_WINDOW = (38.0e-6, 40.0e-6)
 
 
 def sense_error(time, sense, load_current, span):

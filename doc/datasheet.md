@@ -152,7 +152,7 @@ A rising edge of tm_start, after it has been seen low for two clocks, starts one
 | rail | VPUMP / 5 | high impedance, 10 pF | (VIN + 1.6 V) / 5 |
 | sense | the sense finger's current | forces 1 V, reads the current | load current / 1000 |
 
-tm_count must be at least 32 (16 us at 2 MHz) for the fb step, whose 200 kOhm tap and the tester's 10 pF need about 2 us a time constant. The sense figure of the table above is read with tm_count = 24 in the mismatch bench, and the rail figure with 32. While the mux is open, ATEST may sit anywhere from 0 V to VOUT + 0.3 V, and less than 10 nA reaches fb_tap or rail_tap. A stray 1 V force during the fb step moves VOUT by under 20 mV.
+tm_count must be at least 32 (16 us at 2 MHz) for the fb step, whose 200 kOhm tap and the tester's 10 pF need about 2 us a time constant. The sense figures of the table above are read with tm_count = 25 in the mismatch bench, at 50 mA from 1.5 us into the sense step and at 20 mA from 5.7 us after the load has fallen, and the rail figure with 32. After a load step the sense current needs up to 6 us to settle (ss_cold), so a tester reads it no sooner. While the mux is open, ATEST may sit anywhere from 0 V to VOUT + 0.3 V, and less than 10 nA reaches fb_tap or rail_tap. A stray 1 V force during the fb step moves VOUT by under 20 mV.
 
 ## Recorded figures
 

@@ -52,6 +52,10 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Correction passes spent on a poor first guess.** The first correction pass always ran a whole 30 to 40 us from the bench's guessed gate and vb, and only then took the gate from the pass-array replica, so most benches needed three to five passes. Fix: a 1 us probe reads the replica's gate voltage and vset, which DC currents set at once, and the first pass starts from them. At tt the undershoot bench then needed one pass instead of five and 39 CPU-s instead of 128, with the same figure.
 
+**Sense current read before it settled.** The mismatch bench read the 50 mA sense current from 2.8 to 5.8 us after the 20 to 50 mA load ramp. At ss_cold the sense current stays on a plateau near 51.2 uA for about 5 us after such a ramp and only then falls to 49.5 uA, so the first sample read about 1.8% high there (sign-off run of commit b03098a). Fix: the load is at 50 mA before the sense step, whose 50 mA reading then needs no wait, and falls to 20 mA inside it, where the 20 mA window starts 5.7 us after the ramp. The test runs with 25 clocks a step.
+
+**A replica with its drain on VIN broke the operating point.** The first correction pass lands 5 to 9 mV from the servo's balance at 50 mA, and the diode-connected replica, whose drain sits at its gate rather than at VIN, was the suspected cause. A replica with its drain on a copy of VIN and its gate set by a current-controlled balance made every operating point fail (timestep too small), so the benches stopped. Fix: the diode-connected replica stays. Mismatch runs, whose offsets put the first guess up to 20 mV off, start with short estimate passes instead.
+
 **Analog truncation tolerance.** ngspice lowers trtol from 7 to 1 wherever XSPICE devices appear, here the sequencer's bridges, and that doubles the time points. With trtol set back to 7 (option xtrtol) the pump's phase latch took steps that no circuit takes: its nodes moved before the clock edge that drives them, the phase flipped 33 times in 40 us of running pump at ff_cold and 50 mA where a 0.2 ns step flips it 16 times, and the flying nodes reached 5.79 V against 5.29 V. Start-up times moved by 6 us. Fix: trtol stays 1. The decks solve with KLU instead, which took about 15% off the CPU time with the same figures (undershoot, ripple, function and start-up at tt).
 
 ## Loop (ldo_ea, ldo_servo, ldo_core)
