@@ -2,7 +2,6 @@ import os
 import re
 import resource
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +9,7 @@ from scipy.optimize import least_squares
 
 from measure import metrics
 from measure import undershoot as transistor_bench
-from measure.waveform import MeasureError, load, report, run_dir
+from measure.waveform import MeasureError, load, main, read_named
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "alyservoldo.sv", ROOT / "rtl" / "ldo_seq.sv"]
@@ -201,25 +200,6 @@ def run_spice(folder, name, text):
         first = errors[0] if errors else f"exit code {result.returncode}"
         raise MeasureError(f"{name}: ngspice failed ({first.strip()})")
     return log
-
-
-def read_named(path, names):
-    """Read 'name value' lines and fail on any that is missing, unknown or not a number."""
-    if not path.is_file():
-        raise MeasureError(f"{path}: file is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) != 2 or words[0] not in names:
-            raise MeasureError(f"{path}: cannot read line '{line}'")
-        try:
-            values[words[0]] = float(words[1])
-        except ValueError:
-            raise MeasureError(f"{path}: '{words[1]}' is not a number") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
-    return values
 
 
 def columns(path):
@@ -605,13 +585,5 @@ def measure(folder):
     return figures
 
 
-def main():
-    try:
-        report(measure(run_dir()))
-    except MeasureError as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    main(measure)

@@ -1,9 +1,8 @@
-import sys
 
 import numpy as np
 
 from measure import load_release, metrics, model
-from measure.waveform import MeasureError, load, report, run_dir
+from measure.waveform import MeasureError, load, main
 
 CONVERGENCE_LOAD = 10e-3
 CONVERGENCE_DISPLACEMENT = 0.08
@@ -122,13 +121,5 @@ def measure(folder):
     return results
 
 
-def main():
-    try:
-        report(measure(run_dir()))
-    except MeasureError as error:
-        print(f"model records failed: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    main(measure)

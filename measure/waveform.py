@@ -45,6 +45,26 @@ def load(path, names):
     return {name: data[:, column] for name, column in columns.items()}
 
 
+def read_named(path, names):
+    """Read 'name value' lines and fail on any that is missing, unknown or not a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2 or words[0] not in names:
+            raise MeasureError(f"{path}: cannot read line '{line}'")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}: '{words[1]}' is not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
 def report(figures):
     for name, value in figures.items():
         if not np.isfinite(value):

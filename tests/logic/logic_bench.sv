@@ -133,14 +133,19 @@ module logic_bench;
     expect_clock(end_clock, SEL_OPEN, {name, ", idle"});
   endtask
 
-  // tm_start rises after being low for four clocks and falls after the sequence
-  task automatic run_sequence(input logic [7:0] count, input logic rail_expected, input string name);
-    int start_clock, fb_clock, end_clock;
+  // tm_start rises after being low for four clocks
+  task automatic raise_start(input logic [7:0] count, output int start_clock);
     tm_count = count;
     tm_start = 1'b0;
     repeat (4) @(negedge clk);
     tm_start = 1'b1;
     start_clock = clock;
+  endtask
+
+  // a whole sequence, with tm_start falling after it
+  task automatic run_sequence(input logic [7:0] count, input logic rail_expected, input string name);
+    int start_clock, fb_clock, end_clock;
+    raise_start(count, start_clock);
 
     // two synchroniser clocks, then the wait
     expect_clock(start_clock + 1, SEL_OPEN, {name, ", synchroniser"});
@@ -208,11 +213,7 @@ module logic_bench;
 
     // tm_start raised again during a sequence and held, with tm_count changed:
     // the running sequence keeps its length and a second one follows it
-    tm_count = 8'd32;
-    tm_start = 1'b0;
-    repeat (4) @(negedge clk);
-    tm_start = 1'b1;
-    start_clock = clock;
+    raise_start(8'd32, start_clock);
     fork
       follow_sequence(start_clock + 3, 32, "restart held", fb_clock, end_clock);
       begin
@@ -228,11 +229,7 @@ module logic_bench;
     expect_idle(20, "tm_start still high after the second sequence");
 
     // a low-high-low pulse of tm_start inside a sequence starts nothing
-    tm_count = 8'd32;
-    tm_start = 1'b0;
-    repeat (4) @(negedge clk);
-    tm_start = 1'b1;
-    start_clock = clock;
+    raise_start(8'd32, start_clock);
     fork
       follow_sequence(start_clock + 3, 32, "restart pulse", fb_clock, end_clock);
       begin
