@@ -25,7 +25,7 @@ rtester tester atest {tester_r}
 
 .control
 set settle_limit = 10
-set settle_length = 12e-6
+set settle_length = 8e-6
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl

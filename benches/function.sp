@@ -17,8 +17,9 @@ vload lset 0 {iload}
 .param vb0 = 0.78
 
 * At no load the loop's crossover is near 1 kHz and a pass needs 40 us to
-* show the servo's balance. At 10 mA and above 12 us give the same figures.
-.csparam pass_length = {iload < 5m ? 40u : 12u}
+* show the servo's balance. At 10 mA and above 8 us passes read VOUT as 12 us
+* passes did, within 0.01 mV at ss_hot.
+.csparam pass_length = {iload < 5m ? 40u : 8u}
 
 .control
 set settle_limit = 12

@@ -19,7 +19,7 @@ vload lset 0 pwl(0 50m {release_at} 50m {release_at + 1u} 0 {release_at + 1u + g
 
 .control
 set settle_limit = 10
-set settle_length = 12e-6
+set settle_length = 8e-6
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl

@@ -22,7 +22,7 @@ rforce force atest 50
 
 .control
 set settle_limit = 10
-set settle_length = 12e-6
+set settle_length = 8e-6
 set settle_estimate_limit = 3
 set settle_step = 10n
 .endc

@@ -47,7 +47,8 @@ if $settle_estimate_limit > 0
 end
 
 * probe of the replica gate and vset, which dc currents set at once
-reset
+* The circuit is fresh from loading here, so the probe runs without a reset,
+* which would parse the kit's models again for about 1.7 s.
 save v(vout) v(xldo.vset) v(replica_gate)
 tran 10n 1u
 meas tran vout_probe find v(vout) at=1u

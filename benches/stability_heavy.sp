@@ -18,7 +18,7 @@ vload lset 0 pwl(0 49m {up_at} 49m {up_at + 100n} 50m {up_at + 6u} 50m {up_at + 
 
 .control
 set settle_limit = 10
-set settle_length = 12e-6
+set settle_length = 8e-6
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl

@@ -23,10 +23,10 @@ vload lset 0 {iload}
 .param vg0 = {vout0 + 0.62 + 2.8 * sqrt(iload)}
 .param vb0 = 0.78
 
-* The passes give only VOUT's final level, which the main loop holds within
-* 0.2 mV of the 40 us passes' level at no load too (tt and ss_cold), so they
-* last 12 us at every load.
-.csparam pass_length = 12u
+* The passes give only VOUT's final level, so they last 8 us at every load.
+* Against 12 us passes that level moved by 0.03 mV at ss_hot and no load, and
+* 12 us passes had held it within 0.2 mV of 40 us passes at tt and ss_cold.
+.csparam pass_length = 8u
 
 .control
 set settle_limit = 12

@@ -12,14 +12,25 @@ vsupply supply 0 {vdd}
 ven en_drive 0 pwl(0 0 2u 0 2.005u {vlogic})
 vload lset 0 1m
 
-* tm_start rises every 20 us, so a test starts soon after rst_n is released
-vstart start_drive 0 pulse(0 {vlogic} 80u 5n 5n 10u 20u)
+* tm_start rises every 20 us from 70 us, so a test starts soon after rst_n
+* is released, which takes 67 us at tt
+vstart start_drive 0 pulse(0 {vlogic} 70u 5n 5n 10u 20u)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xldo.vpump) v(xldo.rail_ok) v(xldo.rail_high) v(xldo.rst_n) v(tm_start) v(tm_fail)
+
+* the record ends 5 us after tm_fail rises, and at 245 us at the latest
+stop when v(tm_fail) > 0.9
 tran 10n 245u
+let record_end = time[length(time) - 1]
+if record_end < 244.9u
+  let tail_end = record_end + 5u
+  delete all
+  stop when time > $&tail_end
+  resume
+end
 wrdata weak_pump.dat v(vout) v(xldo.vpump) v(xldo.rail_ok) v(xldo.rail_high) v(xldo.rst_n) v(tm_start) v(tm_fail)
 .endc
 

@@ -25,7 +25,7 @@ vload lset 0 1m
 
 .control
 set settle_limit = 12
-set settle_length = 40e-6
+set settle_length = 12e-6
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl
@@ -34,7 +34,17 @@ set settle_step = 10n
 alterparam sag_at = 5u
 reset
 save v(vout) v(xldo.vpump) v(xldo.rail_ok) v(xldo.rail_high) v(xldo.rst_n) v(tm_start) v(tm_fail)
+
+* the record ends 5 us after tm_fail rises, and at 150 us at the latest
+stop when v(tm_fail) > 0.9
 tran 10n 150u
+let record_end = time[length(time) - 1]
+if record_end < 149.9u
+  let tail_end = record_end + 5u
+  delete all
+  stop when time > $&tail_end
+  resume
+end
 wrdata weak_pump.dat v(vout) v(xldo.vpump) v(xldo.rail_ok) v(xldo.rail_high) v(xldo.rst_n) v(tm_start) v(tm_fail)
 .endc
 
