@@ -9,7 +9,7 @@ without the fix, how serious it is, the fix that the circuit carries, the
 bench or run that covers it, and its status.
 
 Unless a record is named, the status comes from the sign-off run that
-``.ci/run`` made on a clean clone of commit 23f39e6 (``signoff run`` on
+``.ci/run`` made on a clean clone of commit 029220c (``signoff run`` on
 signoff/alyservoldo.toml and signoff/ldo_core.toml), at tt, ss_hot, ss_cold and
 ff_cold with 16 mismatch samples at each. ldo_core is simulated from its
 drawn layout (capacitance only), and the other cells from their schematics.
@@ -38,7 +38,7 @@ Findings of the first review
        bias with one VGS per stack.
      - dropout bench at every corner, from settled plateaus down to 1.8 V,
        with the exit step back to 2.7 V, and the row vb_ceiling.
-     - met at every corner, 158.8 mV at
+     - met at every corner, 158.6 mV at
        worst (ss_hot); vb 1.43 V or more below its ceiling at 2.7 V
    * - R2
      - The servo alone raises the gate at 0.6 to 3 mV/us, so start-up takes
@@ -47,7 +47,7 @@ Findings of the first review
      - Start path of 8 uA from VPUMP into vg while the EA is railed high or vb
        is over 0.1 V above vset, with rail_ok latched.
      - startup bench at no load and 50 mA at every corner.
-     - met, 85.8 us at worst (ss_cold,
+     - met, 85.5 us at worst (ss_cold,
        50 mA)
    * - R3
      - 800 fingers give 1:800, and a small sense device has too much threshold
@@ -58,8 +58,8 @@ Findings of the first review
      - mismatch bench, sense rows, on the extracted core. The build checks
        999 pass fingers and one sense finger in the core's merged extraction
        (layout/fingers.py).
-     - met, 50 mA -6.9 to 9.2%, 20 mA
-       -12.2 to 11.9% at 3 sigma (ss_cold)
+     - met, 50 mA -10.8 to 7.3%, 20 mA
+       -17.8 to 12.7% at 3 sigma (ss_cold)
    * - R4
      - The sequencer's reset is released before VOUT exists, so a random select
        can pull fb or the sense path onto ATEST at start-up.
@@ -71,7 +71,7 @@ Findings of the first review
      - rows select_startup (startup bench) and powerup_select, and the
        reset test, which starts every flop of the sequencer unknown in Icarus
        rather than at random values.
-     - met, 0.0008 V from en and 0.044 V
+     - met, 0.0003 V from en and 0.037 V
        in power-up at most, and
        logic.reset_failures 0
        (doc/logic.md)
@@ -111,7 +111,7 @@ Findings of the first review
      - vset from a replica of the EA output branch and follower, built from
        the same unit devices, and an input pair of four units.
      - mismatch bench, VOUT row after the C_off correction.
-     - met, 1.7896 to 1.8108 V at 3 sigma
+     - met, 1.7898 to 1.8109 V at 3 sigma
        (ss_hot)
    * - R9
      - The servo settles in 200 to 400 us, so a figure read soon after the
@@ -124,7 +124,8 @@ Findings of the first review
      - every such bench prints vb - vset and the servo's residual current.
        The README lists each bench's CPU time.
      - converged in every run, vb - vset
-       from -4.7 to +3.0 mV (the servo's own offset)
+       from -4.7 to +3.1 mV (the servo's own offset), and -19.7 to
+       +20.7 mV over the mismatch samples
    * - R10
      - At 50 mA the loop rings near 1 MHz under up to 2 mV of irregular ripple,
        so one sample a clock cannot read the peak ratio.
@@ -141,8 +142,8 @@ Findings of the first review
      - minor
      - The skip comparator decides each half cycle, C_res 400 pF.
      - row vpump_stress, VPUMP and both flying nodes from enable at ff_cold.
-     - met, 5.296 V at ff_cold (Gear's
-       rule, doc/failures.md)
+     - met, 5.426 V at ff_cold and 50 mA, an
+       upper bound (doc/failures.md)
    * - M2
      - A 100 ns low pulse on en restarts the regulator.
      - minor
@@ -282,8 +283,8 @@ Findings of the review of the first circuit
        powerup_settle, powerup_reset and powerup_select at tt and ss_cold.
        The flops start at zero in d_cosim. Unknown and random starts are
        run in the Icarus reset test (doc/logic.md).
-     - met, 67.2 us at ss_cold, rst_n
-       released at 0.96 of VOUT at least, selects 0.044 V at most
+     - met, 66.1 us at ss_cold, rst_n
+       released at 0.96 of VOUT at least, selects 0.037 V at most
    * - T3
      - The bias start-up branch oscillated at 5.4 MHz at ss, -40 C and 3.6 V.
      - serious
@@ -291,7 +292,7 @@ Findings of the review of the first circuit
        pull-up in series, so it switches fully off once the bias runs.
      - bias_hv bench at ss_cold and 3.6 V, rows bias_hv_ring and
        bias_hv_function, and the crossings.
-     - met, vb 0.27 mV pp at ss_cold and
+     - met, vb 0.26 mV pp at ss_cold and
        3.6 V
    * - T4
      - A release from 50 mA left VOUT over 2% high for about 0.4 ms.
@@ -305,7 +306,7 @@ Findings of the review of the first circuit
      - minor
      - Comparator taps at three quarters of VIN and VPUMP.
      - row dropout_exit, VOUT's peak after the exit step at most 1.85 V.
-     - met, 1.806 V at most (ss_cold)
+     - met, 1.807 V at most (ff_cold)
    * - T6
      - The start path let go 0.3 V above vset, so VOUT sat about 1% low for
        about 1 ms after start-up and large steps.

@@ -149,3 +149,5 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Hard gate floor in the model.** The first model held the gate sink at its full current down to VOUT + 0.6 V and cut it within 50 mV. After a release to no load the model's gate stayed higher than the transistors', and the lowest VOUT after the return read 1.7829 V after a 100 us gap and 1.7671 V after 1 ms at ss_hot, against 1.7596 and 1.7398 V on the transistors. In the servo block the sink fades over about 0.5 V of gate height and still draws a few percent below its 50% point. Fix: the model bench extracts the floor's 50% point and width from a sweep of vg, and the model fades the sink by a logistic. The same records then read 1.7559 and 1.7350 V.
 
 **Rail tap read at the sense edge.** In the sign-off run of commit 3fcac63 the rail_tap post script stopped at ss_hot with the fb step ending after the rail step began. The record ends just after the sense step starts, and there the sel0 buffer rose 0.06 ns before sel1, so one point carried the fb code and the script took it as the fb step's end. Fix: the script takes the first stretch of each select code as its step. Run again on that sign-off run's waveform, it reads 1.47 mV.
+
+**Pump stress peak moved with the extraction's element order.** In the sign-off run of commit 029220c flying node f2 read 5.426 V at ff_cold and 50 mA in the start-up bench, where the run of commit 000a661 read 5.288 V with the same decks. The two builds had extracted ldo_core with the same capacitors in another order, and the matrix's order moved the 10 ns Gear steps enough for one driver edge to overshoot. A rerun of the same bench on the 029220c decks with the core as extracted in the 000a661 build read 5.288 V, and the first 30 us of the 029220c run's own netlist at a 0.2 ns step peaked at 5.283 V. The row's figure therefore lies up to 0.14 V above the circuit, never below it. Fix: none in the circuit. The row keeps its 10 ns step, because a 0.2 ns step through the whole start-up would take several times the bench's CPU time, and its figure is read as an upper bound.
