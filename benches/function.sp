@@ -21,6 +21,10 @@ vload lset 0 {iload}
 * passes did, within 0.01 mV at ss_hot.
 .csparam pass_length = {iload < 5m ? 40u : 8u}
 
+* The level is read over the record's last 10 us. At no load and ss_hot a
+* 14 us record read 0.03 mV below a 20 us one, so that record keeps 20 us.
+.csparam record_length = {iload < 5m ? 20u : 14u}
+
 .control
 set settle_limit = 12
 set settle_length = "$&pass_length"
@@ -32,7 +36,7 @@ set settle_step = 10n
 alterparam glitch_at = 2u
 reset
 save v(vout)
-tran 10n 20u
+tran 10n $&record_length
 wrdata function.dat v(vout)
 .endc
 

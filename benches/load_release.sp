@@ -28,7 +28,9 @@ set settle_step = 10n
 alterparam release_at = 3u
 reset
 save v(vout) v(lset)
-let stop = 3u + gap_length + 20u
+
+* VOUT's lowest point after the return comes 1.6 to 2.6 us after its step
+let stop = 3u + gap_length + 10u
 tran 10n $&stop
 wrdata load_release.dat v(vout) v(lset)
 .endc

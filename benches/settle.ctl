@@ -4,7 +4,19 @@
 * values. The loop below moves C_off's charge (vg0 - vb0) until the mean
 * current of the servo and start path into vg is zero, because the servo
 * settles in hundreds of microseconds and a bench cannot wait for it.
-.ic v(vout)={vout0} v(xldo.vpump)={vpump0} v(xldo.vg)={vg0} v(xldo.vb)={vb0}
+* Sources hold the four nodes through the operating point and let go after
+* 1 ns, as .ic would. A pass moves them with alter and needs no reset, which
+* would parse the kit's models again for about 1.7 s.
+vhold_vout hold_vout 0 {vout0}
+vhold_vpump hold_vpump 0 {vpump0}
+vhold_vg hold_vg 0 {vg0}
+vhold_vb hold_vb 0 {vb0}
+shold_vout vout hold_vout hold 0 hold_switch
+shold_vpump xldo.vpump hold_vpump hold 0 hold_switch
+shold_vg xldo.vg hold_vg hold 0 hold_switch
+shold_vb xldo.vb hold_vb hold 0 hold_switch
+vhold hold 0 pwl(0 1 1n 1 1.1n 0)
+.model hold_switch sw(vt=0.5 vh=0.1 ron=1m roff=1e12)
 
 * first gate estimate, from a bench copy of the pass array that is diode
 * connected at the load and divider current of this corner
@@ -47,16 +59,14 @@ if $settle_estimate_limit > 0
 end
 
 * probe of the replica gate and vset, which dc currents set at once
-* The circuit is fresh from loading here, so the probe runs without a reset,
-* which would parse the kit's models again for about 1.7 s.
 save v(vout) v(xldo.vset) v(replica_gate)
 tran 10n 1u
 meas tran vout_probe find v(vout) at=1u
 meas tran vset_probe find v(xldo.vset) at=1u
 meas tran replica_probe find v(replica_gate) at=1u
 let vg_start = vout_probe + replica_probe - 1.8
-alterparam vg0 = $&vg_start
-alterparam vb0 = $&vset_probe
+alter vhold_vg dc = $&vg_start
+alter vhold_vb dc = $&vset_probe
 
 * A bench may start with up to settle_estimate_limit short passes, which
 * read the residual from the servo current in their last third. In the
@@ -72,7 +82,6 @@ while $settle_pass < $settle_limit
     set average_share = 0.6667
   end
 
-  reset
   save v(vout) v(xldo.vb) v(xldo.vset) v(xldo.vg) v(xldo.vpump) $servo_up $servo_start $servo_down
   tran $settle_step $pass_length
   let servo_net = $servo_up + $servo_start - $servo_down
@@ -129,6 +138,14 @@ while $settle_pass < $settle_limit
   let vb_next = vb_last - residual
   let vout_next = vout_last + residual / $loop_gain_dc
   let vg_next = vg_last + residual / $loop_gain_dc
+  alter vhold_vout dc = $&vout_next
+  alter vhold_vg dc = $&vg_next
+  alter vhold_vb dc = $&vb_next
+  alter vhold_vpump dc = $&vpump_end
+end
+
+* an unsettled run goes on from the last correction
+if $settled = 0
   alterparam vout0 = $&vout_next
   alterparam vg0 = $&vg_next
   alterparam vb0 = $&vb_next

@@ -118,9 +118,9 @@ Findings of the first review
        start depends on the starting charge of C_off.
      - serious
      - Every bench but start-up and power-up corrects C_off's charge with
-       alterparam and reset until the servo's mean output current over its
-       transconductance is under 2 mV, starting from a 1 us probe of the
-       pass-array replica and vset, then measures.
+       held start values, moved by alter, until the servo's mean output
+       current over its transconductance is under 2 mV, starting from a 1 us
+       probe of the pass-array replica and vset, then measures.
      - every such bench prints vb - vset and the servo's residual current.
        The README lists each bench's CPU time.
      - converged in every run, vb - vset

@@ -163,9 +163,9 @@ The records use records/alyservoldo.toml, which adds their benches and the cross
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from initial conditions and then corrects C_off's charge with alterparam and reset (benches/settle.ctl). A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 40 us where a bench's figure needs the servo's balance at no load or 0.1 mA (function, quiescent, stability_light and bias_hv), where the loop's crossover is near 1 kHz, and 8 us in the other benches of the sign-off. The start-up, undershoot and weak_pump_sag benches, whose figures do not hang on that balance, use 8 us passes at every load. Against 12 us passes, 8 us passes moved the rows' figures at ss_hot by at most 0.2 mV (the dropout bench's pump offset error), 0.1 us and 0.0003 of a ratio, and the mismatch figures at tt and ss_cold by under 0.01 mV and 0.01 points in four samples each. The mismatch bench, whose samples' offsets put the first guess up to 20 mV from the balance, starts with up to three passes of 3 us that read the residual from the servo current in their last third, and only a whole pass may end the correction. The probe runs on the circuit as loaded, and each later run follows a reset, which parses the kit's models again for about 1.7 s. The start-up record ends once VOUT has stayed within 2% of the passes' level for 40 us, looked at every 10 us from 60 us, and at 130 us at the latest, and the two weak-pump records end 5 us after tm_fail rises. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
+Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from held values of VOUT, VPUMP, vg and vb and then corrects C_off's charge (benches/settle.ctl). Bench sources hold those four nodes through the operating point and let go after 1 ns, as initial conditions would, and the correction passes move them with alter. A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 40 us where a bench's figure needs the servo's balance at no load or 0.1 mA (function, quiescent, stability_light and bias_hv), where the loop's crossover is near 1 kHz, and 8 us in the other benches of the sign-off. The start-up, undershoot and weak_pump_sag benches, whose figures do not hang on that balance, use 8 us passes at every load. Against 12 us passes, 8 us passes moved the rows' figures at ss_hot by at most 0.2 mV (the dropout bench's pump offset error), 0.1 us and 0.0003 of a ratio, and the mismatch figures at tt and ss_cold by under 0.01 mV and 0.01 points in four samples each. The mismatch bench, whose samples' offsets put the first guess up to 20 mV from the balance, starts with up to three passes of 3 us that read the residual from the servo current in their last third, and only a whole pass may end the correction. The probe and the passes therefore run on the circuit as loaded, and only a bench's measured runs follow a reset, which parses the kit's models again for about 1.7 s. The start-up record ends once VOUT has stayed within 2% of the passes' level for 40 us, looked at every 10 us from 60 us, and at 130 us at the latest, and the two weak-pump records end 5 us after tm_fail rises. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
 
-The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each correction pass needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V. Verilator starts every flop at zero and ngspice's shim passes no seed, so the benches cannot start the flops at random values. The sequencer's own bench and reset test run in Icarus (doc/logic.md).
+The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each measured run needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V. Verilator starts every flop at zero and ngspice's shim passes no seed, so the benches cannot start the flops at random values. The sequencer's own bench and reset test run in Icarus (doc/logic.md).
 
 ## CPU time
 
