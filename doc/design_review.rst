@@ -9,7 +9,7 @@ without the fix, how serious it is, the fix that the circuit carries, the
 bench or run that covers it, and its status.
 
 Unless a record is named, the status comes from the sign-off run that
-``.ci/run`` made on a clean clone of commit 029220c (``signoff run`` on
+``.ci/run`` made on a clean clone of commit 77de132 (``signoff run`` on
 signoff/alyservoldo.toml and signoff/ldo_core.toml), at tt, ss_hot, ss_cold and
 ff_cold with 16 mismatch samples at each. ldo_core is simulated from its
 drawn layout (capacitance only), and the other cells from their schematics.
@@ -38,7 +38,7 @@ Findings of the first review
        bias with one VGS per stack.
      - dropout bench at every corner, from settled plateaus down to 1.8 V,
        with the exit step back to 2.7 V, and the row vb_ceiling.
-     - met at every corner, 158.6 mV at
+     - met at every corner, 158.7 mV at
        worst (ss_hot); vb 1.43 V or more below its ceiling at 2.7 V
    * - R2
      - The servo alone raises the gate at 0.6 to 3 mV/us, so start-up takes
@@ -142,8 +142,9 @@ Findings of the first review
      - minor
      - The skip comparator decides each half cycle, C_res 400 pF.
      - row vpump_stress, VPUMP and both flying nodes from enable at ff_cold.
-     - met, 5.426 V at ff_cold and 50 mA, an
-       upper bound (doc/failures.md)
+     - met, 5.295 V at ff_cold (5.426 V
+       in the run of 029220c, an upper
+       bound, doc/failures.md)
    * - M2
      - A 100 ns low pulse on en restarts the regulator.
      - minor
@@ -292,7 +293,7 @@ Findings of the review of the first circuit
        pull-up in series, so it switches fully off once the bias runs.
      - bias_hv bench at ss_cold and 3.6 V, rows bias_hv_ring and
        bias_hv_function, and the crossings.
-     - met, vb 0.26 mV pp at ss_cold and
+     - met, vb 0.29 mV pp at ss_cold and
        3.6 V
    * - T4
      - A release from 50 mA left VOUT over 2% high for about 0.4 ms.

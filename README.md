@@ -55,7 +55,7 @@ xldo vin vss vref vout en clk tm_start tm_count7 tm_count6 tm_count5 tm_count4
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 029220c with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest its limit. doc/datasheet.md gives every row with its least, typical and greatest figure.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 77de132 with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest its limit. doc/datasheet.md gives every row with its least, typical and greatest figure.
 
 Both configurations ended SIGNOFF PASS in that run. Every row was met at every corner, and all four faults were caught.
 
@@ -63,14 +63,14 @@ Both configurations ended SIGNOFF PASS in that run. Every row was met at every c
 |---|---|---|---|---|
 | VOUT error at 0, 10 and 50 mA (function_typ) | at most 2% | 0.0059% | tt, 10 mA | core extracted |
 | VOUT error at 0, 10 and 50 mA (function) | at most 2% | 0.0175% | ss_hot, no load | core extracted |
-| Dropout at 50 mA | at most 250 mV | 158.6 mV | ss_hot | core extracted |
+| Dropout at 50 mA | at most 250 mV | 158.7 mV | ss_hot | core extracted |
 | Undershoot, 1 to 50 mA in 1 us | at most 80 mV | 30.2 mV | ss_hot | core extracted |
 | VOUT at 10 mA, mean plus or minus 3 sigma | 1.7784 to 1.8216 V | 1.8109 V | ss_hot | core extracted |
 | Sense error at 50 mA, mean plus or minus 3 sigma | within 15% | -10.8% | ss_cold | core extracted |
 | Sense error at 20 mA, mean plus or minus 3 sigma | within 30% | -17.8% | ss_cold | core extracted |
 | Pump ripple on VOUT at 50 mA | at most 2 mV pp | 0.0049 mV pp | ff_cold | core extracted |
-| Quiescent current at no load | at most 250 uA | 119.0 uA | tt | core extracted |
-| Model undershoot against the transistors | within 15% | +4.2% | ss_hot | model, and core extracted |
+| Quiescent current at no load | at most 250 uA | 118.9 uA | tt | core extracted |
+| Model undershoot against the transistors | within 15% | +4.3% | ss_hot | model, and core extracted |
 | Peak ratio, 0.1 to 1 mA steps | at most 0.25 | 0.079 | ss_cold | core extracted |
 | Peak ratio, 49 to 50 mA steps | at most 0.25 | 0 (no opposite peak) | every corner | core extracted |
 | Peak ratio of the sense current | at most 0.25 | 0.104 | ff_cold | core extracted |
@@ -93,15 +93,15 @@ The project's own rows, from the same run:
 | fb_stray_force | at most 20 mV | 19.8 mV | ss_hot |
 | mux_fb_leak and mux_rail_leak | within 10 nA | -0.14 nA | ff_cold at 125 C |
 | mux_fb_gate and mux_rail_gate | at most 50 kOhm | 42.1 kOhm | ss_cold |
-| rail_tap_settling, ATEST at the end of the rail step | within 5 mV | 1.61 mV | ss_hot |
-| dropout_pump_settled | within 20 mV | 7.7 mV | ff_cold |
+| rail_tap_settling, ATEST at the end of the rail step | within 5 mV | 1.52 mV | ss_hot |
+| dropout_pump_settled | within 20 mV | 8.0 mV | ff_cold |
 | dropout_exit | at most 1.85 V | 1.807 V | ff_cold |
 | vb_ceiling | at least 0.3 V | 1.43 V | ss_cold |
-| vpump_stress | at most 5.5 V | 5.426 V | ff_cold, 50 mA |
+| vpump_stress | at most 5.5 V | 5.295 V | ff_cold |
 | powerup_settle | at most 150 us | 66.1 us | ss_cold |
 | powerup_reset, VOUT at rst_n's release | at least 0.9 | 0.961 | tt |
 | powerup_select | at most 0.3 V | 0.037 V | ss_cold |
-| bias_hv_ring, vb at ss_cold and 3.6 V | at most 5 mV pp | 0.26 mV pp | ss_cold, 3.6 V |
+| bias_hv_ring, vb at ss_cold and 3.6 V | at most 5 mV pp | 0.29 mV pp | ss_cold, 3.6 V |
 | bias_hv_function | at most 2% | 0.003% | ss_cold, 3.6 V |
 | weak_pump_never, tm_fail against VOUT | at least 0.9 | 1.014 | tt |
 | weak_pump_sag | at least 0.9 | 1.009 | tt |
@@ -109,7 +109,7 @@ The project's own rows, from the same run:
 | release_return | at least 1.72 V | 1.760 V | ss_hot |
 | model_ea_gain, EA gain from fb to vb | 20 to 30 | 29.19 | ff_cold |
 
-vpump_stress read 5.426 V in this run, where the run of commit 000a661 read 5.288 V. The two builds ordered the extracted core's capacitors differently, and the first 30 us of this run's netlist at a 0.2 ns step peak at 5.283 V, so the row's 10 ns figure is an upper bound (doc/failures.md). fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT. model_ea_gain keeps 0.8 at ff_cold.
+vpump_stress read 5.426 V at ff_cold and 50 mA in the run of commit 029220c, against 5.288 V in this run. The builds ordered the extracted core's capacitors differently, and the first 30 us of the 029220c netlist at a 0.2 ns step peak at 5.283 V, so the row's 10 ns figure is an upper bound (doc/failures.md). fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT. model_ea_gain keeps 0.8 at ff_cold.
 
 `signoff run` on signoff/ldo_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance under 5 Ohm, and the layout fault caught). The faults of the main configuration were caught: the mux fault by mux_fb_leak, the logic fault by logic_bench and the gain resistor fault by model_ea_gain at ss_cold.
 
@@ -169,36 +169,43 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. Neither is met. `.ci/run` on a clean clone of commit 029220c took 1989 s of wall time and 13932 s (232 CPU-min) of user time plus 100 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The run of commit 000a661 just before it took 1969 s and 13431 s (224 CPU-min), although its benches simulated 9468 us against 8810 us. Its runs took 1.32 s of wall time per simulated microsecond and those of 029220c 1.47 s, so the machine's speed changed more between the two runs than the shorter records saved. One mismatch run at tt took 63 s alone and 62 to 75 s with seven more beside it, so contention between the runs explains little of that, and the host behind this machine was not observed.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 77de132 took 1633 s of wall time and 11310 s (188.5 CPU-min) of user time plus 80 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. Both limits are met there, with 167 s and 10 CPU-min to spare, system time included.
 
-ngspice's runs take 12982 s of that user time, the sum of the run times in the table below. The model bench, the faults, the flow, the core's configuration, the build and pytest take the rest. The mismatch bench alone takes 42% of the runs' time. Each of its 64 runs needs a whole test sequence of 40 us at 25 clocks a step for its sense readings, on top of its correction. Every transient but the probe follows a reset, which parses the kit's models again for about 1.7 s, and each spends 1 to 2 s on its operating point, 522 transients and 404 resets in all.
+That margin is smaller than the machine's own spread. The same decks took 232 CPU-min in the run of commit 029220c and 207 CPU-min in that of 267bcfd, 12% apart, and the benches ran between 1.31 and 1.47 s of wall time per simulated microsecond in the three runs before 77de132 against 1.20 s in it. One mismatch run at tt took 63 s alone and 62 to 75 s with seven more beside it, so contention between the runs explains little of that spread, and the host behind this machine was not observed. At the slowest of those rates the present benches would need about 211 CPU-min, which was not measured.
 
-Three attempts cut the work. Commit b03098a, with shorter records and fewer passes than 3fcac63 (2644 s, 308 CPU-min), took 2314 s and 255 CPU-min. Commit 5430b17 started the mismatch correction with 3 us estimate passes and ended the start-up record once VOUT had held its band, and its successor 000a661 took 224 CPU-min. Commit 029220c shortened the whole correction passes from 12 to 8 us, ran the probe without a reset and ended the weak-pump records at tm_fail, which took 7% off the simulated time and left 404 resets of 523. At the fastest rate seen on this machine (1.01 s per simulated microsecond in the run of commit 23f39e6) the present benches would need about 165 CPU-min, which was not measured. The limit stays in signoff/pending with the figures above.
+ngspice's runs take 10506 s of that user time, the sum of the run times in the table below. The model bench, the faults, the flow, the core's configuration, the build and pytest take the rest. The mismatch bench takes 40% of the runs' time, because each of its 64 runs needs a whole test sequence of 40 us at 25 clocks a step for its sense readings, on top of its correction.
 
-The table gives each bench's runs in the run of 029220c, the correction passes a run took (the mismatch bench's estimate passes included), the simulated time (the probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. The command benches model, logic and flow are not in it.
+Four attempts cut the work. Commit b03098a, with shorter records and fewer passes than 3fcac63 (2644 s, 308 CPU-min), took 2314 s and 255 CPU-min. Commit 5430b17 started the mismatch correction with 3 us estimate passes and ended the start-up record once VOUT had held its band, and 000a661 after it took 1969 s and 224 CPU-min. Commit 029220c shortened the whole correction passes from 12 to 8 us, ran the probe without a reset and ended the weak-pump records at tm_fail, which took 7% off the simulated time, and took 1989 s and 232 CPU-min on a slower machine (1793 s and 207 CPU-min for 267bcfd, with the same decks). Commit 77de132 holds the correction's start values with bench sources that the passes move with alter, so that only the measured runs need a reset, which parses the kit's models again for about 1.7 s (139 resets in 522 transients against 404), and shortened the function records above no load and the release tail.
+
+The table gives each bench's runs in the run of 77de132, the correction passes a run took (the mismatch bench's estimate passes included), the simulated time (the probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. For the model bench and the gain fault it gives the CPU time that the model bench prints, and for the logic and flow benches and the other faults their wall time.
 
 | Bench | Runs | Correction passes a run | Simulated (us) | CPU (s) | CPU s per simulated us |
 |---|---|---|---|---|---|
-| bias_hv | 1 | 1 to 1 | 61 | 72 | 1.18 |
-| clamp | 4 | 2 to 3 | 226 | 311 | 1.38 |
-| dropout | 4 | 2 to 2 | 908 | 1615 | 1.78 |
-| fb_step | 2 | 1 to 2 | 134 | 228 | 1.70 |
-| function | 12 | 1 to 2 | 564 | 749 | 1.33 |
-| load_release | 4 | 1 to 2 | 544 | 637 | 1.17 |
-| mismatch | 64 | 2 to 4 | 3524 | 5417 | 1.54 |
+| bias_hv | 1 | 1 to 1 | 61 | 58 | 0.94 |
+| clamp | 4 | 2 to 3 | 226 | 293 | 1.30 |
+| dropout | 4 | 2 to 2 | 908 | 1217 | 1.34 |
+| fb_step | 2 | 1 to 2 | 134 | 193 | 1.44 |
+| function | 12 | 1 to 2 | 516 | 629 | 1.22 |
+| load_release | 4 | 1 to 2 | 504 | 467 | 0.93 |
+| mismatch | 64 | 2 to 4 | 3524 | 4212 | 1.20 |
 | mux | 2 | none | 0 | 1 | - |
-| powerup | 2 | none | 460 | 468 | 1.02 |
-| psrr | 1 | 1 to 1 | 59 | 83 | 1.41 |
-| quiescent | 1 | 1 to 1 | 61 | 67 | 1.10 |
-| rail_tap | 1 | 2 to 2 | 53 | 79 | 1.49 |
-| ripple | 4 | 1 to 2 | 132 | 176 | 1.33 |
-| stability_heavy | 4 | 1 to 2 | 164 | 267 | 1.63 |
-| stability_light | 4 | 1 to 2 | 544 | 583 | 1.07 |
-| startup | 8 | 1 to 2 | 902 | 1478 | 1.64 |
-| undershoot | 4 | 1 to 2 | 112 | 180 | 1.60 |
-| weak_pump_never | 1 | none | 204 | 352 | 1.73 |
-| weak_pump_sag | 1 | 1 to 1 | 157 | 220 | 1.40 |
-| in all | 124 | | 8810 | 12982 | 1.47 |
+| powerup | 2 | none | 460 | 376 | 0.82 |
+| psrr | 1 | 1 to 1 | 59 | 63 | 1.07 |
+| quiescent | 1 | 1 to 1 | 61 | 65 | 1.07 |
+| rail_tap | 1 | 2 to 2 | 53 | 60 | 1.12 |
+| ripple | 4 | 1 to 2 | 132 | 163 | 1.23 |
+| stability_heavy | 4 | 1 to 2 | 164 | 264 | 1.61 |
+| stability_light | 4 | 1 to 2 | 544 | 549 | 1.01 |
+| startup | 8 | 1 to 2 | 902 | 1289 | 1.43 |
+| undershoot | 4 | 1 to 2 | 112 | 154 | 1.37 |
+| weak_pump_never | 1 | none | 204 | 265 | 1.30 |
+| weak_pump_sag | 1 | 1 to 1 | 157 | 188 | 1.20 |
+| in all, ngspice benches | 124 | | 8722 | 10506 | 1.20 |
+| model (command) | 4 | | | 303 | - |
+| logic (command) | 1 | | | 6 | - |
+| flow (command) | 1 | | | 80 | - |
+| fault ea_gain_segment (model at ss_cold and ff_cold) | 2 | | | 153 | - |
+| faults logic_rail_gap and mux_shunt_phase | 2 | | | 5 | - |
 
 signoff/ldo_core.toml ran beside the main configuration, with DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault.
 
