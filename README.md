@@ -169,13 +169,13 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 77de132 took 1633 s of wall time and 11310 s (188.5 CPU-min) of user time plus 80 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. Both limits are met there, with 167 s and 10 CPU-min to spare, system time included.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 77de132 took 1633 s of wall time and 11310 s (188.5 CPU-min) of user time plus 80 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. Both limits are met there, with 167 s and 10 CPU-min to spare, system time included. The run of commit d2d6050, with the same decks, took 1539 s and 10559 s (176 CPU-min) plus 75 s.
 
-That margin is smaller than the machine's own spread. The same decks took 232 CPU-min in the run of commit 029220c and 207 CPU-min in that of 267bcfd, 12% apart, and the benches ran between 1.31 and 1.47 s of wall time per simulated microsecond in the three runs before 77de132 against 1.20 s in it. One mismatch run at tt took 63 s alone and 62 to 75 s with seven more beside it, so contention between the runs explains little of that spread, and the host behind this machine was not observed. At the slowest of those rates the present benches would need about 211 CPU-min, which was not measured.
+The margin is of the order of the machine's own spread. The same decks took 232 CPU-min in the run of commit 029220c and 207 CPU-min in that of 267bcfd, 12% apart, and the benches ran between 1.31 and 1.47 s of wall time per simulated microsecond in the three runs before 77de132 against 1.20 s in it. One mismatch run at tt took 63 s alone and 62 to 75 s with seven more beside it, so contention between the runs explains little of that spread, and the host behind this machine was not observed. 12% more than the run of 77de132 would be 211 CPU-min, which no run of the present decks has shown.
 
 ngspice's runs take 10506 s of that user time, the sum of the run times in the table below. The model bench, the faults, the flow, the core's configuration, the build and pytest take the rest. The mismatch bench takes 40% of the runs' time, because each of its 64 runs needs a whole test sequence of 40 us at 25 clocks a step for its sense readings, on top of its correction.
 
-Four attempts cut the work. Commit b03098a, with shorter records and fewer passes than 3fcac63 (2644 s, 308 CPU-min), took 2314 s and 255 CPU-min. Commit 5430b17 started the mismatch correction with 3 us estimate passes and ended the start-up record once VOUT had held its band, and 000a661 after it took 1969 s and 224 CPU-min. Commit 029220c shortened the whole correction passes from 12 to 8 us, ran the probe without a reset and ended the weak-pump records at tm_fail, which took 7% off the simulated time, and took 1989 s and 232 CPU-min on a slower machine (1793 s and 207 CPU-min for 267bcfd, with the same decks). Commit 77de132 holds the correction's start values with bench sources that the passes move with alter, so that only the measured runs need a reset, which parses the kit's models again for about 1.7 s (139 resets in 522 transients against 404), and shortened the function records above no load and the release tail.
+Four attempts cut the work. Commit b03098a, with shorter records and fewer passes than 3fcac63 (2644 s, 308 CPU-min), took 2314 s and 255 CPU-min. Commit 5430b17 started the mismatch correction with 3 us estimate passes and ended the start-up record once VOUT had held its band, and 000a661 after it took 1969 s and 224 CPU-min. Commit 029220c shortened the whole correction passes from 12 to 8 us, ran the probe without a reset and ended the weak-pump records at tm_fail, which took 7% off the simulated time, and took 1989 s and 232 CPU-min while the machine ran slower (1793 s and 207 CPU-min for 267bcfd, with the same decks). Commit 77de132 holds the correction's start values with bench sources that the passes move with alter, so that only the measured runs need a reset, which parses the kit's models again for about 1.7 s (139 resets in 522 transients against 404), and shortened the function records above no load and the release tail.
 
 The table gives each bench's runs in the run of 77de132, the correction passes a run took (the mismatch bench's estimate passes included), the simulated time (the probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. For the model bench and the gain fault it gives the CPU time that the model bench prints, and for the logic and flow benches and the other faults their wall time.
 
