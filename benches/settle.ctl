@@ -126,10 +126,9 @@ while $settle_pass < $settle_limit
   else
     if abs(residual) < 2m
       set settled = 1
-      alterparam vout0 = $&vout_last
-      alterparam vg0 = $&vg_last
-      alterparam vb0 = $&vb_last
-      alterparam vpump0 = $&vpump_end
+      let vout_next = vout_last
+      let vg_next = vg_last
+      let vb_next = vb_last
       break
     end
   end
@@ -144,13 +143,11 @@ while $settle_pass < $settle_limit
   alter vhold_vpump dc = $&vpump_end
 end
 
-* an unsettled run goes on from the last correction
-if $settled = 0
-  alterparam vout0 = $&vout_next
-  alterparam vg0 = $&vg_next
-  alterparam vb0 = $&vb_next
-  alterparam vpump0 = $&vpump_end
-end
+* the measured runs start where the correction ended, or from its last step
+alterparam vout0 = $&vout_next
+alterparam vg0 = $&vg_next
+alterparam vb0 = $&vb_next
+alterparam vpump0 = $&vpump_end
 
 let vb_minus_vset = vb_end - vset_end
 echo settled $settled > settle.txt

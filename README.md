@@ -163,49 +163,49 @@ The records use records/alyservoldo.toml, which adds their benches and the cross
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from held values of VOUT, VPUMP, vg and vb and then corrects C_off's charge (benches/settle.ctl). Bench sources hold those four nodes through the operating point and let go after 1 ns, as initial conditions would, and the correction passes move them with alter. A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 40 us where a bench's figure needs the servo's balance at no load or 0.1 mA (function, quiescent, stability_light and bias_hv), where the loop's crossover is near 1 kHz, and 8 us in the other benches of the sign-off. The start-up, undershoot and weak_pump_sag benches, whose figures do not hang on that balance, use 8 us passes at every load. Against 12 us passes, 8 us passes moved the rows' figures at ss_hot by at most 0.2 mV (the dropout bench's pump offset error), 0.1 us and 0.0003 of a ratio, and the mismatch figures at tt and ss_cold by under 0.01 mV and 0.01 points in four samples each. The mismatch bench, whose samples' offsets put the first guess up to 20 mV from the balance, starts with up to three passes of 3 us that read the residual from the servo current in their last third, and only a whole pass may end the correction. The probe and the passes therefore run on the circuit as loaded, and only a bench's measured runs follow a reset, which parses the kit's models again for about 1.7 s. The start-up record ends once VOUT has stayed within 2% of the passes' level for 40 us, looked at every 10 us from 60 us, and at 130 us at the latest, and the two weak-pump records end 5 us after tm_fail rises. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
+Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from held values of VOUT, VPUMP, vg and vb and then corrects C_off's charge (benches/settle.ctl). Bench sources hold those four nodes through the operating point and let go after 1 ns, as initial conditions would, and the correction passes move them with alter. A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 40 us where a bench's figure needs the servo's balance at no load or 0.1 mA (function, quiescent, stability_light and bias_hv), where the loop's crossover is near 1 kHz, and 8 us in the other benches of the sign-off. The start-up, undershoot and weak_pump_sag benches, whose figures do not hang on that balance, use 8 us passes at every load. In `signoff sim` runs of the decks of commit 029220c at ss_hot, against the sign-off run of 000a661 with 12 us passes (both with the core extracted and the other cells from their schematics), 8 us passes moved the rows' figures by at most 0.2 mV (the dropout bench's pump offset error), 0.1 us and 0.0003 of a ratio, and the mismatch figures at tt and ss_cold by under 0.01 mV and 0.01 points in four samples each. The mismatch bench, whose samples' offsets put the first guess up to 20 mV from the balance, starts with up to three passes of 3 us that read the residual from the servo current in their last third, and only a whole pass may end the correction. The probe and the passes therefore run on the circuit as loaded, and only a bench's measured runs follow a reset, which parses the kit's models again for about 1.7 s. The start-up record ends once VOUT has stayed within 2% of the passes' level for 40 us, looked at every 10 us from 60 us, and at 130 us at the latest, and the two weak-pump records end 5 us after tm_fail rises. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
 
 The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each measured run needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V. Verilator starts every flop at zero and ngspice's shim passes no seed, so the benches cannot start the flops at random values. The sequencer's own bench and reset test run in Icarus (doc/logic.md).
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 77de132 took 1633 s of wall time and 11310 s (188.5 CPU-min) of user time plus 80 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. Both limits are met there, with 167 s and 10 CPU-min to spare, system time included. The run of commit d2d6050, with the same decks, took 1539 s and 10559 s (176 CPU-min) plus 75 s.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 8dd7f14 took 1578 s of wall time and 10838 s (181 CPU-min) of user time plus 77 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. Both limits are met there, with 222 s and 18 CPU-min to spare, system time included. The runs of commits 77de132 and d2d6050, with the same decks, took 1633 s and 188.5 CPU-min, and 1539 s and 176 CPU-min.
 
-The margin is of the order of the machine's own spread. The same decks took 232 CPU-min in the run of commit 029220c and 207 CPU-min in that of 267bcfd, 12% apart, and the benches ran between 1.31 and 1.47 s of wall time per simulated microsecond in the three runs before 77de132 against 1.20 s in it. One mismatch run at tt took 63 s alone and 62 to 75 s with seven more beside it, so contention between the runs explains little of that spread, and the host behind this machine was not observed. 12% more than the run of 77de132 would be 211 CPU-min, which no run of the present decks has shown.
+The margin is of the order of the machine's own spread. Earlier decks took 232 CPU-min in the run of commit 029220c and 207 CPU-min in that of 267bcfd, the same decks 12% apart, and the benches ran between 1.31 and 1.47 s of wall time per simulated microsecond in the three runs before 77de132 against 1.12 to 1.20 s since. One mismatch run at tt took 63 s alone and 62 to 75 s with seven more beside it, so contention between the runs explains little of that spread, and the host behind this machine was not observed.
 
-ngspice's runs take 10506 s of that user time, the sum of the run times in the table below. The model bench, the faults, the flow, the core's configuration, the build and pytest take the rest. The mismatch bench takes 40% of the runs' time, because each of its 64 runs needs a whole test sequence of 40 us at 25 clocks a step for its sense readings, on top of its correction.
+ngspice's runs take 10047 s of the user time of the run of 8dd7f14, the sum of the run times in the table below. The model bench, the faults, the flow, the core's configuration, the build and pytest take the rest. The mismatch bench takes 40% of the runs' time, because each of its 64 runs needs a whole test sequence of 40 us at 25 clocks a step for its sense readings, on top of its correction.
 
-Four attempts cut the work. Commit b03098a, with shorter records and fewer passes than 3fcac63 (2644 s, 308 CPU-min), took 2314 s and 255 CPU-min. Commit 5430b17 started the mismatch correction with 3 us estimate passes and ended the start-up record once VOUT had held its band, and 000a661 after it took 1969 s and 224 CPU-min. Commit 029220c shortened the whole correction passes from 12 to 8 us, ran the probe without a reset and ended the weak-pump records at tm_fail, which took 7% off the simulated time, and took 1989 s and 232 CPU-min while the machine ran slower (1793 s and 207 CPU-min for 267bcfd, with the same decks). Commit 77de132 holds the correction's start values with bench sources that the passes move with alter, so that only the measured runs need a reset, which parses the kit's models again for about 1.7 s (139 resets in 522 transients against 404), and shortened the function records above no load and the release tail.
+Four attempts cut the work. Commit b03098a, with shorter records and fewer passes than 3fcac63 (2644 s, 308 CPU-min), took 2314 s and 255 CPU-min. Commit 5430b17 started the mismatch correction with 3 us estimate passes and ended the start-up record once VOUT had held its band, and 000a661 after it took 1969 s and 224 CPU-min. Commit 029220c shortened the whole correction passes from 12 to 8 us, ran the probe without a reset and ended the weak-pump records at tm_fail, which took 7% off the simulated time. Commit 77de132 holds the correction's start values with bench sources that the passes move with alter, so that only the measured runs need a reset, which parses the kit's models again for about 1.7 s (139 resets in 522 transients against 404), and shortened the function records above no load and the release tail.
 
-The table gives each bench's runs in the run of 77de132, the correction passes a run took (the mismatch bench's estimate passes included), the simulated time (the probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. For the model bench and the gain fault it gives the CPU time that the model bench prints, and for the logic and flow benches and the other faults their wall time.
+The table gives each bench's runs in the run of 8dd7f14, the correction passes a run took (the mismatch bench's estimate passes included), the simulated time (the probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. For the model bench and the gain fault it gives the CPU time that the model bench prints, and for the logic and flow benches and the other faults their wall time.
 
 | Bench | Runs | Correction passes a run | Simulated (us) | CPU (s) | CPU s per simulated us |
 |---|---|---|---|---|---|
-| bias_hv | 1 | 1 to 1 | 61 | 58 | 0.94 |
-| clamp | 4 | 2 to 3 | 226 | 293 | 1.30 |
-| dropout | 4 | 2 to 2 | 908 | 1217 | 1.34 |
-| fb_step | 2 | 1 to 2 | 134 | 193 | 1.44 |
-| function | 12 | 1 to 2 | 516 | 629 | 1.22 |
-| load_release | 4 | 1 to 2 | 504 | 467 | 0.93 |
-| mismatch | 64 | 2 to 4 | 3524 | 4212 | 1.20 |
+| bias_hv | 1 | 1 to 1 | 61 | 58 | 0.96 |
+| clamp | 4 | 2 to 3 | 226 | 270 | 1.20 |
+| dropout | 4 | 2 to 2 | 908 | 1086 | 1.20 |
+| fb_step | 2 | 1 to 2 | 134 | 196 | 1.46 |
+| function | 12 | 1 to 2 | 516 | 605 | 1.17 |
+| load_release | 4 | 1 to 2 | 504 | 490 | 0.97 |
+| mismatch | 64 | 2 to 4 | 3524 | 4067 | 1.15 |
 | mux | 2 | none | 0 | 1 | - |
-| powerup | 2 | none | 460 | 376 | 0.82 |
-| psrr | 1 | 1 to 1 | 59 | 63 | 1.07 |
-| quiescent | 1 | 1 to 1 | 61 | 65 | 1.07 |
-| rail_tap | 1 | 2 to 2 | 53 | 60 | 1.12 |
-| ripple | 4 | 1 to 2 | 132 | 163 | 1.23 |
-| stability_heavy | 4 | 1 to 2 | 164 | 264 | 1.61 |
-| stability_light | 4 | 1 to 2 | 544 | 549 | 1.01 |
-| startup | 8 | 1 to 2 | 902 | 1289 | 1.43 |
-| undershoot | 4 | 1 to 2 | 112 | 154 | 1.37 |
-| weak_pump_never | 1 | none | 204 | 265 | 1.30 |
-| weak_pump_sag | 1 | 1 to 1 | 157 | 188 | 1.20 |
-| in all, ngspice benches | 124 | | 8722 | 10506 | 1.20 |
-| model (command) | 4 | | | 303 | - |
-| logic (command) | 1 | | | 6 | - |
-| flow (command) | 1 | | | 80 | - |
-| fault ea_gain_segment (model at ss_cold and ff_cold) | 2 | | | 153 | - |
-| faults logic_rail_gap and mux_shunt_phase | 2 | | | 5 | - |
+| powerup | 2 | none | 460 | 389 | 0.85 |
+| psrr | 1 | 1 to 1 | 59 | 59 | 1.00 |
+| quiescent | 1 | 1 to 1 | 61 | 57 | 0.93 |
+| rail_tap | 1 | 2 to 2 | 53 | 61 | 1.15 |
+| ripple | 4 | 1 to 2 | 132 | 149 | 1.13 |
+| stability_heavy | 4 | 1 to 2 | 164 | 237 | 1.44 |
+| stability_light | 4 | 1 to 2 | 544 | 498 | 0.92 |
+| startup | 8 | 1 to 2 | 902 | 1229 | 1.36 |
+| undershoot | 4 | 1 to 2 | 112 | 139 | 1.24 |
+| weak_pump_never | 1 | none | 204 | 269 | 1.32 |
+| weak_pump_sag | 1 | 1 to 1 | 157 | 187 | 1.19 |
+| in all, ngspice benches | 124 | | 8722 | 10047 | 1.15 |
+| model (command) | 4 | | | 280 | - |
+| logic (command) | 1 | | | 4 | - |
+| flow (command) | 1 | | | 77 | - |
+| fault ea_gain_segment (model at ss_cold and ff_cold) | 2 | | | 165 | - |
+| faults logic_rail_gap and mux_shunt_phase | 2 | | | 6 | - |
 
 signoff/ldo_core.toml ran beside the main configuration, with DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault.
 
