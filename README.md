@@ -169,43 +169,43 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 8dd7f14 took 1578 s of wall time and 10838 s (181 CPU-min) of user time plus 77 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. Both limits are met there, with 222 s and 18 CPU-min to spare, system time included. The runs of commits 77de132 and d2d6050, with the same decks, took 1633 s and 188.5 CPU-min, and 1539 s and 176 CPU-min.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 27bbf9c took 1612 s of wall time and 11049 s (184 CPU-min) of user time plus 80 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. Both limits are met there, with 188 s and 15 CPU-min to spare, system time included. The runs of commits 77de132, d2d6050 and 8dd7f14, whose decks behave the same, took 1633 s and 188.5 CPU-min, 1539 s and 176 CPU-min, and 1578 s and 181 CPU-min.
 
 The margin is of the order of the machine's own spread. Earlier decks took 232 CPU-min in the run of commit 029220c and 207 CPU-min in that of 267bcfd, the same decks 12% apart, and the benches ran between 1.31 and 1.47 s of wall time per simulated microsecond in the three runs before 77de132 against 1.12 to 1.20 s since. One mismatch run at tt took 63 s alone and 62 to 75 s with seven more beside it, so contention between the runs explains little of that spread, and the host behind this machine was not observed.
 
-ngspice's runs take 10047 s of the user time of the run of 8dd7f14, the sum of the run times in the table below. The model bench, the faults, the flow, the core's configuration, the build and pytest take the rest. The mismatch bench takes 40% of the runs' time, because each of its 64 runs needs a whole test sequence of 40 us at 25 clocks a step for its sense readings, on top of its correction.
+ngspice's runs take 10256 s of the user time of the run of 27bbf9c, the sum of the run times in the table below. The model bench, the faults, the flow, the core's configuration, the build and pytest take the rest. The mismatch bench takes 40% of the runs' time, because each of its 64 runs needs a whole test sequence of 40 us at 25 clocks a step for its sense readings, on top of its correction.
 
 Four attempts cut the work. Commit b03098a, with shorter records and fewer passes than 3fcac63 (2644 s, 308 CPU-min), took 2314 s and 255 CPU-min. Commit 5430b17 started the mismatch correction with 3 us estimate passes and ended the start-up record once VOUT had held its band, and 000a661 after it took 1969 s and 224 CPU-min. Commit 029220c shortened the whole correction passes from 12 to 8 us, ran the probe without a reset and ended the weak-pump records at tm_fail, which took 7% off the simulated time. Commit 77de132 holds the correction's start values with bench sources that the passes move with alter, so that only the measured runs need a reset, which parses the kit's models again for about 1.7 s (139 resets in 522 transients against 404), and shortened the function records above no load and the release tail.
 
-The table gives each bench's runs in the run of 8dd7f14, the correction passes a run took (the mismatch bench's estimate passes included), the simulated time (the probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. For the model bench and the gain fault it gives the CPU time that the model bench prints, and for the logic and flow benches and the other faults their wall time.
+The table gives each bench's runs in the run of 27bbf9c, the correction passes a run took (the mismatch bench's estimate passes included), the simulated time (the probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. For the model bench and the gain fault it gives the CPU time that the model bench prints, and for the logic and flow benches and the other faults their wall time.
 
 | Bench | Runs | Correction passes a run | Simulated (us) | CPU (s) | CPU s per simulated us |
 |---|---|---|---|---|---|
-| bias_hv | 1 | 1 to 1 | 61 | 58 | 0.96 |
-| clamp | 4 | 2 to 3 | 226 | 270 | 1.20 |
-| dropout | 4 | 2 to 2 | 908 | 1086 | 1.20 |
-| fb_step | 2 | 1 to 2 | 134 | 196 | 1.46 |
-| function | 12 | 1 to 2 | 516 | 605 | 1.17 |
-| load_release | 4 | 1 to 2 | 504 | 490 | 0.97 |
-| mismatch | 64 | 2 to 4 | 3524 | 4067 | 1.15 |
+| bias_hv | 1 | 1 to 1 | 61 | 59 | 0.96 |
+| clamp | 4 | 2 to 3 | 226 | 277 | 1.23 |
+| dropout | 4 | 2 to 2 | 908 | 1093 | 1.20 |
+| fb_step | 2 | 1 to 2 | 134 | 201 | 1.50 |
+| function | 12 | 1 to 2 | 516 | 683 | 1.32 |
+| load_release | 4 | 1 to 2 | 504 | 473 | 0.94 |
+| mismatch | 64 | 2 to 4 | 3524 | 4133 | 1.17 |
 | mux | 2 | none | 0 | 1 | - |
-| powerup | 2 | none | 460 | 389 | 0.85 |
-| psrr | 1 | 1 to 1 | 59 | 59 | 1.00 |
-| quiescent | 1 | 1 to 1 | 61 | 57 | 0.93 |
-| rail_tap | 1 | 2 to 2 | 53 | 61 | 1.15 |
-| ripple | 4 | 1 to 2 | 132 | 149 | 1.13 |
-| stability_heavy | 4 | 1 to 2 | 164 | 237 | 1.44 |
-| stability_light | 4 | 1 to 2 | 544 | 498 | 0.92 |
-| startup | 8 | 1 to 2 | 902 | 1229 | 1.36 |
-| undershoot | 4 | 1 to 2 | 112 | 139 | 1.24 |
-| weak_pump_never | 1 | none | 204 | 269 | 1.32 |
-| weak_pump_sag | 1 | 1 to 1 | 157 | 187 | 1.19 |
-| in all, ngspice benches | 124 | | 8722 | 10047 | 1.15 |
-| model (command) | 4 | | | 280 | - |
+| powerup | 2 | none | 460 | 385 | 0.84 |
+| psrr | 1 | 1 to 1 | 59 | 61 | 1.03 |
+| quiescent | 1 | 1 to 1 | 61 | 60 | 0.99 |
+| rail_tap | 1 | 2 to 2 | 53 | 59 | 1.11 |
+| ripple | 4 | 1 to 2 | 132 | 155 | 1.18 |
+| stability_heavy | 4 | 1 to 2 | 164 | 238 | 1.45 |
+| stability_light | 4 | 1 to 2 | 544 | 517 | 0.95 |
+| startup | 8 | 1 to 2 | 902 | 1252 | 1.39 |
+| undershoot | 4 | 1 to 2 | 112 | 144 | 1.29 |
+| weak_pump_never | 1 | none | 204 | 268 | 1.31 |
+| weak_pump_sag | 1 | 1 to 1 | 157 | 195 | 1.24 |
+| in all, ngspice benches | 124 | | 8722 | 10256 | 1.18 |
+| model (command) | 4 | | | 292 | - |
 | logic (command) | 1 | | | 4 | - |
-| flow (command) | 1 | | | 77 | - |
-| fault ea_gain_segment (model at ss_cold and ff_cold) | 2 | | | 165 | - |
-| faults logic_rail_gap and mux_shunt_phase | 2 | | | 6 | - |
+| flow (command) | 1 | | | 79 | - |
+| fault ea_gain_segment (model at ss_cold and ff_cold) | 2 | | | 150 | - |
+| faults logic_rail_gap and mux_shunt_phase | 2 | | | 5 | - |
 
 signoff/ldo_core.toml ran beside the main configuration, with DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault.
 
