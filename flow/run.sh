@@ -19,6 +19,10 @@ cd "$root"
 # every run starts from synthesis, so no stale result is read
 rm -rf "$out"/{logs,objects,reports,results} "$out"/{flow,timing_slow,timing_fast,antenna}.log
 
+# A parent make's -j reaches the flow's make through MAKEFLAGS and breaks its
+# order, so the flow runs with none of the caller's make settings.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 # synthesis to the final layout
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" FLOW_HOME="$FLOW_HOME" \
     WORK_HOME="$out" NUM_CORES=2 > "$out/flow.log" 2>&1; then
