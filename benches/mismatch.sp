@@ -5,8 +5,9 @@ mismatch: VOUT at 10 mA and the ATEST sense current at 20 and 50 mA
 
 vsupply supply 0 {vdd}
 ven en_drive 0 {vlogic}
-vstart start_drive 0 pwl(0 0 {test_at} 0 {test_at + 5n} {vlogic})
-vload lset 0 pwl(0 10m {test_at + 0.5u} 10m {test_at + 1.5u} 50m {test_at + 30.8u} 50m {test_at + 31.8u} 20m)
+vstart start_drive 0 pwl(0 0 {test_at} 0 {test_at + 5n} {vlogic} {test_at + 12.5u} {vlogic} {test_at + 12.505u} 0
++ {test_at + 15.5u} 0 {test_at + 15.505u} {vlogic})
+vload lset 0 pwl(0 10m {test_at + 0.5u} 10m {test_at + 1.5u} 50m {test_at + 14.7u} 50m {test_at + 15.7u} 20m)
 
 * tester forcing 1 V on ATEST
 vforce force 0 1.0
@@ -29,15 +30,17 @@ set settle_step = 10n
 .include $ROOT/benches/settle.ctl
 
 .control
-* VOUT at 10 mA is read from the last correction pass. In the test the load
-* is at 50 mA before the sense step and falls to 20 mA inside it, because the
-* sense current needs up to 6 us after a load step to settle, at ss_cold, and
-* the 50 mA reading then needs none. 25 clocks a step hold both readings.
+* VOUT at 10 mA is read from the last correction pass. The test then runs
+* two sequences of 8 clocks a step, with the sense step of the first at 50 mA
+* and that of the second at 20 mA. Each load step lies at least 9 us before
+* its sense step, because the sense current needs up to 6 us after a load
+* step to settle, at ss_cold, and each reading starts 2.5 us into its step,
+* where the clamp has settled.
 alterparam test_at = 0.5u
-alterparam tm_count = 25
+alterparam tm_count = 8
 reset
 save v(vout) v(lset) i(vforce) v(xldo.sel0) v(xldo.sel1)
-tran 10n 40.1u
+tran 10n 30.6u
 wrdata mismatch.dat v(vout) v(lset) i(vforce) v(xldo.sel0) v(xldo.sel1)
 .endc
 

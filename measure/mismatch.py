@@ -2,8 +2,8 @@ from measure import metrics, settle
 from measure.waveform import MeasureError, load, main
 
 # windows of the final run, set by the deck's load and test timing
-SENSE_50MA_WINDOW = (29.1e-6, 31.1e-6)
-SENSE_20MA_WINDOW = (38.0e-6, 40.0e-6)
+SENSE_50MA_WINDOW = (14.1e-6, 15.05e-6)
+SENSE_20MA_WINDOW = (29.6e-6, 30.55e-6)
 
 
 def sense_error(time, sense, load_current, span):
