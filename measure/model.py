@@ -28,6 +28,14 @@ SETTLE_LIMIT = 10
 START_WAIT_NS = 50000
 BEFORE_NS = 3000
 RECORD_NS = 15000
+CLOCK_PERIOD = 500e-9
+READY_SHARE = 0.9
+START_BAND = 0.02
+START_HELD = 10e-6
+START_RECORD_NS = 250000
+START_LOADS = {"none": 0.0, "full": HEAVY_LOAD}
+# the start-up load folds to zero below this VOUT, as a real load does
+FOLD_KNEE = 1.6
 
 BIAS = """vsupply vin 0 {vdd}
 vreference reference 0 1.2
@@ -345,18 +353,22 @@ def gate_floor(overdrive, gate_current):
     return {"gate_floor_offset": levels[1], "gate_floor_width": (levels[2] - levels[0]) / (2 * np.log(9))}
 
 
-def pump_start(time, vpump, vin, rail_ok, enable, en):
-    """Delay from en to enable, enable to rail_ok, the rail at rail_ok and its settled level above VIN."""
+def pump_start(time, vpump, vin, rail_ok, enable, en, share=READY_SHARE):
+    """Delay from en to enable, from enable to the rail at share of its settled offset, and the rail at rail_ok."""
     level = 0.5 * vin.max()
     en_at = metrics.first_rise(time, en, 0.5 * en.max())
     enable_at = metrics.first_rise(time, enable, level)
     ready_at = metrics.first_rise(time, rail_ok, level)
     end = time[-1]
+    offset = metrics.average(time, vpump - vin, end - 5e-6, end)
+    after = time >= enable_at
+    rail_at = metrics.first_rise(time[after], (vpump - vin)[after], share * offset)
     return {
         "enable_delay": enable_at - en_at,
-        "pump_ready": ready_at - enable_at,
+        "pump_ready": rail_at - enable_at,
+        "rail_ok_delay": ready_at - enable_at,
         "rail_ok_level": np.interp(ready_at, time, vpump - vin),
-        "vpump_offset": metrics.average(time, vpump - vin, end - 5e-6, end),
+        "vpump_offset": offset,
     }
 
 
@@ -381,6 +393,64 @@ UNDERSHOOT_EXPERIMENT = f"""file = $fopen("model_undershoot.dat", "w");
       end
     join
     $fclose(file);"""
+
+
+START_EXPERIMENT = f"""file = $fopen("model_start.dat", "w");
+    $fdisplay(file, "time v(vout) v(en)");
+    fork
+      #1000 en = 1'b1;
+      repeat ({START_RECORD_NS // 10}) begin
+        u_ldo.iload = <load> * (vout > {FOLD_KNEE} ? 1.0 : vout > 0.0 ? vout / {FOLD_KNEE} : 0.0);
+        $fdisplay(file, "%.6e %.9f %0d", $realtime * 1e-9, vout, en);
+        #10;
+      end
+    join
+    $fclose(file);"""
+
+
+# The record ends once VOUT has held the band for START_HELD, looked at every
+# 5 us from 30 us, because a start-up at ss_cold and 50 mA takes about 90 us.
+START_DECK = f"""* whole regulator from en low, VPUMP at VIN through the bleed
+.include $ROOT/spice/alyservoldo.spice
+.include $ROOT/benches/fixture.sp
+.options method=gear
+vsupply supply 0 {{vdd}}
+ven en_drive 0 pwl(0 0 0.5u 0 0.505u {{vlogic}})
+vstart start_drive 0 0
+bfold lset 0 v = <load> * min(1, max(v(vout), 0) / {FOLD_KNEE})
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(en)
+stop when time > 30u
+tran 10n {START_RECORD_NS}n
+while 1
+  let outside = abs(v(vout) - 1.8) gt {START_BAND * 1.8}
+  let last_outside = vecmax(time * outside)
+  let record_end = time[length(time) - 1]
+  if record_end - last_outside >= {START_HELD} or record_end >= {START_RECORD_NS - 100}n
+    break
+  end
+  let next_look = record_end + 5u
+  delete all
+  stop when time > $&next_look
+  resume
+end
+wrdata <name>.dat v(vout) v(en)
+.endc
+.end
+"""
+
+
+def start_time(path, held=START_HELD):
+    """Time from en rising until VOUT stays within the band of 1.8 V, once it has held there for held."""
+    wave = load(path, ["time", "v(vout)", "v(en)"])
+    time, vout = wave["time"], wave["v(vout)"]
+    start = metrics.first_rise(time, wave["v(en)"], 0.5 * wave["v(en)"].max())
+    settled = metrics.settle_time(time, vout, start, 1.8, START_BAND)
+    if time[-1] - (start + settled) < held:
+        raise MeasureError(f"{path.name}: VOUT held the band for under {1e6 * held:.0f} us at the record's end")
+    return settled
 
 
 SETTLE = f"""    #1000 en = 1'b1;
@@ -563,11 +633,30 @@ def error_pct(model, transistors):
     return 100 * (model - transistors) / transistors
 
 
+def start_comparison(folder, parameters, corner):
+    """Start-up times of the model and the transistors at no load and at 50 mA, and their errors."""
+    figures = {}
+    for name, level in START_LOADS.items():
+        run_model(folder, parameters, corner, level, fill(START_EXPERIMENT, load=level), settle=False)
+        (folder / "model_start.dat").rename(folder / f"model_start_{name}.dat")
+        model_us = 1e6 * start_time(folder / f"model_start_{name}.dat")
+        deck = fill(START_DECK, load=level, name=f"start_{name}")
+        title, body = deck.split("\n", 1)
+        run_spice(folder, f"start_{name}", spice_deck(title, expand_root(body, folder)))
+        transistors_us = 1e6 * start_time(folder / f"start_{name}.dat")
+        figures[f"startup_model_{name}_us"] = model_us
+        figures[f"startup_transistors_{name}_us"] = transistors_us
+        figures[f"startup_error_{name}_pct"] = 100 * (model_us - transistors_us) / transistors_us
+    return figures
+
+
 def measure(folder):
     corner = corner_values()
     figures = block_parameters(folder, corner)
     parameters = {name: figures[name] for name in MODEL_PARAMETERS}
     (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    figures["pump_ready_us"] = 1e6 * figures["pump_ready"]
+    figures["rail_ok_delay_us"] = 1e6 * figures["rail_ok_delay"]
 
     settle = run_model(folder, parameters, corner)
     model_mv = model_undershoot(folder)
@@ -579,6 +668,8 @@ def measure(folder):
     figures["undershoot_transistors_mv"] = transistors["undershoot_mv"]
     figures["undershoot_error_pct"] = error_pct(model_mv, transistors["undershoot_mv"])
     figures["transistor_vb_minus_vset_mv"] = transistors["vb_minus_vset_mv"]
+
+    figures.update(start_comparison(folder, parameters, corner))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime

@@ -7,6 +7,9 @@ COLUMNS = (
     ("undershoot_model_mv", "Model (mV)", "{:.2f}"),
     ("undershoot_transistors_mv", "Transistors (mV)", "{:.2f}"),
     ("undershoot_error_pct", "Error (%)", "{:+.1f}"),
+    ("startup_error_none_pct", "Start-up error, no load (%)", "{:+.1f}"),
+    ("startup_error_full_pct", "Start-up error, 50 mA (%)", "{:+.1f}"),
+    ("pump_ready_us", "Pump ready (us)", "{:.2f}"),
     ("ea_gain", "EA gain", "{:.2f}"),
     ("pass_gm_heavy", "gm at 50 mA (S)", "{:.3f}"),
     ("cpu_s", "CPU (s)", "{:.0f}"),
@@ -40,9 +43,44 @@ def table(folder, corners):
     return "\n".join(lines)
 
 
+def parameters(path):
+    """The model's parameters that the bench wrote into its run folder, in their order."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: the corner's parameters are missing")
+    values = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}: '{line}' is not a name and a number")
+        try:
+            values.append((words[0], float(words[1])))
+        except ValueError:
+            raise MeasureError(f"{path}: '{words[1]}' is not a number") from None
+    if not values:
+        raise MeasureError(f"{path}: no parameters")
+    return values
+
+
+def parameter_file(values, corner):
+    """A parameter override list that a chip simulation includes into the instance's #( )."""
+    lines = [f"// written by make model (measure/model_table.py) from the model bench at {corner}"]
+    lines += [f".{name}({value:.6g})," for name, value in values]
+    lines[-1] = lines[-1].rstrip(",")
+    return "\n".join(lines) + "\n"
+
+
+def write_parameters(folder, corners, target):
+    target = Path(target)
+    target.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        values = parameters(Path(folder) / corner / "model_parameters.txt")
+        (target / f"alyservoldo_{corner}.svh").write_text(parameter_file(values, corner))
+
+
 if __name__ == "__main__":
     try:
         print(table(sys.argv[1], sys.argv[2:]))
+        write_parameters(sys.argv[1], sys.argv[2:], Path(__file__).resolve().parent.parent / "model" / "corners")
     except (MeasureError, IndexError) as error:
         print(f"model table failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -155,9 +155,9 @@ module alyservoldo #(
   // charge pump, one packet on each clock edge while the rail is low
   always @(clk) pump_edge <= ~pump_edge;
 
-  // packet size that lifts the rail from VIN to the rail_ok level in pump_ready
+  // packet size that lifts the rail from VIN to 90% of its offset in pump_ready
   real packet_fraction;
-  assign packet_fraction = 1.0 - $pow(1.0 - clip(rail_ok_level / vin, 0.0, 0.999),
+  assign packet_fraction = 1.0 - $pow(1.0 - clip(0.9 * vpump_offset / vin, 0.0, 0.999),
                                       clock_period / (2.0 * pump_ready));
 
   logic pump_edge_seen = 1'b0;

@@ -112,7 +112,8 @@ def test_pump_start_known_delays():
     vpump = vin + np.clip((time - 5e-6) / 10e-6, 0, None).clip(0, 1.6)
     figures = model.pump_start(time, vpump, vin, rail_ok, enable, en)
     assert figures["enable_delay"] == pytest.approx(4e-6, abs=2e-9)
-    assert figures["pump_ready"] == pytest.approx(10e-6, abs=2e-9)
+    assert figures["pump_ready"] == pytest.approx(14.4e-6, abs=2e-9)
+    assert figures["rail_ok_delay"] == pytest.approx(10e-6, abs=2e-9)
     assert figures["rail_ok_level"] == pytest.approx(1.0, abs=1e-3)
     assert figures["vpump_offset"] == pytest.approx(1.6, abs=1e-6)
 
@@ -123,6 +124,33 @@ def test_pump_that_never_reports_fails():
     high = np.where(time > 5e-6, 3.3, 0.0)
     with pytest.raises(MeasureError, match="never rises"):
         model.pump_start(time, vin + 1.0, vin, np.zeros_like(time), high, high)
+
+
+def start_record(path, settle_at, end=120e-6):
+    time = np.linspace(0, end, 12001)
+    en = np.where(time > 2e-6, 1.8, 0.0)
+    vout = 1.8 * np.clip((time - 2e-6) / (settle_at - 2e-6), 0, 1) ** 2
+    write_wave(path, {"time": time, "v(vout)": vout, "v(en)": en})
+
+
+def test_start_time_known_rise(tmp_path):
+    # VOUT enters the 2% band where (t / T)^2 = 0.98
+    start_record(tmp_path / "start.dat", 62e-6)
+    assert model.start_time(tmp_path / "start.dat") == pytest.approx(60e-6 * np.sqrt(0.98), abs=0.02e-6)
+    start_record(tmp_path / "start.dat", 32e-6)
+    assert model.start_time(tmp_path / "start.dat") == pytest.approx(30e-6 * np.sqrt(0.98), abs=0.02e-6)
+
+
+def test_start_time_that_has_not_held_fails(tmp_path):
+    start_record(tmp_path / "start.dat", 115e-6)
+    with pytest.raises(MeasureError, match="held the band"):
+        model.start_time(tmp_path / "start.dat")
+
+
+def test_start_time_garbled_record_fails(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "start.dat")
+    with pytest.raises(MeasureError):
+        model.start_time(tmp_path / "start.dat")
 
 
 def test_error_pct_both_signs():
