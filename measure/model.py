@@ -35,7 +35,7 @@ START_HELD = 10e-6
 START_RECORD_NS = 250000
 START_LOADS = {"none": 0.0, "full": HEAVY_LOAD}
 # the start-up load folds to zero below this VOUT, as a real load does
-FOLD_KNEE = 1.6
+FOLD_KNEE = 0.3
 
 BIAS = """vsupply vin 0 {vdd}
 vreference reference 0 1.2

@@ -1,10 +1,12 @@
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure import model, model_records
+from measure import model, model_records, model_table
 from measure.waveform import MeasureError
 from tests.helpers import write_wave
 
@@ -238,3 +240,57 @@ def test_gate_floor_reversed_sink_fails():
     overdrive = np.arange(0.1, 1.5, 0.005)
     with pytest.raises(MeasureError, match="does not reach"):
         model.gate_floor(overdrive, 17e-6 / (1 + np.exp(-(overdrive - 0.6) / 0.1)))
+
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
+def corner_parameters(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("."):
+            name, value = line.rstrip(",").lstrip(".").rstrip(")").split("(")
+            values[name] = float(value)
+    return values
+
+
+def test_parameter_file_round_trip(tmp_path):
+    run = tmp_path / "runs" / "tt"
+    run.mkdir(parents=True)
+    (run / "model_parameters.txt").write_text("ea_gain 26.5\npump_ready 9.5e-06\n")
+    model_table.write_parameters(tmp_path / "runs", ["tt"], tmp_path / "corners")
+    written = tmp_path / "corners" / "alyservoldo_tt.svh"
+    assert written.read_text().splitlines()[0].startswith("// written by make model")
+    assert corner_parameters(written) == {"ea_gain": 26.5, "pump_ready": 9.5e-06}
+
+
+def test_parameter_file_garbled_fails(tmp_path):
+    run = tmp_path / "runs" / "tt"
+    run.mkdir(parents=True)
+    (run / "model_parameters.txt").write_text("ea_gain twenty\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        model_table.write_parameters(tmp_path / "runs", ["tt"], tmp_path / "corners")
+
+
+def test_typical_defaults_match_the_typical_corner_file():
+    source = (ROOT / "model" / "alyservoldo.sv").read_text()
+    for name, value in corner_parameters(ROOT / "model" / "corners" / "alyservoldo_tt.svh").items():
+        default = re.search(rf"parameter real {name} = ([-+0-9.eE]+)", source)
+        assert default, f"{name} has no default"
+        assert float(default.group(1)) == pytest.approx(value, rel=2e-3), name
+
+
+def test_corner_files_compile_into_an_instance(tmp_path):
+    lines = ["module corners;", "  real vin = 3.3, vss = 0.0, vref = 1.2, vout, atest;",
+             "  logic en = 1'b0, clk = 1'b0, tm_start = 1'b0, tm_fail;", "  logic [7:0] tm_count = 8'd32;"]
+    for corner in CORNERS:
+        lines += ["  alyservoldo #(", f'`include "alyservoldo_{corner}.svh"',
+                  f"  ) u_{corner} (.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);"]
+    lines.append("endmodule")
+    (tmp_path / "corners.sv").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(ROOT / "model" / "corners"), "-o", str(tmp_path / "corners.vvp"),
+         str(ROOT / "model" / "alyservoldo.sv"), str(ROOT / "rtl" / "ldo_seq.sv"), str(tmp_path / "corners.sv")],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr

@@ -4,11 +4,15 @@ alyservoldo is a 1.8 V, 50 mA linear regulator IP for the auxiliary rails of a S
 
 An undervoltage lock-out holds the regulator off until VIN has risen past about 2.4 V, and lets go only below about 1.65 V, so a chip that powers up with en already high starts cleanly and the dropout region stays in regulation. The sequencer's reset is held from VIN until VOUT is within 5% of its level, and the mux selects are held low until then. A timer of about 45 us lets the start path and the reset go ahead when the pump never reports its rail, so that the sequencer can report tm_fail.
 
-In a chip simulation the regulator is one instance:
+In a chip simulation the regulator is one instance, in SPICE from spice/alyservoldo.spice or in SystemVerilog from the real-number model (doc/model.md):
 
 ```
 xldo vin vss vref vout en clk tm_start tm_count7 tm_count6 tm_count5 tm_count4
 + tm_count3 tm_count2 tm_count1 tm_count0 atest tm_fail alyservoldo
+```
+
+```
+alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);
 ```
 
 ## Block diagram
@@ -129,12 +133,14 @@ The whole-circuit benches start the sequencer's flops at zero rather than at ran
 
 ## Set-up and use
 
-The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Icarus Verilog 13, xschem, Magic, Python 3 with the packages of requirements.txt, sky130A under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and KLayout for the sequencer's flow, and `signoff`, the project's sign-off tool. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+The flow needs ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Icarus Verilog 13, xschem, Magic, Python 3 with its venv module, sky130A under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and KLayout for the sequencer's flow, and `signoff`, the project's sign-off tool. The Makefile installs the Python packages of requirements.txt into a virtual environment under build/venv on first use and runs every script and post script from it. Every target first checks the tools, the kit and the flow scripts, and stops with one line that names what is missing. `signoff` is required: `make test` ends with `signoff run` on every configuration in signoff/, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 ```
-make typ     # builds the netlists, the core layout and the sequencer, then runs every bench at tt (make -j8 typ runs them side by side)
+make typ     # builds the netlists, the core layout and the sequencer, then runs every bench at tt
 make test    # pytest on the measurement scripts, then signoff run on every configuration in signoff/
 ```
+
+typ, corners, mc, core, model and the record targets run their benches side by side on all the machine's cores. `JOBS=N` sets another number. A target fails when any bench that it started printed no figures at one of its corners, and it names that bench and its log.
 
 | Target | Action |
 |---|---|

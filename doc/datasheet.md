@@ -152,7 +152,7 @@ A rising edge of tm_start, after it has been seen low for two clocks, starts one
 | rail | VPUMP / 5 | high impedance, 10 pF | (VIN + 1.6 V) / 5 |
 | sense | the sense finger's current | forces 1 V, reads the current | load current / 1000 |
 
-tm_count must be at least 32 (16 us at 2 MHz) for the fb step, whose 200 kOhm tap and the tester's 10 pF need about 2 us a time constant. The sense figures of the table above are read with tm_count = 25 in the mismatch bench, at 50 mA from 1.5 us into the sense step and at 20 mA from 5.7 us after the load has fallen, and the rail figure with 32. After a load step the sense current needs up to 6 us to settle (ss_cold), so a tester reads it no sooner. While the mux is open, ATEST may sit anywhere from 0 V to VOUT + 0.3 V, and less than 10 nA reaches fb_tap or rail_tap. A stray 1 V force during the fb step moves VOUT by under 20 mV.
+tm_count must be at least 32 (16 us at 2 MHz) for the fb step. The sense figures of the table above are read in the mismatch bench with two sequences of tm_count = 8, the first at 50 mA and the second at 20 mA, each over the last microsecond of its 4 us sense step, and the rail figure with 32. After a load step the sense current needs up to 6 us to settle (ss_cold), and after the sense gate closes about 2.5 us, so a tester reads it no sooner. While the mux is open, ATEST may sit anywhere from 0 V to VOUT + 0.3 V, and less than 10 nA reaches fb_tap or rail_tap. A stray 1 V force during the fb step moves VOUT by under 20 mV.
 
 ## Recorded figures
 
@@ -178,7 +178,16 @@ model/alyservoldo.sv is a real-number SystemVerilog module with the IP's pins, a
 alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);
 ```
 
-vin, vss, vref, vout and atest are real, the others logic. The load is the instance's real variable `iload` in amperes, which the chip bench sets hierarchically (`u_ldo.iload = 50e-3;`). The model instantiates the real sequencer rtl/ldo_seq.sv, so tm_fail and the ATEST selects are the logic's own. Its parameters have typical defaults, and `make model` writes them for every corner from block simulations (doc/model.md). It carries the undershoot of a load step and its recovery, the delay from en to a ready VOUT, and the power-on lock-out. It does not carry noise, the pump's flying nodes, the mismatch of the sense ratio or any behaviour outside the operating conditions. Compile it with the sequencer, for example `iverilog -g2012 model/alyservoldo.sv rtl/ldo_seq.sv chip_bench.sv`.
+vin, vss, vref, vout and atest are real, the others logic. The load is the instance's real variable `iload` in amperes, which the chip bench sets hierarchically (`u_ldo.iload = 50e-3;`), and the sense current is its real variable `isns`, the pass current over 1000, which the chip bench reads the same way (`u_ldo.isns`). In the sense step ATEST itself reads the tester's forced 1.0 V. The model instantiates the real sequencer rtl/ldo_seq.sv, so tm_fail and the ATEST selects are the logic's own.
+
+The parameters' defaults are the typical corner's. `make model` extracts them at every corner from block simulations (doc/model.md) and writes each corner's set to model/corners/alyservoldo_CORNER.svh, a parameter list that a chip simulation includes into the instance:
+
+```
+alyservoldo #(
+`include "alyservoldo_ss_hot.svh"
+) u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);
+```
+ It carries the undershoot of a load step and its recovery, the delay from en to a ready VOUT, and the power-on lock-out. It does not carry noise, the pump's flying nodes, the mismatch of the sense ratio or any behaviour outside the operating conditions. Compile it with the sequencer, for example `iverilog -g2012 model/alyservoldo.sv rtl/ldo_seq.sv chip_bench.sv`.
 
 ## What is not covered
 
