@@ -1,5 +1,5 @@
 CELLS := ldo_bias ldo_ea ldo_servo ldo_pump ldo_core ldo_mux
-BENCHES := model function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step rail_tap mux powerup bias_hv weak_pump_never weak_pump_sag logic flow
+BENCHES := model model_start function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step rail_tap mux powerup bias_hv weak_pump_never weak_pump_sag logic flow
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/alyservoldo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -207,13 +207,14 @@ build/flow/results/sky130hd/ldo_seq/base/6_final.gds: rtl/ldo_seq.sv flow/config
 doc/ldo_seq.png: build/flow/results/sky130hd/ldo_seq/base/6_final.gds flow/plot.py
 	$(PYTHON_EXE) flow/plot.py $< $@
 
-# the model against the transistors' undershoot at every corner
+# the model against the transistors' undershoot and start-up at every corner, and
+# each corner's parameters written to model/corners
 model: build
 	@mkdir -p build/model
-	signoff sim $(CONFIG) -j $(JOBS) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/model/runs > build/model/model.log 2>&1 || true
+	signoff sim $(CONFIG) -j $(JOBS) model model_start --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/model/runs > build/model/model.log 2>&1 || true
 	@grep -E '^row' build/model/model.log
-	@$(call check_runs,build/model/model.log,model,$(CORNERS))
-	$(PYTHON) -m measure.model_table build/model/runs/spec/model $(CORNERS)
+	@$(call check_runs,build/model/model.log,model model_start,$(CORNERS))
+	$(PYTHON) -m measure.model_table build/model/runs/spec $(CORNERS)
 
 # the model's start-up, servo convergence and load releases up to a 3 ms gap, beside the transistors'
 # start-up and 100 us gap

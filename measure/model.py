@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -650,14 +651,24 @@ def start_comparison(folder, parameters, corner):
     return figures
 
 
-def measure(folder):
+def prepare(folder):
+    """Block parameters at this corner, written into the run folder as the model takes them."""
     corner = corner_values()
     figures = block_parameters(folder, corner)
     parameters = {name: figures[name] for name in MODEL_PARAMETERS}
     (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
     figures["pump_ready_us"] = 1e6 * figures["pump_ready"]
     figures["rail_ok_delay_us"] = 1e6 * figures["rail_ok_delay"]
+    return corner, parameters, figures
 
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure(folder):
+    corner, parameters, figures = prepare(folder)
     settle = run_model(folder, parameters, corner)
     model_mv = model_undershoot(folder)
     figures["model_passes"] = settle["passes"]
@@ -668,13 +679,16 @@ def measure(folder):
     figures["undershoot_transistors_mv"] = transistors["undershoot_mv"]
     figures["undershoot_error_pct"] = error_pct(model_mv, transistors["undershoot_mv"])
     figures["transistor_vb_minus_vset_mv"] = transistors["vb_minus_vset_mv"]
+    figures["cpu_s"] = cpu_seconds()
+    return figures
 
+
+def measure_start(folder):
+    corner, parameters, figures = prepare(folder)
     figures.update(start_comparison(folder, parameters, corner))
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = cpu_seconds()
     return figures
 
 
 if __name__ == "__main__":
-    main(measure)
+    main(measure_start if sys.argv[1:] == ["start"] else measure)

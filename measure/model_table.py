@@ -4,20 +4,23 @@ from pathlib import Path
 from measure.waveform import MeasureError
 
 COLUMNS = (
-    ("undershoot_model_mv", "Model (mV)", "{:.2f}"),
-    ("undershoot_transistors_mv", "Transistors (mV)", "{:.2f}"),
-    ("undershoot_error_pct", "Error (%)", "{:+.1f}"),
-    ("startup_error_none_pct", "Start-up error, no load (%)", "{:+.1f}"),
-    ("startup_error_full_pct", "Start-up error, 50 mA (%)", "{:+.1f}"),
-    ("pump_ready_us", "Pump ready (us)", "{:.2f}"),
-    ("ea_gain", "EA gain", "{:.2f}"),
-    ("pass_gm_heavy", "gm at 50 mA (S)", "{:.3f}"),
-    ("cpu_s", "CPU (s)", "{:.0f}"),
+    ("model", "undershoot_model_mv", "Model (mV)", "{:.2f}"),
+    ("model", "undershoot_transistors_mv", "Transistors (mV)", "{:.2f}"),
+    ("model", "undershoot_error_pct", "Error (%)", "{:+.1f}"),
+    ("model", "ea_gain", "EA gain", "{:.2f}"),
+    ("model", "pass_gm_heavy", "gm at 50 mA (S)", "{:.3f}"),
+    ("model_start", "startup_model_none_us", "Start-up, no load, model (us)", "{:.1f}"),
+    ("model_start", "startup_transistors_none_us", "Transistors (us)", "{:.1f}"),
+    ("model_start", "startup_model_full_us", "Start-up, 50 mA, model (us)", "{:.1f}"),
+    ("model_start", "startup_transistors_full_us", "Transistors (us)", "{:.1f}"),
+    ("model_start", "pump_ready_us", "Pump ready (us)", "{:.2f}"),
+    ("model", "cpu_s", "CPU, model (s)", "{:.0f}"),
+    ("model_start", "cpu_s", "CPU, model_start (s)", "{:.0f}"),
 )
 
 
-def figures(log):
-    """The 'name = number' lines that the model bench printed."""
+def figures(log, names):
+    """The 'name = number' lines that a model bench printed."""
     if not log.is_file():
         raise MeasureError(f"{log}: the corner's log is missing")
     values = {}
@@ -28,18 +31,22 @@ def figures(log):
                 values[words[0].strip()] = float(words[1])
             except ValueError:
                 raise MeasureError(f"{log}: '{words[1]}' is not a number") from None
-    missing = [name for name, _, _ in COLUMNS if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{log}: no {', '.join(missing)}")
     return values
 
 
 def table(folder, corners):
-    lines = ["| Corner | " + " | ".join(title for _, title, _ in COLUMNS) + " |"]
+    """A markdown table of both model benches' figures, a row for each corner."""
+    lines = ["| Corner | " + " | ".join(title for _, _, title, _ in COLUMNS) + " |"]
     lines.append("|---" * (len(COLUMNS) + 1) + "|")
+    benches = sorted({bench for bench, _, _, _ in COLUMNS})
     for corner in corners:
-        values = figures(Path(folder) / corner / "command.log")
-        lines.append(f"| {corner} | " + " | ".join(form.format(values[name]) for name, _, form in COLUMNS) + " |")
+        values = {bench: figures(Path(folder) / bench / corner / "command.log",
+                                 [name for owner, name, _, _ in COLUMNS if owner == bench]) for bench in benches}
+        cells = [form.format(values[bench][name]) for bench, name, _, form in COLUMNS]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -73,7 +80,7 @@ def write_parameters(folder, corners, target):
     target = Path(target)
     target.mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        values = parameters(Path(folder) / corner / "model_parameters.txt")
+        values = parameters(Path(folder) / "model" / corner / "model_parameters.txt")
         (target / f"alyservoldo_{corner}.svh").write_text(parameter_file(values, corner))
 
 
