@@ -25,6 +25,10 @@ rforce force atest 50
 set settle_limit = 10
 set settle_length = 8e-6
 set settle_estimate_limit = 3
+* A short pass may end the correction here, because 2 mV of residual moves
+* VOUT at 10 mA by about 0.1 mV through the loop's gain, and the sense
+* readings do not depend on the servo's balance.
+set settle_estimate_final = 1
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl

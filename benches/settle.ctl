@@ -53,6 +53,9 @@ end
 if $?settle_estimate_length = 0
   set settle_estimate_length = 3e-6
 end
+if $?settle_estimate_final = 0
+  set settle_estimate_final = 0
+end
 set estimating = 0
 if $settle_estimate_limit > 0
   set estimating = 1
@@ -73,7 +76,8 @@ alter vhold_vb dc = $&vset_probe
 * mismatch runs that came within about 10% of a whole pass's figure, where
 * the samples' offsets put the first guess up to 20 mV off. Once a short
 * pass reads under 5 mV, its correction leaves a whole pass well under the
-* 2 mV that it must show to end the correction.
+* 2 mV that it must show to end the correction. A bench that sets
+* settle_estimate_final lets a short pass under 2 mV end it.
 while $settle_pass < $settle_limit
   set pass_length = $settle_length
   set average_share = 0.5
@@ -120,6 +124,13 @@ while $settle_pass < $settle_limit
   if $estimating
     let next_estimate = $estimate_passes + 1
     set estimate_passes = "$&next_estimate"
+    if $settle_estimate_final and abs(residual) < 2m
+      set settled = 1
+      let vout_next = vout_last
+      let vg_next = vg_last
+      let vb_next = vb_last
+      break
+    end
     if abs(residual) < 5m or $estimate_passes >= $settle_estimate_limit
       set estimating = 0
     end
