@@ -35,6 +35,8 @@ START_BAND = 0.02
 START_HELD = 10e-6
 START_RECORD_NS = 250000
 START_LOADS = {"none": 0.0, "full": HEAVY_LOAD}
+DISCHARGE_ONSET = 20e-6
+DISCHARGE_MIDDLE = 1e-3
 # the start-up load folds to zero below this VOUT, as a real load does
 FOLD_KNEE = 0.3
 
@@ -67,7 +69,8 @@ wrdata ea_ac.dat gain_real gain_imag
 * a slow ramp, because dc steps through the ea_high detector fail to converge
 tran 20n 20u
 let fb = v(xea.fb)
-wrdata ea_ramp.dat fb v(sense) v(vb) v(ea_high)
+let sense_current = -i(vsense)
+wrdata ea_ramp.dat fb v(sense) v(vb) v(ea_high) sense_current
 .endc
 .end
 """
@@ -111,7 +114,7 @@ vout vout 0 1.8
 vset vset 0 <vset>
 vb vb 0 <vb>
 vgate vg 0 3.0
-xservo vin 0 vref vpump vout enable ib_servo vb vset 0 vin vg started started_n rst_n ldo_servo
+xservo vin 0 vref vpump vout enable ib_servo vb vset 0 <rail_ok> vg started started_n rst_n ldo_servo
 <pump>
 iea vin ib_ea 4u
 iclamp vin ib_clamp 2u
@@ -354,6 +357,38 @@ def gate_floor(overdrive, gate_current):
     return {"gate_floor_offset": levels[1], "gate_floor_width": (levels[2] - levels[0]) / (2 * np.log(9))}
 
 
+def start_floor(overdrive, gate_low, vin):
+    """Gate height above VOUT below which the start path runs, where gate_low falls as the gate rises."""
+    order = np.argsort(overdrive)
+    overdrive, low = overdrive[order], gate_low[order] > 0.5 * vin
+    if not low[0] or low[-1]:
+        raise MeasureError("gate_low does not fall over the gate sweep")
+    return {"start_floor_offset": overdrive[np.nonzero(~low)[0][0]]}
+
+
+def discharge(vout, current, quiet=1.75, onset=DISCHARGE_ONSET, middle=DISCHARGE_MIDDLE):
+    """Centre and width of the logistic that the output discharge follows above the divider's current.
+
+    The logistic's top keeps its design value of twice the middle current, and
+    passes through the onset and middle currents.
+    """
+    order = np.argsort(vout)
+    vout, current = vout[order], current[order]
+    keep = vout <= quiet
+    if np.count_nonzero(keep) < 5:
+        raise MeasureError("too few ramp points below the discharge")
+    slope, offset = np.polyfit(vout[keep], current[keep], 1)
+    extra = current - (offset + slope * vout)
+    if extra.max() < middle:
+        raise MeasureError("the output discharge does not reach its middle current over the VOUT ramp")
+    low = vout[np.nonzero(extra >= onset)[0][0]]
+    centre = vout[np.nonzero(extra >= middle)[0][0]]
+    width = (centre - low) / np.log(2 * middle / onset - 1)
+    if width <= 0:
+        raise MeasureError("the output discharge does not rise with VOUT")
+    return {"discharge_center": centre, "discharge_width": width}
+
+
 def pump_start(time, vpump, vin, rail_ok, enable, en, share=READY_SHARE):
     """Delay from en to enable, from enable to the rail at share of its settled offset, and the rail at rail_ok."""
     level = 0.5 * vin.max()
@@ -575,6 +610,7 @@ def block_parameters(folder, corner):
     figures["vset"] = balance["ea_vset"]
     figures["vb_balance"] = balance["ea_vb"]
     figures["fb_ratio"] = np.polyfit(sweep["v(sense)"], sweep["fb"], 1)[0]
+    figures.update(discharge(sweep["v(sense)"], sweep["sense_current"]))
 
     run_spice(folder, "core", spice_deck("core block", fill(CORE_DECK, light=LIGHT_LOAD, heavy=HEAVY_LOAD)))
     gate = columns(folder / "core_dc.dat")
@@ -591,18 +627,21 @@ def block_parameters(folder, corner):
     # the pump's latches make every dc step slow, so the sweep runs without it
     sweep = f"dc vb {vset - 0.3:.6f} {vset + 0.3:.6f} 5m\nlet gate_current = i(vgate)\n"
     sweep += f"let vb_minus_vset = v(vb) - {vset:.6f}\nwrdata servo_dc.dat vb_minus_vset gate_current"
-    run_spice(folder, "servo", spice_deck("servo block", fill(SERVO_DECK, vset=vset, vb=vset, pump="", analysis=sweep)))
+    run_spice(folder, "servo", spice_deck("servo block", fill(SERVO_DECK, vset=vset, vb=vset, rail_ok="vin", pump="", analysis=sweep)))
     draw = "op\nlet draw = i(vpump)\necho servo_pump_draw $&draw > servo_op.txt"
     pump = "xpump vin 0 vout vref 0 enable ib_pump vpump rail_ok rail_high rail_tap 0 ldo_pump"
-    run_spice(folder, "servo_draw", spice_deck("servo and pump draw on VPUMP", fill(SERVO_DECK, vset=vset, vb=vset, pump=pump, analysis=draw)))
+    run_spice(folder, "servo_draw", spice_deck("servo and pump draw on VPUMP", fill(SERVO_DECK, vset=vset, vb=vset, rail_ok="vin", pump=pump, analysis=draw)))
     currents = columns(folder / "servo_dc.dat")
     figures.update(servo_currents(currents["vb_minus_vset"], currents["gate_current"]))
-    # the gate sink with vb well below vset, against the gate's height above VOUT
+    # The gate sink with vb well below vset, against the gate's height above
+    # VOUT. rail_ok is low, so the start path stays off below its floor and
+    # the sink's fade is seen alone.
     sweep = "dc vgate 1.9 3.3 10m\nlet overdrive = v(vg) - 1.8\nlet gate_current = i(vgate)\n"
-    sweep += "wrdata servo_floor.dat overdrive gate_current"
-    run_spice(folder, "servo_floor", spice_deck("servo gate floor", fill(SERVO_DECK, vset=vset, vb=vset - 0.3, pump="", analysis=sweep)))
+    sweep += "let gate_low = v(xservo.gate_low)\nwrdata servo_floor.dat overdrive gate_current gate_low"
+    run_spice(folder, "servo_floor", spice_deck("servo gate floor", fill(SERVO_DECK, vset=vset, vb=vset - 0.3, rail_ok="0", pump="", analysis=sweep)))
     floor = columns(folder / "servo_floor.dat")
     figures.update(gate_floor(floor["overdrive"], floor["gate_current"]))
+    figures.update(start_floor(floor["overdrive"], floor["gate_low"], vdd))
     draw = read_named(folder / "servo_op.txt", ("servo_pump_draw",))
     figures["pump_quiescent"] = abs(draw["servo_pump_draw"])
 
@@ -615,8 +654,8 @@ def block_parameters(folder, corner):
 MODEL_PARAMETERS = (
     "fb_ratio", "ea_gain", "ea_natural", "ea_damping", "vb_balance", "vset", "vb_ceiling_drop", "vb_floor",
     "ea_high_margin", "c_off", "c_gate_source", "c_gate_drain", "servo_gm", "servo_offset", "servo_current_max",
-    "start_current", "start_offset", "sink_current", "sink_threshold", "gate_floor_offset", "gate_floor_width", "pass_vth", "pass_k", "pass_slope",
-    "pass_reduction",
+    "start_current", "start_offset", "sink_current", "sink_threshold", "gate_floor_offset", "gate_floor_width",
+    "start_floor_offset", "pass_vth", "pass_k", "pass_slope", "pass_reduction", "discharge_center", "discharge_width",
     "vpump_offset", "rail_ok_level", "pump_ready", "pump_quiescent", "enable_delay",
 )
 

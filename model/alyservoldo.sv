@@ -42,6 +42,7 @@ module alyservoldo #(
     parameter real sink_threshold = 0.205,
     parameter real gate_floor_offset = 0.6,
     parameter real gate_floor_width = 0.12,
+    parameter real start_floor_offset = 0.7,
     parameter real gate_off_resistance = 10e3,
 
     parameter real pass_vth = 0.8142,
@@ -50,6 +51,9 @@ module alyservoldo #(
     parameter real pass_reduction = 0.758,
     parameter real c_out = 1e-6,
     parameter real esr = 20e-3,
+    parameter real discharge_center = 1.82,
+    parameter real discharge_width = 0.003,
+    parameter real discharge_max = 2e-3,
 
     parameter real vpump_offset = 1.62,
     parameter real rail_ok_level = 1.353,
@@ -217,14 +221,16 @@ module alyservoldo #(
     real gate_floor;
     servo = servo_current_max * $tanh(servo_gm * (vb - vset - servo_offset) / servo_current_max);
     start = 0.0;
-    if (rail_ok && (ea_high || vb > vset + start_offset))
+    if (rail_ok && (ea_high || vb > vset + start_offset || vg < vout + start_floor_offset))
       start = start_current * clip((vpump - start_headroom - vg) / 0.1, 0.0, 1.0);
     // the sink fades softly toward its floor, and still draws a little below it
     gate_floor = vout + gate_floor_offset;
     sink = 0.0;
     if (vb < vset - sink_threshold)
       sink = sink_current / (1.0 + $exp(clip((gate_floor - vg) / gate_floor_width, -40.0, 40.0)));
-    if (!bias_ready) gate_current <= -(vg - vss) / gate_off_resistance;
+    // disabled, the gate is held at VOUT, which turns the pass off and keeps C_off's charge
+    if (!enable) gate_current <= -(vg - vout) / gate_off_resistance;
+    else if (!bias_ready) gate_current <= 0.0;
     else gate_current <= servo + start - sink;
   end
 
@@ -244,6 +250,7 @@ module alyservoldo #(
     real net;
     current = follower_current(vg - vout, vin - vout);
     net = current - iload - vout / divider_resistance;
+    if (bias_ready) net = net - discharge_max / (1.0 + $exp(clip((discharge_center - vout) / discharge_width, -40.0, 40.0)));
     pass_current <= current;
     vcap <= vcap + net * step / c_out;
     vout <= vcap + net * esr;
@@ -253,7 +260,8 @@ module alyservoldo #(
   // started latch and reset
   always @(posedge tick) begin
     if (!enable) started <= 1'b0;
-    else if (rail_ok && !ea_high && vout > vout_ok_fraction * vref / fb_ratio) started <= 1'b1;
+    else if (rail_ok && !ea_high && vout > vout_ok_fraction * vref / fb_ratio && vg > vout + start_floor_offset)
+      started <= 1'b1;
     rst_n <= started;
   end
 

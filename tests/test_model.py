@@ -310,3 +310,32 @@ def test_model_table_reads_both_benches(tmp_path):
     (tmp_path / "model_start" / "tt" / "command.log").write_text(start)
     with pytest.raises(MeasureError, match="no cpu_s"):
         model_table.table(tmp_path, ["tt"])
+
+
+def test_start_floor_known_trip_in_both_orders():
+    overdrive = np.linspace(0.1, 1.5, 141)
+    gate_low = np.where(overdrive < 0.72, 3.3, 0.0)
+    for order in (slice(None), slice(None, None, -1)):
+        figures = model.start_floor(overdrive[order], gate_low[order], 3.3)
+        assert figures["start_floor_offset"] == pytest.approx(0.72, abs=0.011)
+
+
+def test_start_floor_that_never_trips_fails():
+    overdrive = np.linspace(0.1, 1.5, 141)
+    with pytest.raises(MeasureError, match="does not fall"):
+        model.start_floor(overdrive, np.full_like(overdrive, 3.3), 3.3)
+
+
+def test_discharge_known_logistic():
+    vout = np.linspace(1.5, 2.1, 6001)
+    centre, width = 1.835, 0.004
+    current = vout / 60e3 + 2e-3 / (1 + np.exp((centre - vout) / width))
+    figures = model.discharge(vout[::-1], current[::-1])
+    assert figures["discharge_center"] == pytest.approx(centre, abs=2e-4)
+    assert figures["discharge_width"] == pytest.approx(width, rel=0.05)
+
+
+def test_discharge_that_stays_off_fails():
+    vout = np.linspace(1.5, 2.1, 601)
+    with pytest.raises(MeasureError, match="middle current"):
+        model.discharge(vout, vout / 60e3)
