@@ -38,7 +38,7 @@ xbias vin 0 vref en enable enable_b ib_ea ib_servo ib_pump ib_clamp ldo_bias
 
 EA_DECK = BIAS + """vsense sense 0 dc 1.8 ac 1 pwl(0 1.5 20u 2.1)
 vout vout 0 1.8
-xea vin 0 sense vref enable ib_ea vb vset ea_high fb_tap ldo_ea
+xea vin 0 sense vref enable ib_ea vb vset ea_high fb_tap 0 ldo_ea
 vgate gate_bias 0 2.5
 rgate gate_bias vg 1g
 xcore vin 0 vout vg vb isns ib_clamp enable ldo_core

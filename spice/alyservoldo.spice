@@ -7,7 +7,7 @@
 
 * analog blocks
 xbias vin vss vref en enable enable_b ib_ea ib_servo ib_pump ib_clamp ldo_bias
-xea vin vss vout vref enable ib_ea vb vset ea_high fb_tap ldo_ea
+xea vin vss vout vref enable ib_ea vb vset ea_high fb_tap test ldo_ea
 xservo vin vss vref vpump vout enable ib_servo vb vset ea_high rail_ok vg started started_n rst_n ldo_servo
 xpump vin vss vout vref clk enable ib_pump vpump rail_ok rail_high rail_tap test ldo_pump
 xcore vin vss vout vg vb isns ib_clamp enable ldo_core
