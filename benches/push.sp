@@ -23,13 +23,28 @@ set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl
 
-* 1 mA lifts 1 uF by 1 mV/us, so the record holds the rise, the catch and
-* the level that the discharge holds
+* 1 mA lifts 1 uF by 1 mV/us, so the record holds the rise and the catch. It
+* ends once VOUT has moved by under 0.5 mV over 10 us, looked at every 5 us
+* from 25 us, and at 50 us at the latest.
 .control
 alterparam push_at = 1u
 reset
 save v(vout) v(lset)
+stop when time > 25u
 tran 10n 50u
+while 1
+  let record_end = time[length(time) - 1]
+  let window_start = record_end - 10u
+  meas tran window_top max v(vout) from=$&window_start to=$&record_end
+  meas tran window_bottom min v(vout) from=$&window_start to=$&record_end
+  if window_top - window_bottom < 0.5m or record_end >= 49.9u
+    break
+  end
+  let next_look = record_end + 5u
+  delete all
+  stop when time > $&next_look
+  resume
+end
 wrdata push.dat v(vout) v(lset)
 .endc
 
