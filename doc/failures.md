@@ -40,7 +40,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **fb step drew its charge from fb.** The tester's 10 pF charged from fb through the 200 kOhm tap when the fb gate closed. With the pin left at 0 V at no load, fb fell by about 80 mV, the error amplifier railed, the start path lifted vg, and VOUT rose to 2.000 V within 2 us, 11.1% high, while the divider's 30 uA alone could bring 1 uF back down. At 50 mA VOUT rose to 2.167 V, and with the pin at VOUT + 0.3 V it dipped to 1.760 V (fb_pin bench at tt on commit 2e130fd). The fb_step bench had hidden this by starting ATEST at 1 V. A stray 1 V force in the step also drew about 1 uA out of fb, 19.5 mV on VOUT at tt. Fix: a unity-gain buffer on VOUT in ldo_ea reads the tap's end at its gate and drives fb_tap while a test sequence runs, so the pin charges from VOUT and no current leaves fb. The same bench then reads VOUT within 0.08% and ATEST within 0.4 mV of fb at tt.
 
-**No way down at light load.** The native follower can only lift VOUT, so with 1 mA pushed into VOUT at no load it rose at 1 mV/us and left 2% after 36 us (push bench at tt on commit 2e130fd, 3.17% at the record's end). Fix: an output discharge in ldo_ea that sinks current from VOUT while fb stands about 1% above vref. The push bench then holds VOUT at 1.815 V at tt.
+**No way down at light load.** The native follower can only lift VOUT, so with 1 mA pushed into VOUT at no load it rose at 1 mV/us and left 2% after 36 us (push bench at tt on commit 2e130fd, 2.63% high when the record ended 49 us after the push). Fix: an output discharge in ldo_ea that sinks current from VOUT while fb stands about 1% above vref. The push bench then holds VOUT at 1.815 V at tt.
 
 **Discharge tripped on its own offset.** The first discharge compared fb with vref on a PMOS pair sized 9:7, whose balance sat 0.9% above vref at tt. In 30 mismatch samples of ldo_ea alone its trip had a sigma of 4.2 to 5.5 mV on VOUT, and the size ratio's offset grows with temperature, so the trip lay at 1.8127 V on average at ff_cold and the 1 mA point at 1.8276 V at ss_hot. At three sigma the discharge would have drawn current in regulation at ff_cold, or left VOUT above 2% with 1 mA pushed in at ss_hot. Fix: the pair compares vb with vset, with 150 kOhm in the vb side's source, so it trips once the error amplifier has driven vb about 0.2 V below the level it holds in regulation. The amplifier's offset then moves regulation and trip together, and the pair's own offset reaches fb divided by the amplifier's gain of 20 to 30. The trip lies between 1.811 and 1.817 V over the corners (ldo_ea alone), for the same 2 uA from VIN. In 30 mismatch samples it came with vb 0.206 V below vset on average at ff_cold and 0.249 V at ss_hot, with sigmas of 7 and 9 mV, which is 0.3 mV on fb.
 
