@@ -38,7 +38,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Rail tap slow into the tester.** With 0.4 MOhm units in the VPUMP/5 test divider of ldo_pump, ATEST ended a 32-clock rail step 5.8 mV above the tap's settled value at ss_hot and 4.3 mV at ss_cold, against 5 mV (rail_tap bench at 50 mA, with ATEST left at 1.2 V by the fb step). The divider's 0.32 MOhm and the rail gate gave a time constant of 3.9 us into the 10 pF tester at ss_hot, about four of them in the 16 us step. Fix: 0.3 MOhm units, which give 1.5 mV at ss_hot and 1.1 mV at ss_cold for about 0.8 uA more from VPUMP.
 
-**fb step drew its charge from fb.** The tester's 10 pF charged from fb through the 200 kOhm tap when the fb gate closed. With the pin left at 0 V at no load, fb fell by about 80 mV, the error amplifier railed, the start path lifted vg, and VOUT rose to 2.000 V within 2 us, 11.1% high, while the divider's 30 uA alone could bring 1 uF back down. At 50 mA VOUT rose to 2.167 V, and with the pin at VOUT + 0.3 V it dipped to 1.760 V (fb_pin bench at tt on commit 2e130fd). The fb_step bench had hidden this by starting ATEST at 1 V. A stray 1 V force in the step also drew about 1 uA out of fb, 19.5 mV on VOUT at tt. Fix: a unity-gain buffer on VOUT in ldo_ea reads the tap's end at its gate and drives fb_tap while a test sequence runs, so the pin charges from VOUT and no current leaves fb. The same bench then reads VOUT within 0.08% and ATEST within 0.4 mV of fb at tt.
+**fb step drew its charge from fb.** The tester's 10 pF charged from fb through the 200 kOhm tap when the fb gate closed. With the pin left at 0 V at no load, fb fell by about 80 mV, the error amplifier railed, the start path lifted vg, and VOUT rose to 2.000 V within 2 us, 11.1% high, while the divider's 30 uA alone could bring 1 uF back down. At 50 mA VOUT rose to 2.167 V, and with the pin at VOUT + 0.3 V it dipped to 1.760 V (fb_pin bench at tt on commit 2e130fd). The fb_step bench had hidden this by starting ATEST at 1 V. A stray 1 V force in the step also drew about 1 uA out of fb, 19.5 mV on VOUT at tt. Fix: a unity-gain buffer on VOUT in ldo_ea reads the tap's end at its gate and drives fb_tap while a test sequence runs, so the pin charges from VOUT and no current leaves fb. The same bench then reads VOUT within 0.09% and ATEST within 0.4 mV of fb at tt.
 
 **No way down at light load.** The native follower can only lift VOUT, so with 1 mA pushed into VOUT at no load it rose at 1 mV/us and left 2% after 36 us (push bench at tt on commit 2e130fd, 2.63% high when the record ended 49 us after the push). Fix: an output discharge in ldo_ea that sinks current from VOUT while fb stands about 1% above vref. The push bench then holds VOUT at 1.815 V at tt.
 
