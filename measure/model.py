@@ -366,26 +366,27 @@ def start_floor(overdrive, gate_low, vin):
     return {"start_floor_offset": overdrive[np.nonzero(~low)[0][0]]}
 
 
-def discharge(vout, current, quiet=1.75, onset=DISCHARGE_ONSET, middle=DISCHARGE_MIDDLE):
-    """Centre and width of the logistic that the output discharge follows above the divider's current.
+def discharge(vout, vb, vset, current, quiet=1.75, onset=DISCHARGE_ONSET, middle=DISCHARGE_MIDDLE):
+    """Centre and width, in vset - vb, of the logistic that the output discharge follows above the divider's current.
 
     The logistic's top keeps its design value of twice the middle current, and
     passes through the onset and middle currents.
     """
-    order = np.argsort(vout)
-    vout, current = vout[order], current[order]
     keep = vout <= quiet
     if np.count_nonzero(keep) < 5:
         raise MeasureError("too few ramp points below the discharge")
     slope, offset = np.polyfit(vout[keep], current[keep], 1)
     extra = current - (offset + slope * vout)
+    below = vset - vb
+    order = np.argsort(below)
+    below, extra = below[order], extra[order]
     if extra.max() < middle:
         raise MeasureError("the output discharge does not reach its middle current over the VOUT ramp")
-    low = vout[np.nonzero(extra >= onset)[0][0]]
-    centre = vout[np.nonzero(extra >= middle)[0][0]]
+    low = below[np.nonzero(extra >= onset)[0][0]]
+    centre = below[np.nonzero(extra >= middle)[0][0]]
     width = (centre - low) / np.log(2 * middle / onset - 1)
     if width <= 0:
-        raise MeasureError("the output discharge does not rise with VOUT")
+        raise MeasureError("the output discharge does not rise as vb falls")
     return {"discharge_center": centre, "discharge_width": width}
 
 
@@ -610,7 +611,7 @@ def block_parameters(folder, corner):
     figures["vset"] = balance["ea_vset"]
     figures["vb_balance"] = balance["ea_vb"]
     figures["fb_ratio"] = np.polyfit(sweep["v(sense)"], sweep["fb"], 1)[0]
-    figures.update(discharge(sweep["v(sense)"], sweep["sense_current"]))
+    figures.update(discharge(sweep["v(sense)"], sweep["v(vb)"], figures["vset"], sweep["sense_current"]))
 
     run_spice(folder, "core", spice_deck("core block", fill(CORE_DECK, light=LIGHT_LOAD, heavy=HEAVY_LOAD)))
     gate = columns(folder / "core_dc.dat")

@@ -51,8 +51,8 @@ module alyservoldo #(
     parameter real pass_reduction = 0.758,
     parameter real c_out = 1e-6,
     parameter real esr = 20e-3,
-    parameter real discharge_center = 1.82,
-    parameter real discharge_width = 0.003,
+    parameter real discharge_center = 0.23,
+    parameter real discharge_width = 0.01,
     parameter real discharge_max = 2e-3,
 
     parameter real vpump_offset = 1.62,
@@ -250,7 +250,7 @@ module alyservoldo #(
     real net;
     current = follower_current(vg - vout, vin - vout);
     net = current - iload - vout / divider_resistance;
-    if (bias_ready) net = net - discharge_max / (1.0 + $exp(clip((discharge_center - vout) / discharge_width, -40.0, 40.0)));
+    if (bias_ready) net = net - discharge_max / (1.0 + $exp(clip((discharge_center - vset + vb) / discharge_width, -40.0, 40.0)));
     pass_current <= current;
     vcap <= vcap + net * step / c_out;
     vout <= vcap + net * esr;

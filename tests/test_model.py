@@ -328,14 +328,15 @@ def test_start_floor_that_never_trips_fails():
 
 def test_discharge_known_logistic():
     vout = np.linspace(1.5, 2.1, 6001)
-    centre, width = 1.835, 0.004
-    current = vout / 60e3 + 2e-3 / (1 + np.exp((centre - vout) / width))
-    figures = model.discharge(vout[::-1], current[::-1])
-    assert figures["discharge_center"] == pytest.approx(centre, abs=2e-4)
+    vb = np.clip(0.75 - 30 * (vout - 1.8), 0.0, 2.4)
+    centre, width = 0.23, 0.01
+    current = vout / 60e3 + 2e-3 / (1 + np.exp((centre - (0.75 - vb)) / width))
+    figures = model.discharge(vout[::-1], vb[::-1], 0.75, current[::-1])
+    assert figures["discharge_center"] == pytest.approx(centre, abs=2e-3)
     assert figures["discharge_width"] == pytest.approx(width, rel=0.05)
 
 
 def test_discharge_that_stays_off_fails():
     vout = np.linspace(1.5, 2.1, 601)
     with pytest.raises(MeasureError, match="middle current"):
-        model.discharge(vout, vout / 60e3)
+        model.discharge(vout, np.full_like(vout, 0.75), 0.75, vout / 60e3)
