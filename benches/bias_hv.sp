@@ -16,7 +16,7 @@ vload lset 0 1m
 
 .control
 set settle_limit = 12
-set settle_length = 40e-6
+set settle_length = 8e-6
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl

@@ -16,10 +16,10 @@ vload lset 0 {iload}
 .param vg0 = {vout0 + 0.62 + 2.8 * sqrt(iload)}
 .param vb0 = 0.78
 
-* At no load the loop's crossover is near 1 kHz and a pass needs 40 us to
-* show the servo's balance. At 10 mA and above 8 us passes read VOUT as 12 us
-* passes did, within 0.01 mV at ss_hot.
-.csparam pass_length = {iload < 5m ? 40u : 8u}
+* 8 us passes at every load. At no load, where the loop's crossover is near
+* 1 kHz, they read VOUT 0.1 mV higher than 40 us passes did at tt and ss_hot,
+* against a limit of 36 mV.
+.csparam pass_length = 8u
 
 * The level is read over the record's last 10 us. At no load and ss_hot a
 * 14 us record read 0.03 mV below a 20 us one, so that record keeps 20 us.

@@ -18,7 +18,7 @@ vload lset 0 pwl(0 0.1m {up_at} 0.1m {up_at + 100n} 1m {up_at + 40u} 1m {up_at +
 
 .control
 set settle_limit = 12
-set settle_length = 40e-6
+set settle_length = 8e-6
 set settle_step = 10n
 .endc
 .include $ROOT/benches/settle.ctl
