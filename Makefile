@@ -1,5 +1,5 @@
 CELLS := ldo_bias ldo_ea ldo_servo ldo_pump ldo_core ldo_mux
-BENCHES := model model_start function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step rail_tap mux powerup bias_hv weak_pump_never weak_pump_sag logic flow
+BENCHES := model function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step rail_tap mux powerup bias_hv weak_pump_never weak_pump_sag logic flow
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/alyservoldo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -211,9 +211,9 @@ doc/ldo_seq.png: build/flow/results/sky130hd/ldo_seq/base/6_final.gds flow/plot.
 # each corner's parameters written to model/corners
 model: build
 	@mkdir -p build/model
-	signoff sim $(CONFIG) -j $(JOBS) model model_start --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/model/runs > build/model/model.log 2>&1 || true
+	signoff sim $(CONFIG) -j $(JOBS) model startup --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/model/runs > build/model/model.log 2>&1 || true
 	@grep -E '^row' build/model/model.log
-	@$(call check_runs,build/model/model.log,model model_start,$(CORNERS))
+	@$(call check_runs,build/model/model.log,model startup,$(CORNERS))
 	$(PYTHON) -m measure.model_table build/model/runs/spec $(CORNERS)
 
 # the model's start-up, servo convergence and load releases up to a 3 ms gap, beside the transistors'

@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from measure import metrics
+from measure import startup as startup_bench
 from measure import undershoot as transistor_bench
 from measure.waveform import MeasureError, load, main, read_named
 
@@ -34,7 +35,6 @@ READY_SHARE = 0.9
 START_BAND = 0.02
 START_HELD = 10e-6
 START_RECORD_NS = 250000
-START_LOADS = {"none": 0.0, "full": HEAVY_LOAD}
 DISCHARGE_ONSET = 20e-6
 DISCHARGE_MIDDLE = 1e-3
 # the start-up load folds to zero below this VOUT, as a real load does
@@ -445,40 +445,6 @@ START_EXPERIMENT = f"""file = $fopen("model_start.dat", "w");
     $fclose(file);"""
 
 
-# The record ends once VOUT has held the band for START_HELD, looked at every
-# 5 us from 30 us, because a start-up at ss_cold and 50 mA takes about 90 us.
-START_DECK = f"""* whole regulator from en low, VPUMP at VIN through the bleed
-.include $ROOT/spice/alyservoldo.spice
-.include $ROOT/benches/fixture.sp
-.options method=gear
-vsupply supply 0 {{vdd}}
-ven en_drive 0 pwl(0 0 0.5u 0 0.505u {{vlogic}})
-vstart start_drive 0 0
-bfold lset 0 v = <load> * min(1, max(v(vout), 0) / {FOLD_KNEE})
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vout) v(en)
-stop when time > 30u
-tran 10n {START_RECORD_NS}n
-while 1
-  let outside = abs(v(vout) - 1.8) gt {START_BAND * 1.8}
-  let last_outside = vecmax(time * outside)
-  let record_end = time[length(time) - 1]
-  if record_end - last_outside >= {START_HELD} or record_end >= {START_RECORD_NS - 100}n
-    break
-  end
-  let next_look = record_end + 5u
-  delete all
-  stop when time > $&next_look
-  resume
-end
-wrdata <name>.dat v(vout) v(en)
-.endc
-.end
-"""
-
-
 def start_time(path, held=START_HELD):
     """Time from en rising until VOUT stays within the band of 1.8 V, once it has held there for held."""
     wave = load(path, ["time", "v(vout)", "v(en)"])
@@ -674,21 +640,22 @@ def error_pct(model, transistors):
     return 100 * (model - transistors) / transistors
 
 
-def start_comparison(folder, parameters, corner):
-    """Start-up times of the model and the transistors at no load and at 50 mA, and their errors."""
-    figures = {}
-    for name, level in START_LOADS.items():
-        run_model(folder, parameters, corner, level, fill(START_EXPERIMENT, load=level), settle=False)
-        (folder / "model_start.dat").rename(folder / f"model_start_{name}.dat")
-        model_us = 1e6 * start_time(folder / f"model_start_{name}.dat")
-        deck = fill(START_DECK, load=level, name=f"start_{name}")
-        title, body = deck.split("\n", 1)
-        run_spice(folder, f"start_{name}", spice_deck(title, expand_root(body, folder)))
-        transistors_us = 1e6 * start_time(folder / f"start_{name}.dat")
-        figures[f"startup_model_{name}_us"] = model_us
-        figures[f"startup_transistors_{name}_us"] = transistors_us
-        figures[f"startup_error_{name}_pct"] = 100 * (model_us - transistors_us) / transistors_us
-    return figures
+def load_value():
+    try:
+        return float(os.environ["SIGNOFF_ILOAD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_ILOAD is missing or not a number") from None
+
+
+def transistor_startup(folder, load):
+    """The start-up bench's own deck, run here so that the model meets the same record."""
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    title, body = deck.split("\n", 1)
+    header = Path(os.environ.get("SIGNOFF_HEADER", "")).read_text() if os.environ.get("SIGNOFF_HEADER") else ""
+    if not re.search(r"^\.param\s+iload\s*=", header, re.MULTILINE | re.IGNORECASE):
+        body = f".param iload = {load:.9g}\n" + body
+    run_spice(folder, "startup", spice_deck(title, expand_root(body, folder)))
+    return startup_bench.measure(folder)
 
 
 def prepare(folder):
@@ -723,12 +690,20 @@ def measure(folder):
     return figures
 
 
-def measure_start(folder):
-    corner, parameters, figures = prepare(folder)
-    figures.update(start_comparison(folder, parameters, corner))
+def measure_startup(folder):
+    """The start-up bench's figures, and the model's start-up at the same corner and load against them."""
+    load = load_value()
+    figures = transistor_startup(folder, load)
+    corner, parameters, _ = prepare(folder)
+    run_model(folder, parameters, corner, load, fill(START_EXPERIMENT, load=load), settle=False)
+    model_us = 1e6 * start_time(folder / "model_start.dat")
+    transistors_us = 1e6 * start_time(folder / "startup.dat")
+    figures["model_startup_us"] = model_us
+    figures["transistor_startup_us"] = transistors_us
+    figures["model_error_pct"] = 100 * (model_us - transistors_us) / transistors_us
     figures["cpu_s"] = cpu_seconds()
     return figures
 
 
 if __name__ == "__main__":
-    main(measure_start if sys.argv[1:] == ["start"] else measure)
+    main(measure_startup if sys.argv[1:] == ["startup"] else measure)

@@ -9,13 +9,8 @@ COLUMNS = (
     ("model", "undershoot_error_pct", "Error (%)", "{:+.1f}"),
     ("model", "ea_gain", "EA gain", "{:.2f}"),
     ("model", "pass_gm_heavy", "gm at 50 mA (S)", "{:.3f}"),
-    ("model_start", "startup_model_none_us", "Start-up, no load, model (us)", "{:.1f}"),
-    ("model_start", "startup_transistors_none_us", "Transistors (us)", "{:.1f}"),
-    ("model_start", "startup_model_full_us", "Start-up, 50 mA, model (us)", "{:.1f}"),
-    ("model_start", "startup_transistors_full_us", "Transistors (us)", "{:.1f}"),
-    ("model_start", "pump_ready_us", "Pump ready (us)", "{:.2f}"),
-    ("model", "cpu_s", "CPU, model (s)", "{:.0f}"),
-    ("model_start", "cpu_s", "CPU, model_start (s)", "{:.0f}"),
+    ("model", "pump_ready_us", "Pump ready (us)", "{:.2f}"),
+    ("model", "cpu_s", "CPU (s)", "{:.0f}"),
 )
 
 
@@ -38,7 +33,7 @@ def figures(log, names):
 
 
 def table(folder, corners):
-    """A markdown table of both model benches' figures, a row for each corner."""
+    """A markdown table of the model bench's figures, a row for each corner."""
     lines = ["| Corner | " + " | ".join(title for _, _, title, _ in COLUMNS) + " |"]
     lines.append("|---" * (len(COLUMNS) + 1) + "|")
     benches = sorted({bench for bench, _, _, _ in COLUMNS})

@@ -296,18 +296,14 @@ def test_corner_files_compile_into_an_instance(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
-def test_model_table_reads_both_benches(tmp_path):
-    for bench in ("model", "model_start"):
-        (tmp_path / bench / "tt").mkdir(parents=True)
-    (tmp_path / "model" / "tt" / "command.log").write_text(
-        "undershoot_model_mv = 21.9\nundershoot_transistors_mv = 21.1\nundershoot_error_pct = 3.8\n"
-        "ea_gain = 26.6\npass_gm_heavy = 0.199\ncpu_s = 73\n")
-    start = ("startup_model_none_us = 34.2\nstartup_transistors_none_us = 34.1\nstartup_model_full_us = 42.2\n"
-             "startup_transistors_full_us = 41.8\npump_ready_us = 9.1\n")
-    (tmp_path / "model_start" / "tt" / "command.log").write_text(start + "cpu_s = 250\n")
+def test_model_table_known_row(tmp_path):
+    (tmp_path / "model" / "tt").mkdir(parents=True)
+    figures = ("undershoot_model_mv = 21.9\nundershoot_transistors_mv = 21.1\nundershoot_error_pct = 3.8\n"
+               "ea_gain = 26.6\npass_gm_heavy = 0.199\npump_ready_us = 9.1\n")
+    (tmp_path / "model" / "tt" / "command.log").write_text(figures + "cpu_s = 73\n")
     row = model_table.table(tmp_path, ["tt"]).splitlines()[-1]
-    assert row.startswith("| tt | 21.90 | 21.10 | +3.8 | 26.60 | 0.199 | 34.2 | 34.1 | 42.2 | 41.8 | 9.10 | 73 | 250 |")
-    (tmp_path / "model_start" / "tt" / "command.log").write_text(start)
+    assert row == "| tt | 21.90 | 21.10 | +3.8 | 26.60 | 0.199 | 9.10 | 73 |"
+    (tmp_path / "model" / "tt" / "command.log").write_text(figures)
     with pytest.raises(MeasureError, match="no cpu_s"):
         model_table.table(tmp_path, ["tt"])
 
