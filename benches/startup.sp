@@ -12,10 +12,13 @@ startup: time from en rising until VOUT stays within 2% of its settled value
 vsupply supply 0 {vdd}
 ven en_drive 0 pwl(0 {vlogic * running} 2u {vlogic * running} 2.005u {vlogic})
 vstart start_drive 0 0
-vload lset 0 {iload}
+* The load folds to zero below 0.3 V. An ideal sink would pull the 1 uF
+* below ground while the regulator is off, which no real load does.
+bload lset 0 v = {iload} * min(max(v(vout), 0) / 0.3, 1)
 
 * running = 1 gives the correction passes, whose last VOUT is the final value,
-* running = 0 the start from en low
+* running = 0 the start from en low with VPUMP at VIN, where the bleed holds
+* a disabled rail
 .param running = 1
 .param load_dc = {iload}
 .param vout0 = 1.8
@@ -41,10 +44,10 @@ alterparam latched = 0
 alterparam vout0 = 0
 alterparam vg0 = 0
 alterparam vb0 = 0
-alterparam vpump0 = {vdd - 0.5}
+alterparam vpump0 = {vdd}
 set final_level = "$&vout_end"
 reset
-save v(vout) v(en) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2)
+save v(vout) v(en) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2) v(vin) v(xldo.rail_ok)
 
 * The record ends once VOUT has stayed within 2% of the passes' level for
 * 40 us, looked at every 10 us from 60 us, and at 130 us at the latest.
@@ -62,7 +65,7 @@ while 1
   stop when time > $&next_look
   resume
 end
-wrdata startup.dat v(vout) v(en) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2)
+wrdata startup.dat v(vout) v(en) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2) v(vin) v(xldo.rail_ok)
 .endc
 
 .end

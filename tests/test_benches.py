@@ -6,7 +6,7 @@ import pytest
 
 from measure import bias_hv, clamp, clock_stop, dropout, fb_step, function, load_release, mismatch, powerup
 from measure import psrr, quiescent, rail_tap, recovery, restart, ripple, settle, stability_heavy, stability_light, startup
-from measure import undershoot, weak_pump
+from measure import low_vin, undershoot, weak_pump
 from measure.waveform import MeasureError, load
 from tests.helpers import ring, write_settle, write_wave
 
@@ -194,13 +194,16 @@ def test_mismatch_needs_the_sense_step(run):
         mismatch.measure(run)
 
 
-def write_startup(run, time, vout, enable_at, select=None):
+def write_startup(run, time, vout, enable_at, select=None, rail_ok=None, vpump=None):
     select = np.zeros_like(time) if select is None else select
+    rail_ok = np.where(time > 20e-6, 3.3, 0.0) if rail_ok is None else rail_ok
+    vpump = np.full_like(time, 4.9) if vpump is None else vpump
     write_wave(run / "startup.dat", {
         "time": time, "v(vout)": vout, "v(en)": np.where(time > enable_at, 1.8, 0.0),
         "v(xldo.sel0)": select, "v(xldo.sel1)": np.zeros_like(time), "v(tm_fail)": np.zeros_like(time),
-        "v(xldo.vpump)": np.full_like(time, 4.9), "v(xldo.xpump.f1)": np.where(time > 60e-6, 5.2, 3.3),
-        "v(xldo.xpump.f2)": np.where(time > 90e-6, 5.3, 3.3),
+        "v(xldo.vpump)": vpump, "v(xldo.xpump.f1)": np.where(time > 60e-6, 5.2, 3.3),
+        "v(xldo.xpump.f2)": np.where(time > 90e-6, 5.3, 3.3), "v(vin)": np.full_like(time, 3.3),
+        "v(xldo.rail_ok)": rail_ok,
     })
 
 
@@ -225,6 +228,36 @@ def test_startup_time(run):
     assert figures["settle_us"] == pytest.approx(98, abs=0.1)
     assert figures["select_peak_v"] == pytest.approx(0.4)
     assert figures["pump_peak_v"] == pytest.approx(5.3)
+    assert figures["rail_ok_offset_v"] == pytest.approx(1.6)
+
+
+def test_startup_rail_ok_offset_at_its_set(run):
+    # VPUMP climbs 0.1 V/us from VIN at enable, so the offset at the set is read off the ramp
+    time = grid(182e-6, 18201)
+    enable_at = 2e-6
+    vout = 1.8 * np.clip((time - enable_at) / 100e-6, 0, 1)
+    vpump = 3.3 + np.clip((time - enable_at) * 1e5, 0, 1.6)
+    for set_at, offset in ((5e-6, 0.3), (14e-6, 1.2)):
+        write_startup(run, time, vout, enable_at, rail_ok=np.where(time >= set_at, 3.3, 0.0), vpump=vpump)
+        figures = startup.measure(run)
+        assert figures["rail_ok_offset_v"] == pytest.approx(offset, abs=0.011)
+        assert figures["rail_ok_at_us"] == pytest.approx(1e6 * (set_at - enable_at), abs=0.02)
+
+
+def test_startup_rail_ok_set_before_enable_fails(run):
+    time = grid(182e-6, 18201)
+    vout = 1.8 * np.clip((time - 2e-6) / 100e-6, 0, 1)
+    write_startup(run, time, vout, 2e-6, rail_ok=np.full_like(time, 3.3))
+    with pytest.raises(MeasureError, match="already set"):
+        startup.measure(run)
+
+
+def test_startup_rail_ok_never_set_fails(run):
+    time = grid(182e-6, 18201)
+    vout = 1.8 * np.clip((time - 2e-6) / 100e-6, 0, 1)
+    write_startup(run, time, vout, 2e-6, rail_ok=np.zeros_like(time))
+    with pytest.raises(MeasureError, match="never sets"):
+        startup.measure(run)
 
 
 def staircase(levels, length=10e-6, edge=0.2e-6, points_per_step=2001):
@@ -598,3 +631,45 @@ def test_rail_tap_ignores_the_sense_edge_glitch(run):
     write_rail_tap(run, 1.2, 3.7e-6)
     # the glitch moves the rail step's end by 1 ns
     assert clean["error_mv"] == pytest.approx(rail_tap.measure(run)["error_mv"], rel=1e-3)
+
+
+def write_low_vin(run, time, vout, ea_high=None):
+    ea_high = np.zeros_like(time) if ea_high is None else ea_high
+    write_wave(run / "low_vin.dat", {
+        "time": time, "v(vout)": vout, "v(vin)": np.full_like(time, 2.0), "v(xldo.ea_high)": ea_high,
+        "v(xldo.vb)": np.full_like(time, 0.8), "v(xldo.vset)": np.full_like(time, 0.79),
+    })
+
+
+def test_low_vin_limit_cycle(run):
+    # 4 mV pp at 250 kHz, ea_high high for a quarter of each period from 8, 12, 16 and 20 us
+    time = grid(20e-6)
+    phase = (time * 250e3) % 1
+    write_low_vin(run, time, 1.8 + 2e-3 * np.sin(2 * np.pi * 250e3 * time), np.where(phase < 0.25, 2.0, 0.0))
+    figures = low_vin.measure(run)
+    assert figures["vout_pp_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["ea_high_rises"] == pytest.approx(4)
+    assert figures["vb_minus_vset_end_mv"] == pytest.approx(10.0)
+
+
+def test_low_vin_quiet(run):
+    time = grid(20e-6)
+    write_low_vin(run, time, np.full_like(time, 1.7992))
+    figures = low_vin.measure(run)
+    assert figures["vout_pp_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vout_mean_v"] == pytest.approx(1.7992)
+    assert figures["ea_high_rises"] == 0
+
+
+def test_low_vin_short_record_fails(run):
+    time = grid(10e-6)
+    write_low_vin(run, time, np.full_like(time, 1.8))
+    with pytest.raises(MeasureError, match="under the 15 us"):
+        low_vin.measure(run)
+
+
+def test_low_vin_missing_column_fails(run):
+    time = grid(20e-6)
+    write_wave(run / "low_vin.dat", {"time": time, "v(vout)": np.full_like(time, 1.8)})
+    with pytest.raises(MeasureError, match="no column"):
+        low_vin.measure(run)
