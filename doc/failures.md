@@ -124,6 +124,16 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Enable chatter at the lock-out thresholds.** With the enable switches in the sources of the bias outputs, each enable edge pulled the four source nodes and kicked vbn down by 100 mV. The lock-out comparator's tail fell with it, and enable toggled five times within 0.25 us at the rising threshold and twice at the falling one (ldo_bias alone, tt). Fix: the switches sit on the drain side, and the block run shows one clean edge at each threshold (2.42 and 1.65 V at tt, 2.45 and 1.64 V at ss_cold and ss_hot).
 
+## Signed-off circuit
+
+**rail_ok set before the rail.** The skip comparator's two taps are equal while VPUMP sits at VIN and the offset loop's sink carries no current yet, so at enable 'up' could read high and set the rail_ok latch at once. The start-up bench held VPUMP 0.5 V below VIN through its operating point and hid it. Started from the disabled rail that the bleed gives (VPUMP at VIN), the bench read rail_ok 3.9 us after en with VPUMP - VIN at 0.050 V (tt, at no load and 50 mA), so the start path ran before the pump and the timer path could never act. Fix: a detector on VPUMP - VIN (a long pmos from VPUMP with its gate at VIN against a 0.25 uA sink from the pump bias) arms the latch's set input once the rail is 1.22 to 1.36 V above VIN. The rail can pass that level only while the offset sink draws most of its current, so the armed latch also waits for the offset loop. The bench then reads 1.30 to 1.37 V at tt and ss_hot, where the skip comparator first trips during the ramp, since the tap's speed-up capacitors leave the sink's offset short of its settled 1.6 V for a few microseconds.
+
+**Start-up load below ground.** The start-up bench's 50 mA current sink discharged the 1 uF output to -0.45 V before the regulator started, which no real load does. Fix: the bench's load scales with VOUT below 0.3 V and is 50 mA above it.
+
+**Limit cycle at VIN 2.0 V.** ea_high's detector was a pmos with its source at VIN and its gate on the error amplifier's output, so its threshold followed VIN down. At VIN 2.0 V it tripped with the output at 0.79 V (ss_cold) and 0.93 V (tt), below the output's working level near 1.07 V, and the start path lifted the gate until the pull-down fired, again and again. The new low_vin bench read VOUT moving 4.3 mV peak to peak at 50 mA and 14.8 mV at 1 mA (ss_cold), with ea_high rising every 3.8 us, and the C_off correction did not converge. Fix: an nmos with its gate on the output and its source on the mirror diode d, against 0.25 uA from the bias mirror. The output stands at d at balance, so the detector trips at a fixed excursion above the amplifier's working level at any VIN, 0.20 to 0.35 V below the ceiling at 2.7 V and 0.54 to 0.81 V below it at 3.3 and 3.6 V (ldo_ea with the core, fb ramped), and not at all at 2.0 V, where the ceiling is 1.9 V. The bench then reads under 0.01 mV at ss_cold and tt.
+
+**Detector referred to pc.** A first repair gave the detector's pmos its source on the output and its gate on the cascode gate pc. The output's ceiling is set where the mirror, lifted through the gain resistor, takes all that the folded branch can give, and it rises more slowly than VIN, while pc follows VIN. At slow, cold and 3.6 V and at ff_cold the ceiling stood only 1.06 and 1.15 V above pc, less than the detector's gate-source voltage, and ea_high never tripped over the fb ramp. Fix: the detector refers to d, as above.
+
 ## Sequencer flow
 
 **Run log removed by the flow script.** flow/run.sh removed every log in its output folder before a run. Under signoff that folder is the bench's own run folder, which already holds signoff's command.log, so signoff stopped with a missing-file error after the flow had finished. Fix: the script removes only the flow folders and the logs that it writes itself.
