@@ -126,7 +126,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 ## Signed-off circuit
 
-**rail_ok set before the rail.** The skip comparator's two taps are equal while VPUMP sits at VIN and the offset loop's sink carries no current yet, so at enable 'up' could read high and set the rail_ok latch at once. The start-up bench held VPUMP 0.5 V below VIN through its operating point and hid it. Started from the disabled rail that the bleed gives (VPUMP at VIN), the bench read rail_ok 3.9 us after en with VPUMP - VIN at 0.050 V (tt, at no load and 50 mA), so the start path ran before the pump and the timer path could never act. Fix: a detector on VPUMP - VIN (a long pmos from VPUMP with its gate at VIN against a 0.25 uA sink from the pump bias) arms the latch's set input once the rail is 1.22 to 1.36 V above VIN. The rail can pass that level only while the offset sink draws most of its current, so the armed latch also waits for the offset loop. The bench then reads 1.30 to 1.37 V at tt and ss_hot, where the skip comparator first trips during the ramp, since the tap's speed-up capacitors leave the sink's offset short of its settled 1.6 V for a few microseconds.
+**rail_ok set before the rail.** The skip comparator's two taps are equal while VPUMP sits at VIN and the offset loop's sink carries no current yet, so at enable 'up' could read high and set the rail_ok latch at once. The start-up bench held VPUMP 0.5 V below VIN through its operating point and hid it. Started from the disabled rail that the bleed gives (VPUMP at VIN), the bench read rail_ok 3.9 us after en with VPUMP - VIN at 0.050 V (tt, at no load and 50 mA), so the start path ran before the pump and the timer path could never act. Fix: a detector on VPUMP - VIN (a long pmos from VPUMP with its gate at VIN against a 0.25 uA sink from the pump bias) arms the latch's set input once the rail is 1.22 to 1.36 V above VIN. The rail can pass that level only while the offset sink draws most of its current, so the armed latch also waits for the offset loop. The bench then reads 1.31 to 1.40 V over the four corners at both loads (signoff sim, core extracted), where the skip comparator first trips during the ramp, since the tap's speed-up capacitors leave the sink's offset short of its settled 1.6 V for a few microseconds, and rail_ok sets 8.3 to 16.8 us after en.
 
 **Start-up load below ground.** The start-up bench's 50 mA current sink discharged the 1 uF output to -0.45 V before the regulator started, which no real load does. Fix: the bench's load scales with VOUT below 0.3 V and is 50 mA above it.
 
