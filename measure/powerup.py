@@ -27,11 +27,14 @@ def measure(folder):
 
     # no settled run is allowed here, so the final value is the record's last 10 us
     level = metrics.average(time, vout, time[-1] - FINAL_WINDOW, time[-1])
-    released = release(time, vout, wave["v(xldo.rst_n)"])
+    reset = wave["v(xldo.rst_n)"]
+    released = release(time, vout, reset)
     return {
         "final_v": level,
         "settle_us": 1e6 * metrics.settle_time(time, vout, RAMP_END, level, BAND),
         "release_fraction": vout[released] / level,
+        "reset_low_v": reset.min(),
+        "reset_over_v": (reset - vout).max(),
         "select_peak_v": max(wave["v(xldo.sel0)"].max(), wave["v(xldo.sel1)"].max(), wave["v(tm_fail)"].max()),
         "pump_peak_v": max(wave["v(xldo.vpump)"].max(), wave["v(xldo.xpump.f1)"].max(), wave["v(xldo.xpump.f2)"].max()),
     }

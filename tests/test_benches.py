@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import bias_hv, clamp, clock_stop, dropout, fb_step, function, load_release, mismatch, powerup
-from measure import psrr, quiescent, rail_tap, recovery, restart, ripple, settle, stability_heavy, stability_light, startup
+from measure import psrr, quiescent, rail_tap, recovery, reenable, restart, ripple, settle, stability_heavy, stability_light, startup
 from measure import undershoot, weak_pump
 from measure.waveform import MeasureError, load
 from tests.helpers import ring, write_settle, write_wave
@@ -317,6 +317,18 @@ def test_powerup_settle_and_release(tmp_path):
     assert figures["pump_peak_v"] == pytest.approx(5.4)
 
 
+def test_powerup_reset_extremes(tmp_path):
+    # a spike to -0.4 V at the release and one 0.5 V above VOUT later
+    def reset(time):
+        level = np.where(time > 140e-6, powerup_vout(time), 0.0)
+        level = np.where((time > 140e-6) & (time < 140.03e-6), -0.4, level)
+        return np.where((time > 200e-6) & (time < 200.03e-6), 2.3, level)
+    write_powerup(tmp_path, powerup_vout, reset)
+    figures = powerup.measure(tmp_path)
+    assert figures["reset_low_v"] == pytest.approx(-0.4)
+    assert figures["reset_over_v"] == pytest.approx(0.5)
+
+
 def test_powerup_reset_never_released_fails(tmp_path):
     write_powerup(tmp_path, powerup_vout, lambda time: np.zeros_like(time))
     with pytest.raises(MeasureError, match="never released"):
@@ -493,6 +505,97 @@ def test_restart_needs_en_to_return(run):
     write_wave(run / "restart.dat", {"time": time, "v(vout)": np.full_like(time, 1.8), "v(en)": np.where(time > 5e-6, 0.0, 1.8)})
     with pytest.raises(MeasureError, match="never rises"):
         restart.measure(run)
+
+
+def write_reenable(run, vout, reset=None, second=True, load_step=True, stop=400e-6):
+    time = grid(stop, int(stop / 10e-9) + 1)
+    enable = np.where((time > 5e-6) & (time < 25e-6), 0.0, 1.8)
+    load_current = np.zeros_like(time)
+    if second:
+        enable = np.where((time > 215e-6) & (time < 235e-6), 0.0, enable)
+        if load_step:
+            load_current = np.interp(time, [0, 175e-6, 176e-6, 400e-6], [0, 0, 50e-3, 50e-3])
+    write_wave(run / "reenable.dat", {
+        "time": time, "v(vout)": vout(time), "v(en)": enable, "v(lset)": load_current,
+        "v(xldo.rst_n)": vout(time) if reset is None else reset(time),
+    })
+
+
+def reenable_vout(time):
+    # a 150 mV dip after the step, then 1 V lost in the second disable and back in 50 us
+    return np.interp(time, [0, 175e-6, 180e-6, 200e-6, 215e-6, 235e-6, 285e-6, 400e-6],
+                     [1.8, 1.8, 1.65, 1.79, 1.79, 0.79, 1.79, 1.79])
+
+
+def test_reenable_step_and_recovery(run):
+    write_reenable(run, reenable_vout)
+    figures = reenable.measure(run)
+    assert figures["step_min_v"] == pytest.approx(1.65, abs=1e-4)
+    # 2% of 1.79 V is reached 1.0358 V before the end of the climb
+    assert figures["recovery_us"] == pytest.approx(50 * (1 - 0.0358 / 1.0), abs=0.1)
+    assert figures["final_v"] == pytest.approx(1.79, abs=1e-6)
+    assert figures["return_min_v"] == pytest.approx(0.79, abs=1e-3)
+
+
+def test_reenable_reset_extremes_both_ways(run):
+    for low, high in ((-0.5, 0.2), (-0.1, 0.6)):
+        def reset(time):
+            level = np.where((time > 25.5e-6) & (time < 25.53e-6), low, reenable_vout(time))
+            return np.where((time > 214e-6) & (time < 214.03e-6), 1.79 + high, level)
+        write_reenable(run, reenable_vout, reset)
+        figures = reenable.measure(run)
+        assert figures["reset_low_v"] == pytest.approx(low)
+        assert figures["reset_over_v"] == pytest.approx(high)
+
+
+def test_reenable_one_disable_has_no_step_figure(run):
+    def vout(time):
+        return np.interp(time, [0, 5e-6, 25e-6, 60e-6, 400e-6], [1.8, 1.8, 1.6, 1.8, 1.8])
+    write_reenable(run, vout, second=False)
+    figures = reenable.measure(run)
+    assert "step_min_v" not in figures
+    assert figures["recovery_us"] == pytest.approx(35 * (1 - 0.036 / 0.2), abs=0.1)
+
+
+def test_reenable_late_recovery_reads_the_record(run):
+    # still outside the band when the record ends 150 us after en returns
+    time_end = 25e-6 + 150e-6
+    def vout(time):
+        return np.interp(time, [0, 5e-6, 25e-6, 400e-6], [1.8, 1.8, 1.6, 1.6 + 0.2 * 375 / 400])
+    write_reenable(run, vout, second=False)
+    text = (run / "reenable.dat").read_text().splitlines()
+    kept = [line for line in text[1:] if float(line.split()[0]) <= time_end]
+    (run / "reenable.dat").write_text("\n".join([text[0]] + kept) + "\n")
+    assert reenable.measure(run)["recovery_us"] == pytest.approx(150, abs=0.1)
+
+
+def test_reenable_short_record_fails(run):
+    def vout(time):
+        return np.interp(time, [0, 5e-6, 25e-6, 400e-6], [1.8, 1.8, 1.6, 1.6])
+    write_reenable(run, vout, second=False, stop=100e-6)
+    with pytest.raises(MeasureError, match="before the limit"):
+        reenable.measure(run)
+
+
+def test_reenable_without_step_fails(run):
+    write_reenable(run, reenable_vout, load_step=False)
+    with pytest.raises(MeasureError, match="no load step"):
+        reenable.measure(run)
+
+
+def test_reenable_needs_en_to_return(run):
+    time = grid(100e-6, 10001)
+    write_wave(run / "reenable.dat", {"time": time, "v(vout)": np.full_like(time, 1.8), "v(en)": np.where(time > 5e-6, 0.0, 1.8),
+                                      "v(lset)": np.zeros_like(time), "v(xldo.rst_n)": np.zeros_like(time)})
+    with pytest.raises(MeasureError, match="does not fall and return"):
+        reenable.measure(run)
+
+
+def test_reenable_missing_column_fails(run):
+    time = grid(100e-6, 101)
+    write_wave(run / "reenable.dat", {"time": time, "v(vout)": np.full_like(time, 1.8), "v(en)": np.full_like(time, 1.8)})
+    with pytest.raises(MeasureError, match="no column"):
+        reenable.measure(run)
 
 
 def test_recovery_after_step_reads_the_tail(run):
