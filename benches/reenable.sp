@@ -16,7 +16,7 @@ vload lset 0 pwl(0 {iload} {step_at} {iload} {step_at + 1u} {step_load})
 .param iload = 0
 .param off_at = 1
 .param step_at = {off_at + 170u}
-.param second_off_at = {step_at + 40u}
+.param second_off_at = {step_at + 25u}
 .param step_load = {iload < 1u ? 50m : iload}
 .param load_dc = {iload}
 .param vout0 = 1.8
@@ -40,26 +40,22 @@ set last_off = 5e-6
 if load_first > 1u
   alterparam second_off_at = 1
 else
-  set last_off = 215e-6
+  set last_off = 200e-6
 end
-let value = $last_off - 3u
-set level_from = "$&value"
 let value = $last_off + 50u
 set first_look = "$&value"
-let value = $last_off + 170u
+let value = $last_off + 171u
 set last_look = "$&value"
 reset
 save v(vout) v(en) v(lset) v(xldo.rst_n)
 
-* The record ends once VOUT has stayed within 2% of its level before the
-* last disable for 30 us, looked at every 10 us, and 150 us after en
-* returns at the latest, where the figure has failed whatever follows.
+* The record ends once VOUT has stayed within 2% of 1.8 V for 30 us,
+* looked at every 10 us, and just beyond 150 us after en returns at the
+* latest, where the figure has failed whatever follows.
 stop when time > $first_look
 tran 10n $last_look
-meas tran level_before avg v(vout) from=$level_from to=$last_off
-set level = "$&level_before"
 while 1
-  let outside = abs(v(vout) - $level) gt (0.02 * $level)
+  let outside = abs(v(vout) - 1.8) gt 36m
   let last_outside = vecmax(time * outside)
   let record_end = time[length(time) - 1]
   if record_end - last_outside >= 30u or record_end >= $last_look - 0.1u

@@ -3,6 +3,7 @@ import numpy as np
 from measure import metrics, settle
 from measure.waveform import MeasureError, load, main
 
+NOMINAL = 1.8
 BAND = 0.02
 BEFORE = 3e-6
 LIMIT = 150e-6
@@ -21,17 +22,20 @@ def enable_edges(time, enable):
     return falls, rises
 
 
-def recovery(time, vout, off, on):
-    """Time from en's return until VOUT stays within 2% of its level before en fell."""
-    level = metrics.average(time, vout, off - BEFORE, off)
-    outside = (np.abs(vout - level) > BAND * level) & (time >= on)
+def recovery(time, vout, on):
+    """Time from en's return until VOUT stays within 2% of 1.8 V.
+
+    The nominal level is the reference, because after a poor re-enable the
+    level before the next disable may not have settled yet.
+    """
+    outside = (np.abs(vout - NOMINAL) > BAND * NOMINAL) & (time >= on)
     if not outside.any():
-        return level, 0.0
+        return 0.0
     if outside[-1]:
         if time[-1] - on < LIMIT:
             raise MeasureError("record ends outside the band before the limit")
-        return level, time[-1] - on
-    return level, time[np.nonzero(outside)[0][-1] + 1] - on
+        return time[-1] - on
+    return time[np.nonzero(outside)[0][-1] + 1] - on
 
 
 def load_step(time, load_current, start, stop):
@@ -56,8 +60,8 @@ def measure(folder):
         _, after = metrics.window(time, vout, step, falls[1])
         figures["step_min_v"] = after.min()
 
-    level, back = recovery(time, vout, falls[-1], rises[-1])
-    figures["final_v"] = level
+    back = recovery(time, vout, rises[-1])
+    figures["final_v"] = metrics.average(time, vout, falls[-1] - BEFORE, falls[-1])
     figures["return_min_v"] = vout[time >= rises[-1]].min()
     figures["recovery_us"] = 1e6 * back
     figures["reset_low_v"] = reset.min()

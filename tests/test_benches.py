@@ -531,8 +531,8 @@ def test_reenable_step_and_recovery(run):
     write_reenable(run, reenable_vout)
     figures = reenable.measure(run)
     assert figures["step_min_v"] == pytest.approx(1.65, abs=1e-4)
-    # 2% of 1.79 V is reached 1.0358 V before the end of the climb
-    assert figures["recovery_us"] == pytest.approx(50 * (1 - 0.0358 / 1.0), abs=0.1)
+    # the climb from 0.79 V reaches 1.764 V, 2% under 1.8 V, after 48.7 us
+    assert figures["recovery_us"] == pytest.approx(48.7, abs=0.1)
     assert figures["final_v"] == pytest.approx(1.79, abs=1e-6)
     assert figures["return_min_v"] == pytest.approx(0.79, abs=1e-3)
 
@@ -554,7 +554,7 @@ def test_reenable_one_disable_has_no_step_figure(run):
     write_reenable(run, vout, second=False)
     figures = reenable.measure(run)
     assert "step_min_v" not in figures
-    assert figures["recovery_us"] == pytest.approx(35 * (1 - 0.036 / 0.2), abs=0.1)
+    assert figures["recovery_us"] == pytest.approx(35 * 0.164 / 0.2, abs=0.1)
 
 
 def test_reenable_late_recovery_reads_the_record(run):
