@@ -126,13 +126,13 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 ## Re-enable and reset (ldo_servo)
 
-**Gate left low after a short disable at light load.** While disabled the gate was pulled to vss, and the error amplifier's follower held vb, so C_off lost its charge. At no load the re-enable left vb - vset under the start path's 0.1 V and ea_high low, so only the servo lifted the gate, while started latched and rst_n was released within 4 us. The re-enable bench on commit 2e130fd read 1.647 V (tt) and 1.269 V (ss_cold) as VOUT's lowest point after the 0 to 50 mA step 150 us after en returned, and at 10 mA and ss_cold VOUT fell from 1.616 to 1.278 V after en returned and took 73.5 us to come back within 2%. Fix: while disabled the gate is held at VOUT by an nfet whose gate is shifted onto VPUMP, which turns the pass off and keeps most of C_off's charge. A comparator on VPUMP runs the start path while vg lies below a start floor under the no-load gate, and started waits until vg is above it. The same runs then read 1.765 V (tt) and 1.766 V (ss_cold) after the step, and 21.6 us at 10 mA and ss_cold with VOUT no lower than 1.548 V (signoff sim, core extracted).
+**Gate left low after a short disable at light load.** While disabled the gate was pulled to vss, and the error amplifier's follower held vb, so C_off lost its charge. At no load the re-enable left vb - vset under the start path's 0.1 V and ea_high low, so only the servo lifted the gate, while started latched and rst_n was released within 4 us. The re-enable bench on commit 2e130fd read 1.647 V (tt) and 1.269 V (ss_cold) as VOUT's lowest point after the 0 to 50 mA step 150 us after en returned, and at 10 mA and ss_cold VOUT fell from 1.616 to 1.278 V after en returned and took 73.5 us to come back within 2%. Fix: while disabled the gate is held at VOUT by an nfet whose gate is shifted onto VPUMP, which turns the pass off and keeps most of C_off's charge. A comparator on VPUMP runs the start path while vg lies below a start floor under the no-load gate, and started waits until vg is above it. The same bench then read 1.765 V (tt), 1.750 V (ss_hot), 1.766 V (ss_cold) and 1.775 V (ff_cold) after the step, and 21.6 us at 10 mA and ss_cold with VOUT no lower than 1.549 V after en returned (signoff sim, core extracted, other cells from their schematics).
 
 **Start-up slower under the bench's ideal sink.** With the gate held at VOUT while disabled, the start-up bench at ss_cold and 50 mA read 94.8 us against 85.5 us in the sign-off run of commit 77de132. Its ideal 50 mA sink drives VOUT to -0.40 V before enable, and the gate now follows VOUT below ground (-0.39 V) where it was held at vss before. C_off starts with that much more charge the wrong way, so when the error amplifier lifts vb to 1.97 V the gate rises only to 1.20 V (signoff sim, 12 us record), and the 8 uA start path has to make up the rest. The row is met. Fix: none in the circuit. A load that folds to zero near 0 V would leave VOUT and the gate at ground before enable, which was not run here.
 
 **Start floor above the no-load gate.** A first start floor hung 50 kOhm below the release floor, 0.15 V under the 1 uA copy of a pass finger. That copy runs at 33 times the no-load current density, and its VGS lies 130 to 170 mV above the no-load gate at 125 C, so at ss_hot and ff_cold the start path ran through every correction pass at no load (4 to 6 uA) and the correction never converged. Fix: a separate copy of 16 fingers at 62 nA each, twice the no-load density, with the start floor 0.1 V below it. The settled no-load gate then lies 57 mV (tt), 67 mV (ss_hot), 57 mV (ss_cold) and 49 mV (ff_cold) above the start floor.
 
-**rst_n spikes outside the rails.** rst_n was driven by a thick nfet to vss and a weak long pfet to VOUT, both with their gates on the VIN-domain started_n. The pfet's channel charge and the gates' coupling kicked rst_n to -0.53 V (tt) and -0.59 V (ss_cold) at its release and 0.57 to 0.58 V above VOUT when en fell, into the sequencer's standard-cell buffer (re-enable bench on commit 2e130fd). Fix: started drives a minimum-length thick-oxide inverter on VOUT, which is the level shift, and an 01v8 inverter on VOUT drives rst_n. The re-enable bench reads rst_n between -0.056 and +0.037 V of its rails at ss_cold.
+**rst_n spikes outside the rails.** rst_n was driven by a thick nfet to vss and a weak long pfet to VOUT, both with their gates on the VIN-domain started_n. The pfet's channel charge and the gates' coupling kicked rst_n to -0.53 V (tt) and -0.59 V (ss_cold) at its release and 0.57 to 0.58 V above VOUT when en fell, into the sequencer's standard-cell buffer (re-enable bench on commit 2e130fd). Fix: started drives a minimum-length thick-oxide inverter on VOUT, which is the level shift, and an 01v8 inverter on VOUT drives rst_n. With the fix of the next entry, the re-enable bench reads rst_n no lower than -0.004 V and no more than 0.078 V above VOUT at the four corners.
 
 **rst_n carried up with VOUT at power-up.** With the level shift alone, the power-up bench read rst_n's release at 0.111 of VOUT's level (tt and ss_cold). VOUT rises at over 1 V/us once the lock-out lets go, faster than the thick pfet of the level shift can follow below its threshold, and rst_n's coupling to VOUT through the driver's well and the buffer's input held it at 0.65 of VOUT while no 01v8 device conducted. Fix: 32 fF from the level shift's output to VOUT and 32 fF from rst_n to vss.
 
