@@ -31,6 +31,7 @@ START_WAIT_NS = 50000
 BEFORE_NS = 3000
 RECORD_NS = 15000
 CLOCK_PERIOD = 500e-9
+RESERVOIR = 400e-12
 READY_SHARE = 0.9
 START_BAND = 0.02
 START_HELD = 10e-6
@@ -390,6 +391,36 @@ def discharge(vout, vb, vset, current, quiet=1.75, onset=DISCHARGE_ONSET, middle
     return {"discharge_center": centre, "discharge_width": width}
 
 
+def pump_fraction(ready, offset, vin, quiescent, share=READY_SHARE, half_period=CLOCK_PERIOD / 2, reservoir=RESERVOIR):
+    """Share of 2 VIN - VPUMP that one packet adds, so that the model's rail, drained by its quiescent load,
+    reaches share of its offset after ready."""
+    drain = quiescent * half_period / reservoir
+    target = share * offset
+
+    def packets(fraction):
+        rise = 0.0
+        for count in range(1, 100000):
+            rise += fraction * (vin - rise) - drain
+            if rise >= target:
+                return count
+            if rise < 0:
+                return None
+        return None
+
+    wanted = ready / half_period
+    low, high = 1e-5, 0.5
+    if packets(high) is None or packets(high) > wanted:
+        raise MeasureError(f"no packet size lifts the model's rail to {target:.3f} V within {1e6 * ready:.2f} us")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        count = packets(middle)
+        if count is None or count > wanted:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
 def pump_start(time, vpump, vin, rail_ok, enable, en, share=READY_SHARE):
     """Delay from en to enable, from enable to the rail at share of its settled offset, and the rail at rail_ok."""
     level = 0.5 * vin.max()
@@ -432,10 +463,12 @@ UNDERSHOOT_EXPERIMENT = f"""file = $fopen("model_undershoot.dat", "w");
     $fclose(file);"""
 
 
+# en rises once the model's VPUMP has relaxed to VIN, as the transistors' does
+# through the bleed before their record starts
 START_EXPERIMENT = f"""file = $fopen("model_start.dat", "w");
     $fdisplay(file, "time v(vout) v(en)");
     fork
-      #1000 en = 1'b1;
+      #{START_WAIT_NS} en = 1'b1;
       repeat ({START_RECORD_NS // 10}) begin
         u_ldo.iload = <load> * (vout > {FOLD_KNEE} ? 1.0 : vout > 0.0 ? vout / {FOLD_KNEE} : 0.0);
         $fdisplay(file, "%.6e %.9f %0d", $realtime * 1e-9, vout, en);
@@ -615,6 +648,7 @@ def block_parameters(folder, corner):
     run_spice(folder, "pump", spice_deck("pump block", fill(PUMP_DECK, vset=vset, vb=vset, length=PUMP_LENGTH)))
     rail = columns(folder / "pump_tran.dat")
     figures.update(pump_start(rail["time"], rail["v(vpump)"], rail["v(vin)"], rail["v(rail_ok)"], rail["v(enable)"], rail["v(en)"]))
+    figures["pump_fraction"] = pump_fraction(figures["pump_ready"], figures["vpump_offset"], vdd, figures["pump_quiescent"])
     return figures
 
 
@@ -623,7 +657,7 @@ MODEL_PARAMETERS = (
     "ea_high_margin", "c_off", "c_gate_source", "c_gate_drain", "servo_gm", "servo_offset", "servo_current_max",
     "start_current", "start_offset", "sink_current", "sink_threshold", "gate_floor_offset", "gate_floor_width",
     "start_floor_offset", "pass_vth", "pass_k", "pass_slope", "pass_reduction", "discharge_center", "discharge_width",
-    "vpump_offset", "rail_ok_level", "pump_ready", "pump_quiescent", "enable_delay",
+    "vpump_offset", "rail_ok_level", "pump_ready", "pump_fraction", "pump_quiescent", "enable_delay",
 )
 
 

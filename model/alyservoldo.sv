@@ -58,6 +58,7 @@ module alyservoldo #(
     parameter real vpump_offset = 1.62,
     parameter real rail_ok_level = 1.353,
     parameter real pump_ready = 7.095e-06,
+    parameter real pump_fraction = 0.02,
     parameter real pump_quiescent = 7.223e-06,
     parameter real c_reservoir = 400e-12,
     parameter real diode_drop = 0.6,
@@ -65,7 +66,7 @@ module alyservoldo #(
     parameter real clock_period = 500e-9,
 
     parameter real enable_delay = 3.872e-06,
-    parameter real bias_delay = 5e-6,
+    parameter real bias_delay = 1e-6,
     parameter real lockout_rise = 2.4,
     parameter real lockout_fall = 1.65,
     parameter real vout_ok_fraction = 0.952
@@ -159,10 +160,6 @@ module alyservoldo #(
   // charge pump, one packet on each clock edge while the rail is low
   always @(clk) pump_edge <= ~pump_edge;
 
-  // packet size that lifts the rail from VIN to 90% of its offset in pump_ready
-  real packet_fraction;
-  assign packet_fraction = 1.0 - $pow(1.0 - clip(0.9 * vpump_offset / vin, 0.0, 0.999),
-                                      clock_period / (2.0 * pump_ready));
 
   logic pump_edge_seen = 1'b0;
   always @(posedge tick) begin
@@ -171,7 +168,7 @@ module alyservoldo #(
     drain = (pump_quiescent + pump_load + (gate_current > 0.0 ? gate_current : 0.0)) * step / c_reservoir;
     pump_edge_seen <= pump_edge;
     if (!enable) next = vpump + (vin - vpump) * step / 10e-6;
-    else if (pump_edge != pump_edge_seen && !rail_high) next = vpump + packet_fraction * (2.0 * vin - vpump) - drain;
+    else if (pump_edge != pump_edge_seen && !rail_high) next = vpump + pump_fraction * (2.0 * vin - vpump) - drain;
     else next = vpump - drain;
 
     // the stage's switches hold a heavily loaded rail within a diode drop of VIN
@@ -196,7 +193,11 @@ module alyservoldo #(
     real slope;
     real state;
     ceiling = vin - vb_ceiling_drop;
-    target = vb_balance + ea_gain * (vref - fb);
+    // the output stage's gain falls toward the ceiling, which sets the tail of a start-up
+    target = ea_gain * (vref - fb);
+    if (target > 0.0 && ceiling > vb_balance)
+      target = (ceiling - vb_balance) * $tanh(target / (ceiling - vb_balance));
+    target = vb_balance + target;
     omega = 6.283185307 * ea_natural;
     slope = ea_slope + (omega * omega * (target - ea_state) - omega / ea_damping * ea_slope) * step;
     state = ea_state + slope * step;

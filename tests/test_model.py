@@ -336,3 +336,18 @@ def test_discharge_that_stays_off_fails():
     vout = np.linspace(1.5, 2.1, 601)
     with pytest.raises(MeasureError, match="middle current"):
         model.discharge(vout, np.full_like(vout, 0.75), 0.75, vout / 60e3)
+
+
+def test_pump_fraction_without_load_meets_the_closed_form():
+    fraction = model.pump_fraction(9.5e-6, 1.6, 3.3, 0.0)
+    packets = 9.5e-6 / 250e-9
+    assert fraction == pytest.approx(1 - (1 - 0.9 * 1.6 / 3.3) ** (1 / packets), rel=0.03)
+
+
+def test_pump_fraction_grows_with_the_load():
+    assert model.pump_fraction(9.5e-6, 1.6, 3.3, 12e-6) > 1.1 * model.pump_fraction(9.5e-6, 1.6, 3.3, 0.0)
+
+
+def test_pump_fraction_out_of_reach_fails():
+    with pytest.raises(MeasureError, match="no packet size"):
+        model.pump_fraction(9.5e-6, 1.6, 3.3, 3e-3)
