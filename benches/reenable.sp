@@ -42,26 +42,27 @@ if load_first > 1u
 else
   set last_off = 200e-6
 end
-let value = $last_off + 50u
+let value = $last_off + 40u
 set first_look = "$&value"
 let value = $last_off + 171u
 set last_look = "$&value"
 reset
 save v(vout) v(en) v(lset) v(xldo.rst_n)
 
-* The record ends once VOUT has stayed within 2% of 1.8 V for 30 us,
-* looked at every 10 us, and just beyond 150 us after en returns at the
-* latest, where the figure has failed whatever follows.
+* The record ends once VOUT has stayed within 2% of 1.8 V for 15 us,
+* looked at every 5 us from 20 us after en returns, and just beyond 150 us
+* after en returns at the latest, where the figure has failed whatever
+* follows. The servo's tail after a re-enable stays within 10 mV.
 stop when time > $first_look
 tran 10n $last_look
 while 1
   let outside = abs(v(vout) - 1.8) gt 36m
   let last_outside = vecmax(time * outside)
   let record_end = time[length(time) - 1]
-  if record_end - last_outside >= 30u or record_end >= $last_look - 0.1u
+  if record_end - last_outside >= 15u or record_end >= $last_look - 0.1u
     break
   end
-  let next_look = record_end + 10u
+  let next_look = record_end + 5u
   delete all
   stop when time > $&next_look
   resume

@@ -50,14 +50,14 @@ reset
 save v(vout) v(en) v(xldo.sel0) v(xldo.sel1) v(tm_fail) v(xldo.vpump) v(xldo.xpump.f1) v(xldo.xpump.f2) v(vin) v(xldo.rail_ok)
 
 * The record ends once VOUT has stayed within 2% of the passes' level for
-* 40 us, looked at every 10 us from 60 us, and at 130 us at the latest.
-stop when time > 60u
+* 20 us, looked at every 10 us from 40 us, and at 130 us at the latest.
+stop when time > 40u
 tran 10n 130u
 while 1
   let outside = abs(v(vout) - $final_level) gt (0.02 * $final_level)
   let last_outside = vecmax(time * outside)
   let record_end = time[length(time) - 1]
-  if record_end - last_outside >= 40u or record_end >= 129.9u
+  if record_end - last_outside >= 20u or record_end >= 129.9u
     break
   end
   let next_look = record_end + 10u

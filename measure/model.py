@@ -155,7 +155,7 @@ wrdata pump_tran.dat v(vpump) v(vin) v(rail_ok) v(enable) v(en)
 .endc
 .end
 """
-PUMP_LENGTH = 50e-6
+PUMP_LENGTH = 35e-6
 
 
 def fill(template, **values):
