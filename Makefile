@@ -1,5 +1,5 @@
 CELLS := ldo_bias ldo_ea ldo_servo ldo_pump ldo_core ldo_mux
-BENCHES := model function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step rail_tap mux powerup bias_hv weak_pump_never weak_pump_sag logic flow
+BENCHES := model function dropout undershoot mismatch ripple quiescent stability_light stability_heavy clamp startup psrr load_release fb_step fb_pin push rail_tap mux powerup reenable low_vin bias_hv weak_pump_never weak_pump_sag logic flow
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/alyservoldo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -21,7 +21,7 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 # post scripts reach through PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: environment build schematics typ corners mc release recovery test crossings clock_stop core core-rc curves plots model model-records seq seq-logic seq-flow clean
+.PHONY: environment build schematics typ corners mc review release recovery test crossings clock_stop core core-rc curves plots model model-records seq seq-logic seq-flow clean
 
 LAYOUTS := build/layout/ldo_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -140,6 +140,15 @@ clock_stop: build
 	signoff sim $(RECORDS) -j $(JOBS) clock_stop --corner tt,ss_cold --samples 0 --out build/clock_stop/runs > build/clock_stop/clock_stop.log 2>&1 || true
 	@grep -h -E '^clock_stop' build/clock_stop/clock_stop.log | cut -c1-400
 	@$(call check_runs,build/clock_stop/clock_stop.log,clock_stop,tt ss_cold)
+
+# the test step, the push, the re-enable and VIN held low at every corner,
+# beyond the corners where their rows run in CI (doc/records.md)
+REVIEW_BENCHES := fb_pin push reenable low_vin
+review: build
+	@mkdir -p build/review
+	signoff sim $(CONFIG) $(REVIEW_BENCHES) -j $(JOBS) --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/review/runs > build/review/review.log 2>&1 || true
+	@grep -E '^row' build/review/review.log
+	@$(call check_runs,build/review/review.log,$(REVIEW_BENCHES),$(CORNERS))
 
 # the datasheet's sense curve and line step, outside CI
 curves: build

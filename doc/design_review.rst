@@ -345,3 +345,110 @@ Findings of the review of the first circuit
      - The configuration's ``[spice] include`` names them under $PDK_ROOT.
      - every bench.
      - fixed
+
+Findings of the review of the signed-off circuit
+------------------------------------------------
+
+The circuit that signed off every row was reviewed against its netlists, its
+layout and the waveforms of a whole sign-off run, and tried in modes that no
+bench ran: the test sequence at light load, a re-enable at light load, the
+pump's first microseconds and VIN held low. Each case below failed on commit
+2e130fd in the bench that now holds it, in ``signoff sim`` runs of that
+commit's circuit with the new benches. The status of S1 to S7 comes from the
+sign-off run named in the README, and the every-corner figures from
+``make review`` and ``make model`` (doc/records.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - The fb test step at no load with the tester's pin left at 0 V charged
+       the pin from fb through the 200 kOhm tap. VOUT rose to 2.000 V (11.1%)
+       and stayed high for milliseconds, and ATEST read 1.332 V. At 50 mA
+       with the pin at 0 V VOUT reached 2.167 V. With 1 mA pushed into VOUT
+       at no load it sat 2.6% high.
+     - serious
+     - A unity-gain buffer on VOUT reads the tap at its gate and drives
+       fb_tap only in a test sequence, so fb carries no current. An output
+       discharge in ldo_ea sinks up to a few milliamperes once vb has fallen
+       about 0.23 V below vset.
+     - fb_pin bench at no load and 50 mA with the pin left at 0 V and at
+       VOUT + 0.3 V, rows fb_pin_vout (tt, ff_cold) and fb_pin_reading (tt,
+       ss_cold). push bench, row push_vout (tt, ss_hot).
+     - STATUS_S1
+   * - S2
+     - After en was low for 20 us at no load the gate had been pulled to
+       0 V, the start path did not run and rst_n was released within 4 us. A
+       0 to 50 mA step 150 us later dropped VOUT to 1.647 V at tt and
+       1.269 V at ss_cold.
+     - serious
+     - The gate is held at VOUT while disabled, so C_off keeps its charge.
+       The start path also runs while vg is below a start floor taken from a
+       copy of the pass finger at twice the no-load density, and started
+       waits until vg is above it.
+     - reenable bench at no load with the step and a second disable at
+       50 mA, and at 10 mA, rows reenable_step and reenable_recovery (tt,
+       ss_cold).
+     - STATUS_S2
+   * - S3
+     - rail_ok set 34 to 50 ns after enable with VPUMP - VIN at 0.05 to
+       0.13 V, so the start path ran before the pump, and the model's pump
+       was ready too early.
+     - serious
+     - rail_ok's set is armed only once VPUMP - VIN passes about 1.2 V, which
+       the rail can reach only once the offset loop's sink runs. The start-up
+       bench starts from VPUMP at VIN. The model's ready time is read from
+       VPUMP - VIN reaching 90% of its offset, and its packets are sized with
+       the rail's quiescent drain.
+     - row rail_ok_offset in the start-up bench at every corner, rows
+       model_startup and model_pump_ready.
+     - STATUS_S3
+   * - S4
+     - vpump_stress was judged at ff_cold only, while the crossings read
+       5.338 V at slow, cold and 3.6 V.
+     - minor
+     - None needed in the circuit.
+     - row vpump_stress_crossing at ss_cold with VIN 3.6 V.
+     - STATUS_S4
+   * - S5
+     - With VIN held at 2.0 V at ss_cold and 50 mA, VOUT moved 4.3 mV pp
+       because ea_high's threshold followed VIN into the amplifier's working
+       range.
+     - minor
+     - ea_high compares the amplifier's output with its mirror diode d, the
+       balance level, so it trips a fixed swing above the working level at
+       any VIN.
+     - low_vin bench at VIN 2.0 V, row low_vin_hold (tt, ss_cold, 1 and
+       50 mA).
+     - STATUS_S5
+   * - S6
+     - The start-up bench's ideal 50 mA sink drove VOUT to -0.45 V before the
+       regulator started.
+     - minor
+     - The start-up load folds to zero below 0.3 V.
+     - startup bench.
+     - STATUS_S6
+   * - S7
+     - rst_n spiked to -0.59 V and to 0.58 V above VOUT, into a standard
+       cell's input.
+     - minor
+     - A thick-oxide inverter on VOUT shifts started onto VOUT, and an 01v8
+       inverter drives rst_n.
+     - rows powerup_reset_low and powerup_reset_high (tt, ss_cold), and
+       reenable_reset_low and reenable_reset_high.
+     - STATUS_S7
+   * - S8
+     - After a VIN dip, after power-up and through a 1 ms release, VOUT sat
+       5 to 9 mV off for 0.3 ms or more while the servo settled.
+     - minor
+     - None needed. It stays inside 2%, and the datasheet gives the time to
+       within 0.2%.
+     - make recovery (doc/records.md).
+     - STATUS_S8

@@ -282,18 +282,20 @@ def test_typical_defaults_match_the_typical_corner_file():
 
 
 def test_corner_files_compile_into_an_instance(tmp_path):
-    lines = ["module corners;", "  real vin = 3.3, vss = 0.0, vref = 1.2, vout, atest;",
-             "  logic en = 1'b0, clk = 1'b0, tm_start = 1'b0, tm_fail;", "  logic [7:0] tm_count = 8'd32;"]
+    lines = ["module corners;", "  real vin = 3.3, vss = 0.0, vref = 1.2;",
+             "  logic en = 1'b0, clk = 1'b0, tm_start = 1'b0;", "  logic [7:0] tm_count = 8'd32;"]
     for corner in CORNERS:
-        lines += ["  alyservoldo #(", f'`include "alyservoldo_{corner}.svh"',
-                  f"  ) u_{corner} (.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);"]
+        lines += [f"  real vout_{corner}, atest_{corner};", f"  logic fail_{corner};", "  alyservoldo #(",
+                  f'`include "alyservoldo_{corner}.svh"',
+                  f"  ) u_{corner} (.vin, .vss, .vref, .vout(vout_{corner}), .en, .clk, .tm_start, .tm_count,",
+                  f"      .atest(atest_{corner}), .tm_fail(fail_{corner}));"]
     lines.append("endmodule")
     (tmp_path / "corners.sv").write_text("\n".join(lines) + "\n")
     result = subprocess.run(
         ["iverilog", "-g2012", "-I", str(ROOT / "model" / "corners"), "-o", str(tmp_path / "corners.vvp"),
          str(ROOT / "model" / "alyservoldo.sv"), str(ROOT / "rtl" / "ldo_seq.sv"), str(tmp_path / "corners.sv")],
         capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+    assert result.returncode == 0 and "error" not in result.stderr, result.stderr
 
 
 def test_model_table_known_row(tmp_path):

@@ -1,8 +1,8 @@
 # alyservoldo
 
-alyservoldo is a 1.8 V, 50 mA linear regulator IP for the auxiliary rails of a SKY130 power-management chip. It runs from VIN of 2.7 to 3.6 V with 250 mV dropout at full load. The pass device is an NMOS source follower (nfet_g5v0d10v5 in a deep n-well, body at VOUT) whose gate sits above VIN. A cross-coupled charge pump on the chip's 2 MHz clock makes VPUMP = VIN + 1.6 V, and its pulse-skip comparator holds that level so that no device sees more than 5.5 V. The error amplifier and its native follower drive the gate through a floating offset capacitor C_off (cap_mim_m3_1, about 140 pF), so the fast path swings only a few hundred millivolts on VIN-domain nodes. A slow servo amplifier on VPUMP sets the DC across C_off. A start path on VPUMP charges the gate at start-up and whenever the error amplifier is railed high, and a pull-down with a floor near VOUT discharges it while the error amplifier is railed low. One finger of the 1000-finger pass array senses the load current at 1:1000, and a production tester reads it, the feedback node and the divided pump rail through one analog pin, ATEST, under a small sequencer.
+alyservoldo is a 1.8 V, 50 mA linear regulator IP for the auxiliary rails of a SKY130 power-management chip. It runs from VIN of 2.7 to 3.6 V with 250 mV dropout at full load. The pass device is an NMOS source follower (nfet_g5v0d10v5 in a deep n-well, body at VOUT) whose gate sits above VIN. A cross-coupled charge pump on the chip's 2 MHz clock makes VPUMP = VIN + 1.6 V, and its pulse-skip comparator holds that level so that no device sees more than 5.5 V. The error amplifier and its native follower drive the gate through a floating offset capacitor C_off (cap_mim_m3_1, about 140 pF), so the fast path swings only a few hundred millivolts on VIN-domain nodes. A slow servo amplifier on VPUMP sets the DC across C_off. A start path on VPUMP charges the gate at start-up, whenever the error amplifier is railed high and whenever the gate is below a start floor under its no-load level, and a pull-down with a floor near VOUT discharges it while the error amplifier is railed low. An output discharge sinks current from VOUT once the error amplifier has pulled vb well below vset, because the follower can only source. One finger of the 1000-finger pass array senses the load current at 1:1000, and a production tester reads it, the feedback node and the divided pump rail through one analog pin, ATEST, under a small sequencer.
 
-An undervoltage lock-out holds the regulator off until VIN has risen past about 2.4 V, and lets go only below about 1.65 V, so a chip that powers up with en already high starts cleanly and the dropout region stays in regulation. The sequencer's reset is held from VIN until VOUT is within 5% of its level, and the mux selects are held low until then. A timer of about 45 us lets the start path and the reset go ahead when the pump never reports its rail, so that the sequencer can report tm_fail.
+An undervoltage lock-out holds the regulator off until VIN has risen past about 2.4 V, and lets go only below about 1.65 V, so a chip that powers up with en already high starts cleanly and the dropout region stays in regulation. While disabled the gate is held at VOUT, so C_off keeps its charge through a short disable. rail_ok, which lets the start path run, is set by the skip comparator only once VPUMP - VIN has passed about 1.2 V. The sequencer's reset is held until VOUT is within 5% of its level and the gate is above its start floor, and it reaches the sequencer through a level shift onto VOUT. The mux selects are held low until then. A timer of about 45 us lets the start path and the reset go ahead when the pump never reports its rail, so that the sequencer can report tm_fail. In a test sequence a unity-gain buffer on VOUT drives the fb tap onto ATEST, so the tester's pin draws no charge from fb.
 
 In a chip simulation the regulator is one instance, in SPICE from spice/alyservoldo.spice or in SystemVerilog from the real-number model (doc/model.md):
 
@@ -22,10 +22,11 @@ alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .at
            ▼                 VIN domain                                   VPUMP domain
  vout ─┬─ divider (res_high_po) ─ fb ─► ldo_ea: folded cascode ─► native follower ─ vb ─┤C_off├─ vg ─► pass array ─► vout
        │                   │                 └ replica ─► vset ─► ldo_servo (push-pull on VPUMP) ┘     sense finger ─► clamp ─► isns
-       │                   └ 200k ─ fb_tap              vb vs vset: start path (8 uA) up, pull-down with floor (16 uA) down
- clk ─► ldo_pump: receiver, pulse-skip comparator, drivers, cross-coupled stage ─► VPUMP, rail_ok (latched, or set by the timer), rail_high
+       │                   └ 200k ─ test buffer ─ fb_tap   vb vs vset: start path (8 uA) up, pull-down with floor (16 uA) down
+       └◄ output discharge (vb 0.23 V below vset)           vg below the start floor: start path up, started held
+ clk ─► ldo_pump: receiver, pulse-skip comparator, drivers, cross-coupled stage ─► VPUMP, rail_ok (armed above VIN + 1.2 V, or set by the timer), rail_high
  en  ─► ldo_bias: receiver, 1 us deglitch, VIN lock-out, constant-gm reference ─► bias sinks
- started (rail_ok, EA out of its rail, VOUT within 5%) ─► rst_n and the select hold (pull-downs from VIN)
+ started (rail_ok, EA out of its rail, VOUT within 5%, vg above the start floor) ─► level shift ─► rst_n;  started_n ─► select hold
  clk, tm_start, tm_count, rail_high, rst_n ─► sky130_fd_sc_hd buffers on VOUT ─► ldo_seq (RTL) ─► buffers ─► sel1, sel0, tm_fail
  fb_tap, rail_tap (VPUMP/5), isns ─► ldo_mux: T-switches and a sense gate on VOUT ─► atest;  isns ─► 20 kOhm while not selected
 ```
@@ -50,9 +51,9 @@ alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .at
 | Cell | View | Contents |
 |---|---|---|
 | ldo_bias | xschem | en receiver and deglitch, VIN lock-out, constant-gm reference with its start-up, switched bias sinks |
-| ldo_ea | xschem | divider, folded-cascode error amplifier, native follower, vset replica, ea_high detector, 200 kOhm fb tap |
-| ldo_servo | xschem | servo amplifier on VPUMP, start path, ea_low detector and gate pull-down with its floor, started latch, VOUT comparator, rst_n |
-| ldo_pump | xschem | clock receiver, offset reference, skip comparator, drivers, cross-coupled stage, rail_ok latch and timer, VPUMP/5 test tap connected only in a test sequence |
+| ldo_ea | xschem | divider, folded-cascode error amplifier, native follower, vset replica, ea_high detector referred to the amplifier's balance level, 200 kOhm fb tap with its test buffer, output discharge |
+| ldo_servo | xschem | servo amplifier on VPUMP, start path with its start floor, ea_low detector and gate pull-down with its floor, gate hold to VOUT while disabled, started latch, VOUT comparator, rst_n level shift onto VOUT |
+| ldo_pump | xschem | clock receiver, offset reference, skip comparator, drivers, cross-coupled stage, rail_ok latch with its arming detector and timer, VPUMP/5 test tap connected only in a test sequence |
 | ldo_core | xschem and layout | pass array of 999 fingers with the sense finger, clamp amplifier, C_off (doc/core.md) |
 | ldo_mux | xschem | select decode, test decode for the rail test divider, fb and rail T-switches, sense gate, isns load, select hold |
 | alyservoldo | SPICE | top level (spice/alyservoldo.spice) with the sequencer rtl/ldo_seq.sv between sky130_fd_sc_hd buffers |
@@ -123,7 +124,7 @@ Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, th
 
 The pump's NMOS switches are about 1.5 kOhm rather than under 100 Ohm. A pair of stronger switches held both flying nodes within about 60 mV under 50 ns driver edges, so the stage never flipped (doc/failures.md). VPUMP still holds its level, and the ripple and stress rows are met.
 
-ea_high trips about 0.7 V below the error amplifier's ceiling rather than within 100 mV of it. The start path therefore also runs while vb is more than 0.1 V above vset, which covers the start-up and dropout cases that the 100 mV threshold was meant for.
+ea_high trips a fixed swing above the error amplifier's balance level, its mirror diode d, rather than within 100 mV of its ceiling. That is 0.20 to 0.35 V below the ceiling at VIN 2.7 V and 0.54 to 0.81 V below it at 3.3 to 3.6 V. A detector referred to the cascode gate that sets the ceiling never tripped at slow, cold and 3.6 V, and the earlier one referred to VIN came down into the working range at VIN 2.0 V (doc/failures.md). The start path also runs while vb is more than 0.1 V above vset, which covers the start-up and dropout cases that the 100 mV threshold was meant for.
 
 The clock-loss detector was dropped, because VOUT moves by under 0.03 mV in a 100 us clock stop at 50 mA. VPUMP droops by 10 to 15 mV/us meanwhile, so a much longer stop would lose regulation (doc/records.md).
 
@@ -169,7 +170,7 @@ The records use records/alyservoldo.toml, which adds their benches and the cross
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from held values of VOUT, VPUMP, vg and vb and then corrects C_off's charge (benches/settle.ctl). Bench sources hold those four nodes through the operating point and let go after 1 ns, as initial conditions would, and the correction passes move them with alter. A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 40 us where a bench's figure needs the servo's balance at no load or 0.1 mA (function, quiescent, stability_light and bias_hv), where the loop's crossover is near 1 kHz, and 8 us in the other benches of the sign-off. The start-up, undershoot and weak_pump_sag benches, whose figures do not hang on that balance, use 8 us passes at every load. In `signoff sim` runs of the decks of commit 029220c at ss_hot, against the sign-off run of 000a661 with 12 us passes (both with the core extracted and the other cells from their schematics), 8 us passes moved the rows' figures by at most 0.2 mV (the dropout bench's pump offset error), 0.1 us and 0.0003 of a ratio, and the mismatch figures at tt and ss_cold by under 0.01 mV and 0.01 points in four samples each. The mismatch bench, whose samples' offsets put the first guess up to 20 mV from the balance, starts with up to three passes of 3 us that read the residual from the servo current in their last third, and only a whole pass may end the correction. The probe and the passes therefore run on the circuit as loaded, and only a bench's measured runs follow a reset, which parses the kit's models again for about 1.7 s. The start-up record ends once VOUT has stayed within 2% of the passes' level for 40 us, looked at every 10 us from 60 us, and at 130 us at the latest, and the two weak-pump records end 5 us after tm_fail rises. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
+Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from held values of VOUT, VPUMP, vg and vb and then corrects C_off's charge (benches/settle.ctl). Bench sources hold those four nodes through the operating point and let go after 1 ns, as initial conditions would, and the correction passes move them with alter. A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 8 us. At no load and 0.1 mA, where the loop's crossover is near 1 kHz, 8 us passes read VOUT 0.1 mV higher than the 40 us passes of earlier commits at tt and ss_hot, and stability_light's ratio at ss_cold the same. In `signoff sim` runs of the decks of commit 029220c at ss_hot, against the sign-off run of 000a661 with 12 us passes, 8 us passes moved the rows' figures by at most 0.2 mV (the dropout bench's pump offset error), 0.1 us and 0.0003 of a ratio. The mismatch bench, whose samples' offsets put the first guess up to 20 mV from the balance, starts with up to three passes of 3 us that read the residual from the servo current in their last third, and a short pass under 2 mV may end its correction, since 2 mV moves VOUT at 10 mA by about 0.1 mV. In eight samples at tt and ss_cold that moved VOUT and the sense errors by under 0.1 mV and 0.01 points. The probe and the passes therefore run on the circuit as loaded, and only a bench's measured runs follow a reset, which parses the kit's models again for about 1.7 s. The start-up record starts from en low with VPUMP at VIN, as the bleed leaves a disabled rail, with a load that folds to zero below 0.3 V. It ends once VOUT has stayed within 2% of the passes' level for 20 us, looked at every 10 us from 40 us, and at 130 us at the latest. The power-up record ends once VOUT has held 2% of 1.8 V for 40 us, from 150 us, and the re-enable records once it has held 2% for 15 us. The two weak-pump records end 5 us after tm_fail rises. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The start-up deck runs inside a command bench (`python3 -m measure.model startup`), which then extracts the block parameters and runs the model's start-up at the same corner and load, so that the model is held against the same transistor record. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
 
 The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each measured run needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V. Verilator starts every flop at zero and ngspice's shim passes no seed, so the benches cannot start the flops at random values. The sequencer's own bench and reset test run in Icarus (doc/logic.md).
 

@@ -64,6 +64,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Analog truncation tolerance.** ngspice lowers trtol from 7 to 1 wherever XSPICE devices appear, here the sequencer's bridges, and that doubles the time points. With trtol set back to 7 (option xtrtol) the pump's phase latch took steps that no circuit takes: its nodes moved before the clock edge that drives them, the phase flipped 33 times in 40 us of running pump at ff_cold and 50 mA where a 0.2 ns step flips it 16 times, and the flying nodes reached 5.79 V against 5.29 V. Start-up times moved by 6 us. Fix: trtol stays 1. The decks solve with KLU instead, which took about 15% off the CPU time with the same figures (undershoot, ripple, function and start-up at tt).
 
+**Two sense readings in one step.** A shorter mismatch record first read 20 mA early in the sense step and stepped the load to 50 mA inside it. After the upward step the sense current overshot by 5% at tt and was still 2.9% high at the end of an 18-clock step at ss_cold, where the downward step settles in 6 us. Fix: two test sequences of 8 clocks a step, each with its load settled before the sequence starts.
+
 ## Loop (ldo_ea, ldo_servo, ldo_core)
 
 **Replica offset.** vb - vset was -57 mV because the replica was scaled by width, and narrow-width threshold shifts differ. Fix: the replica uses the same unit devices, scaled by count only.
@@ -175,6 +177,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Gate sink cut by its floor.** With vg held at 2.5 V in the servo deck, the sink read only 0.72 uA at ss_cold, because the gate floor lies near VOUT + 0.7 V there, and the bench failed. Fix: vg is held at 3.0 V.
 
 **Hard gate floor in the model.** The first model held the gate sink at its full current down to VOUT + 0.6 V and cut it within 50 mV. After a release to no load the model's gate stayed higher than the transistors', and the lowest VOUT after the return read 1.7829 V after a 100 us gap and 1.7671 V after 1 ms at ss_hot, against 1.7596 and 1.7398 V on the transistors. In the servo block the sink fades over about 0.5 V of gate height and still draws a few percent below its 50% point. Fix: the model bench extracts the floor's 50% point and width from a sweep of vg, and the model fades the sink by a logistic. The same records then read 1.7559 and 1.7350 V.
+
+**Model's pump ready too late.** With the pump's ready time read from VPUMP - VIN reaching 90% of its offset, the model first sized its packets so that an unloaded rail would reach that level in the ready time. The model drains its rail by the quiescent load over 400 pF, about 7 mV a half period at tt, so its rail_ok came about 4 us late, and in the start-up row's first run at tt the model took 41.8 us against the transistors' 37.0 us (+13%). The model's VPUMP also started 0.4 V below VIN, because it relaxes to VIN with a 10 us time constant and en rose 1 us into its run. Fix: the packet is a fixed share of 2 VIN - VPUMP, extracted by matching the ready time with the drain included, and the model's en rises 50 us into its run. The same run then read +3.6% at no load and +3.8% at 50 mA.
 
 **Rail tap read at the sense edge.** In the sign-off run of commit 3fcac63 the rail_tap post script stopped at ss_hot with the fb step ending after the rail step began. The record ends just after the sense step starts, and there the sel0 buffer rose 0.06 ns before sel1, so one point carried the fb code and the script took it as the fb step's end. Fix: the script takes the first stretch of each select code as its step. Run again on that sign-off run's waveform, it reads 1.47 mV.
 

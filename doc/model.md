@@ -13,14 +13,14 @@ The analog ports are `real`. The model integrates its loop with explicit Euler s
 | Block | Equation |
 |---|---|
 | lock-out and enable | en must hold a new level for enable_delay before enable follows it. VIN above lockout_rise sets the lock-out and VIN below lockout_fall clears it. The error amplifier's bias is ready bias_delay after enable. |
-| charge pump | On every clk edge while rail_high is low, VPUMP rises by a fraction of 2 VIN - VPUMP. The fraction lifts the rail from VIN to rail_ok_level within pump_ready. Between edges VPUMP falls by its load over the 400 pF reservoir, which is pump_quiescent, pump_load and the start path's and servo's current into the gate, and it never falls more than diode_drop below VIN. |
+| charge pump | On every clk edge while rail_high is low, VPUMP rises by pump_fraction of 2 VIN - VPUMP. Between edges VPUMP falls by its load over the 400 pF reservoir, which is pump_quiescent, pump_load and the start path's and servo's current into the gate, and it never falls more than diode_drop below VIN. While disabled VPUMP relaxes to VIN with a 10 us time constant. |
 | skip comparator, rail_ok | rail_high is set while VPUMP - VIN is at least vpump_offset. rail_ok latches when VPUMP - VIN reaches rail_ok_level or the 45 us timer ends, and clears with enable. |
-| error amplifier and buffer | vb = vb_balance + ea_gain (vref - fb) through a pole pair at ea_natural with damping ea_damping, clipped between vb_floor and VIN - vb_ceiling_drop. ea_high is set above the ceiling less ea_high_margin. |
-| servo, start path, sink | The servo gives servo_gm (vb - vset - servo_offset) into vg, limited to servo_current_max. The start path gives start_current while rail_ok is set and ea_high is set or vb is start_offset above vset, and falls to zero as vg comes within 0.2 V of VPUMP. The sink takes sink_current while vb is sink_threshold below vset, faded by a logistic of vg about VOUT + gate_floor_offset with the width gate_floor_width, because the floor pair hands the sink over gradually. While the bias is off, vg is pulled to vss. |
+| error amplifier and buffer | vb = vb_balance + ea_gain (vref - fb) through a pole pair at ea_natural with damping ea_damping, clipped between vb_floor and VIN - vb_ceiling_drop. Above the balance the gain falls as a tanh toward the ceiling, as the amplifier's static curve does (26 at balance, 19 at vb = 1.7 V at tt), which sets the tail of a start-up. ea_high is set above the ceiling less ea_high_margin. |
+| servo, start path, sink | The servo gives servo_gm (vb - vset - servo_offset) into vg, limited to servo_current_max. The start path gives start_current while rail_ok is set and ea_high is set, vb is start_offset above vset or vg is below VOUT + start_floor_offset, and falls to zero as vg comes within 0.2 V of VPUMP. The sink takes sink_current while vb is sink_threshold below vset, faded by a logistic of vg about VOUT + gate_floor_offset with the width gate_floor_width, because the floor pair hands the sink over gradually. While disabled, vg is held at VOUT, and until the bias is ready no current flows into it. |
 | offset capacitor | Each step moves vg by (c_off dvb + c_gate_source dVOUT + i dt) / (c_off + c_gate_source + c_gate_drain). |
 | follower | I = pass_k Vov^2 / (2 (1 + pass_reduction Vov)), with Vov = 2 pass_slope ln(1 + exp((VGS - pass_vth) / (2 pass_slope))), and the triode form below VDS = Vov. |
-| output | 1 uF with 20 mOhm ESR, loaded by iload and the 60 kOhm divider. isns is the pass current over 1000. |
-| started, reset | started is set once rail_ok is set, ea_high is clear and VOUT is within 4.8% of its level. rst_n follows started. |
+| output | 1 uF with 20 mOhm ESR, loaded by iload, the 60 kOhm divider and the output discharge, which draws discharge_max through a logistic of vset - vb about discharge_center with the width discharge_width. isns is the pass current over 1000. |
+| started, reset | started is set once rail_ok is set, ea_high is clear, VOUT is within 4.8% of its level and vg is above VOUT + start_floor_offset. rst_n follows started. |
 | test mux | ATEST is fb in the fb step, VPUMP/5 in the rail step and the tester's forced 1 V in the sense step, and 0.0 while the mux is open. |
 
 ## Bench variables
@@ -51,13 +51,18 @@ Every parameter is a `parameter real` of the module with a typical default, so t
 | servo_gm, servo_offset, servo_current_max, start_current, start_offset, sink_current, sink_threshold | ldo_servo with ldo_bias, vb swept in .dc, vg held at 3.0 V | the current into vg |
 | gate_floor_offset, gate_floor_width | ldo_servo with ldo_bias, vb 0.3 V below vset, vg swept in .dc | the sink's 50% point above VOUT, and its 10 to 90% span over 2 ln 9 |
 | pump_quiescent | ldo_servo and ldo_pump with ldo_bias, .op with VPUMP forced | VPUMP's current |
-| enable_delay, pump_ready, rail_ok_level, vpump_offset | ldo_pump, ldo_servo and ldo_bias from en rising, 50 us of transient with the clock running | en to enable, enable to rail_ok, the rail at rail_ok and its level above VIN over the last 5 us |
+| start_floor_offset | ldo_servo with ldo_bias, rail_ok low so that the start path stays off, vg swept in .dc | the gate's height above VOUT where gate_low falls |
+| discharge_center, discharge_width | ldo_ea ramp as above | the current into VOUT above the divider's straight line, against vset - vb, through its 20 uA and 1 mA points |
+| enable_delay, pump_ready, rail_ok_level, vpump_offset | ldo_pump, ldo_servo and ldo_bias from en rising, 35 us of transient with the clock running | en to enable, enable to VPUMP - VIN at 90% of its level over the last 5 us, the rail at rail_ok, and that level |
+| pump_fraction | from pump_ready, vpump_offset and pump_quiescent | the packet share that, with the quiescent drain over 400 pF, lifts the model's rail to 90% of its offset in pump_ready |
 
-bias_delay, the lock-out thresholds, the rail_ok timer, the start path's headroom below VPUMP and the disabled gate's pull-down resistance keep their design values and are not extracted.
+bias_delay (1 us, where VOUT starts to move in the transistors' start-up record at tt), the lock-out thresholds, the rail_ok timer, discharge_max (2 mA), the start path's headroom below VPUMP and the disabled gate's pull-down resistance keep their design values and are not extracted. The model bench fails if pump_ready is under two clock periods (row model_pump_ready), because the rail cannot have been pumped in less.
 
 ## Model bench
 
 The model bench `model` is one command bench in signoff/alyservoldo.toml. At each corner it runs the decks above, compiles the model once in its run folder and runs it in Icarus. The model starts from zero with en rising at 1 mA, and after rst_n is released it corrects C_off's charge as the transistor benches do, in 20 us passes, until vb is within 2 mV of the servo's balance. The load then steps from 1 to 50 mA in 1 us. In the same run the bench simulates the whole regulator's undershoot from benches/undershoot.sp at the same corner, and prints `undershoot_model_mv`, `undershoot_transistors_mv` and `undershoot_error_pct`, which the locked row model_undershoot holds within 15%. Any failed simulation, fit or parse ends the bench with a non-zero exit.
+
+The start-up bench (`startup`) runs benches/startup.sp inside a command at each corner and load, from en low with VPUMP at VIN, then extracts the block parameters as above and runs the model from en low at the same load, which folds to zero below 0.3 V as the deck's does. The model's en rises 50 us into its run, once its VPUMP has relaxed to VIN. Both times run from en until VOUT stays within 2% of 1.8 V, and the own row model_startup holds their difference within 15% at every corner, at no load and at 50 mA.
 
 The own row model_ea_gain holds the extracted gain from fb to vb between 20 and 30 at ss_cold and ff_cold. The planted fault tests/faults/ea_gain_segment.patch wires the third gain resistor segment straight to d, which that row must catch.
 
