@@ -187,7 +187,7 @@ alyservoldo #(
 `include "alyservoldo_ss_hot.svh"
 ) u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);
 ```
- It carries the undershoot of a load step and its recovery, the delay from en to a ready VOUT, and the power-on lock-out. It does not carry noise, the pump's flying nodes, the mismatch of the sense ratio or any behaviour outside the operating conditions. Compile it with the sequencer, for example `iverilog -g2012 model/alyservoldo.sv rtl/ldo_seq.sv chip_bench.sv`.
+ It carries the undershoot of a load step and its recovery, the delay from en to a ready VOUT with the pump's ready time, the output discharge, the gate held at VOUT through a short disable, and the power-on lock-out. From a cold start at no load the servo takes hundreds of microseconds to settle, and VOUT sits a few millivolts high meanwhile. In the runs of `make model` on commit e930fb1 the model stood 7.3 mV (tt) and 10.5 mV (ss_hot) above 1.8 V 200 us after en, and the transistors' start-up records ended 3.4 and 5.1 mV high, 58 and 68 us after en. It does not carry noise, the pump's flying nodes, the mismatch of the sense ratio or any behaviour outside the operating conditions. Compile it with the sequencer, for example `iverilog -g2012 model/alyservoldo.sv rtl/ldo_seq.sv chip_bench.sv`.
 
 ## What is not covered
 

@@ -68,14 +68,23 @@ The own row model_ea_gain holds the extracted gain from fb to vb between 20 and 
 
 ## Results
 
-The table comes from `make model` on commit ee5a9c0. ldo_core is simulated from its extraction with capacitance only, and every other cell from its schematic, both in the block decks and in the transistors' undershoot. The model's correction took one pass at every corner, and the transistors' one or two.
+The tables come from `make model` on commit e930fb1, which ran the model bench and the start-up bench at every corner. ldo_core is simulated from its extraction with capacitance only, and every other cell from its schematic, both in the block decks and in the transistors' records.
 
-| Corner | Model undershoot | Transistors' undershoot | Error | EA gain | gm at 50 mA | CPU of the run |
+| Corner | Model undershoot | Transistors' undershoot | Error | EA gain | gm at 50 mA | Pump ready | CPU of the run |
+|---|---|---|---|---|---|---|---|
+| tt | 22.24 mV | 21.14 mV | +5.2% | 26.60 | 0.199 S | 9.51 us | 76 s |
+| ss_hot | 32.87 mV | 30.25 mV | +8.7% | 24.02 | 0.153 S | 11.69 us | 88 s |
+| ss_cold | 21.12 mV | 20.21 mV | +4.5% | 23.83 | 0.235 S | 12.02 us | 75 s |
+| ff_cold | 16.00 mV | 15.27 mV | +4.8% | 29.19 | 0.244 S | 6.62 us | 172 s |
+
+| Corner | Start-up at no load, model | Transistors | Error | Start-up at 50 mA, model | Transistors | Error |
 |---|---|---|---|---|---|---|
-| tt | 21.93 mV | 21.12 mV | +3.8% | 26.60 | 0.199 S | 73 s |
-| ss_hot | 31.50 mV | 30.22 mV | +4.3% | 24.02 | 0.153 S | 101 s |
-| ss_cold | 20.67 mV | 20.21 mV | +2.3% | 23.83 | 0.235 S | 71 s |
-| ff_cold | 15.86 mV | 15.26 mV | +3.9% | 29.19 | 0.244 S | 120 s |
+| tt | 38.56 us | 36.96 us | +4.3% | 46.32 us | 44.37 us | +4.4% |
+| ss_hot | 44.53 us | 42.25 us | +5.4% | 54.70 us | 51.85 us | +5.5% |
+| ss_cold | 72.32 us | 72.26 us | +0.1% | 84.68 us | 84.01 us | +0.8% |
+| ff_cold | 31.77 us | 30.97 us | +2.6% | 37.27 us | 37.06 us | +0.6% |
+
+The undershoot errors grew from +2.3 to +4.3% in the run of commit ee5a9c0 to +4.5 to +8.7%, when the amplifier's gain was given its fall toward the ceiling, which the start-up's tail needs.
 
 The CPU column is the CPU time of the simulators that the bench started, as it prints it (`cpu_s`). The model's part of it is a few seconds, and the transistors' undershoot is most of the rest.
 
