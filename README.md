@@ -172,6 +172,8 @@ The records use records/alyservoldo.toml, which adds their benches and the cross
 
 Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from held values of VOUT, VPUMP, vg and vb and then corrects C_off's charge (benches/settle.ctl). Bench sources hold those four nodes through the operating point and let go after 1 ns, as initial conditions would, and the correction passes move them with alter. A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 8 us. At no load and 0.1 mA, where the loop's crossover is near 1 kHz, 8 us passes read VOUT 0.1 mV higher than the 40 us passes of earlier commits at tt and ss_hot, and stability_light's ratio at ss_cold the same. In `signoff sim` runs of the decks of commit 029220c at ss_hot, against the sign-off run of 000a661 with 12 us passes, 8 us passes moved the rows' figures by at most 0.2 mV (the dropout bench's pump offset error), 0.1 us and 0.0003 of a ratio. The mismatch bench, whose samples' offsets put the first guess up to 20 mV from the balance, starts with up to three passes of 3 us that read the residual from the servo current in their last third, and a short pass under 2 mV may end its correction, since 2 mV moves VOUT at 10 mA by about 0.1 mV. In eight samples at tt and ss_cold that moved VOUT and the sense errors by under 0.1 mV and 0.01 points. The probe and the passes therefore run on the circuit as loaded, and only a bench's measured runs follow a reset, which parses the kit's models again for about 1.7 s. The start-up record starts from en low with VPUMP at VIN, as the bleed leaves a disabled rail, with a load that folds to zero below 0.3 V. It ends once VOUT has stayed within 2% of the passes' level for 20 us, looked at every 10 us from 40 us, and at 130 us at the latest. The power-up record ends once VOUT has held 2% of 1.8 V for 40 us, from 150 us, and the re-enable records once it has held 2% for 15 us. The two weak-pump records end 5 us after tm_fail rises. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The start-up deck runs inside a command bench (`python3 -m measure.model startup`), which then extracts the block parameters and runs the model's start-up at the same corner and load, so that the model is held against the same transistor record. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
 
+The benches of the review's cases S1 to S7 (doc/design_review.rst) follow the same pattern. fb_pin runs the fb test step at no load and at 50 mA with the tester's pin released at 0 V or at VOUT + 0.3 V before tm_start, and push pushes 1 mA into VOUT at no load. reenable disables the settled regulator for 20 us at no load, steps the load from 0 to 50 mA 150 us after en returns and disables it again at 50 mA, and its second run does the same at 10 mA. low_vin holds VIN at 2.0 V, between the lock-out's thresholds, with the lock-out started running by an initial condition as in the dropout bench. `make review` runs these four at every corner, beyond the corners of their rows.
+
 The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim as a Verilator model built by ngspice's vlnggen. Icarus is not used there, because an Icarus co-simulation cannot run again after the reset that each measured run needs. Its inputs and outputs pass through sky130_fd_sc_hd buffers supplied from VOUT, and the bridges between them and the logic switch at 0.9 V. Verilator starts every flop at zero and ngspice's shim passes no seed, so the benches cannot start the flops at random values. The sequencer's own bench and reset test run in Icarus (doc/logic.md).
 
 ## CPU time

@@ -148,7 +148,7 @@ A rising edge of tm_start, after it has been seen low for two clocks, starts one
 
 | Step | ATEST carries | Tester | Expected reading |
 |---|---|---|---|
-| fb | the feedback node through 200 kOhm | high impedance, 10 pF | vref, 1.2 V |
+| fb | the feedback node through its 200 kOhm tap and a unity-gain buffer on VOUT | high impedance, 10 pF, left anywhere from 0 V to VOUT + 0.3 V | vref, 1.2 V |
 | rail | VPUMP / 5 | high impedance, 10 pF | (VIN + 1.6 V) / 5 |
 | sense | the sense finger's current | forces 1 V, reads the current | load current / 1000 |
 
