@@ -37,7 +37,7 @@ def number(value):
     return f"{value:.4g}"
 
 
-def characteristics(configs, values, run):
+def characteristics(configs, values, run, open_rows=frozenset()):
     figures = defaultdict(list)
     for path in values:
         with open(path, newline="") as handle:
@@ -52,6 +52,9 @@ def characteristics(configs, values, run):
         for row in rows(config):
             bench = row["figure"].split(".")[0]
             found = figures.get(row["name"])
+            if not found and row["name"] in open_rows:
+                lines.append(f"| {row.get('about', row['name'])} | | | | | {limit(row)} | {row.get('unit', '')} | no figure, open in signoff/pending |")
+                continue
             if not found:
                 raise SystemExit(f"no figure for row {row['name']} in the run")
             corners = sorted({re.split(r"[ ,]", where)[0] for where, _ in found}, key=lambda c: CORNERS.index(c) if c in CORNERS else 9)
@@ -80,7 +83,12 @@ if __name__ == "__main__":
     text = options.sheet.read_text()
     if START not in text or STOP not in text:
         raise SystemExit(f"{options.sheet} has no characteristics markers")
-    table = characteristics([Path("signoff/alyservoldo.toml"), Path("signoff/ldo_core.toml")], options.values, options.run)
+    open_rows = set()
+    for line in Path("signoff/pending").read_text().splitlines():
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        if key.count(":") == 2:
+            open_rows.add(key.split(":")[2])
+    table = characteristics([Path("signoff/alyservoldo.toml"), Path("signoff/ldo_core.toml")], options.values, options.run, open_rows)
     head, rest = text.split(START, 1)
     _, tail = rest.split(STOP, 1)
     options.sheet.write_text(f"{head}{START}\n{table}\n{STOP}{tail}")

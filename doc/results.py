@@ -45,7 +45,17 @@ def worst(row, found):
     return value, where
 
 
-def table(config, values, locked):
+def pending(path=Path("signoff/pending")):
+    """Rows that signoff/pending lists as open, by name."""
+    names = set()
+    for line in path.read_text().splitlines() if path.is_file() else []:
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        if key.count(":") == 2:
+            names.add(key.split(":")[2])
+    return names
+
+
+def table(config, values, locked, open_rows=frozenset()):
     figures = defaultdict(list)
     for path in values:
         with open(path, newline="") as handle:
@@ -55,9 +65,12 @@ def table(config, values, locked):
     for row, from_lock in rows(config):
         if from_lock != locked:
             continue
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if row["name"] in open_rows and not figures.get(row["name"]):
+            lines.append(f"| {name} | {limit(row)} | no figure, open in signoff/pending | |")
+            continue
         value, where = worst(row, figures.get(row["name"], []))
         unit = f" {row['unit']}" if row.get("unit") else ""
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit(row)} | {value:.4g}{unit} | {where} |")
     return "\n".join(lines)
 
@@ -71,8 +84,9 @@ if __name__ == "__main__":
     text = options.readme.read_text()
     if START not in text or STOP not in text:
         raise SystemExit(f"{options.readme} has no results markers")
-    body = ("Rows of the specification:\n\n" + table(options.config, options.values, True)
-            + "\n\nThe project's own rows:\n\n" + table(options.config, options.values, False))
+    open_rows = pending()
+    body = ("Rows of the specification:\n\n" + table(options.config, options.values, True, open_rows)
+            + "\n\nThe project's own rows:\n\n" + table(options.config, options.values, False, open_rows))
     head, rest = text.split(START, 1)
     _, tail = rest.split(STOP, 1)
     options.readme.write_text(f"{head}{START}\n{body}\n{STOP}{tail}")

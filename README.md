@@ -60,65 +60,83 @@ alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .at
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 77de132 with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives its worst corner. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest its limit. doc/datasheet.md gives every row with its least, typical and greatest figure.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit d396d3b with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives the figure nearest its limit over its corners and loads, and where it was read. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest the limit. doc/datasheet.md gives every row with its least, typical and greatest figure, and doc/design_review.rst the review's cases.
 
-Both configurations ended SIGNOFF PASS in that run. Every row was met at every corner, and all four faults were caught.
+signoff/alyservoldo.toml ended SIGNOFF OPEN in that run, with the three items of signoff/pending open: low_vin_hold at ss_cold, dropout_pump_settled at ff_cold and the CI time. Every row of the specification was met at every corner, and all four faults were caught. signoff/ldo_core.toml ended SIGNOFF PASS.
 
-| Row | Limit | Worst figure | At | Source |
-|---|---|---|---|---|
-| VOUT error at 0, 10 and 50 mA (function_typ) | at most 2% | 0.0059% | tt, 10 mA | core extracted |
-| VOUT error at 0, 10 and 50 mA (function) | at most 2% | 0.0175% | ss_hot, no load | core extracted |
-| Dropout at 50 mA | at most 250 mV | 158.7 mV | ss_hot | core extracted |
-| Undershoot, 1 to 50 mA in 1 us | at most 80 mV | 30.2 mV | ss_hot | core extracted |
-| VOUT at 10 mA, mean plus or minus 3 sigma | 1.7784 to 1.8216 V | 1.8109 V | ss_hot | core extracted |
-| Sense error at 50 mA, mean plus or minus 3 sigma | within 15% | -10.8% | ss_cold | core extracted |
-| Sense error at 20 mA, mean plus or minus 3 sigma | within 30% | -17.8% | ss_cold | core extracted |
-| Pump ripple on VOUT at 50 mA | at most 2 mV pp | 0.0049 mV pp | ff_cold | core extracted |
-| Quiescent current at no load | at most 250 uA | 118.9 uA | tt | core extracted |
-| Model undershoot against the transistors | within 15% | +4.3% | ss_hot | model, and core extracted |
-| Peak ratio, 0.1 to 1 mA steps | at most 0.25 | 0.079 | ss_cold | core extracted |
-| Peak ratio, 49 to 50 mA steps | at most 0.25 | 0 (no opposite peak) | every corner | core extracted |
-| Peak ratio of the sense current | at most 0.25 | 0.104 | ff_cold | core extracted |
-| Start-up to within 2% | at most 150 us | 85.5 us | ss_cold, 50 mA | core extracted |
-| Failed checks of the logic bench | 0 | 0 | | RTL and model in Icarus |
-| Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
-| Setup and hold slack, slow corner | at least 0 | 395.9 and 0.314 ns | | routed sequencer |
-| Setup and hold slack, fast corner | at least 0 | 398.7 and 0.103 ns | | routed sequencer |
-| Routing DRC and antenna violations | 0 | 0 | | routed sequencer |
-| Rejection of 50 mV at 100 kHz, 50 mA (stretch) | at least 40 dB | 56.2 dB | tt | core extracted |
-
-The sense errors at 3 sigma are wider than in the run of commit 23f39e6 (7.5% and 9.7% then), with the same seeds. Between the two runs the tm_start synchroniser came to reset high and a 1 uA bleed was put on VPUMP, and the readings have since moved to where the sense current has settled (doc/failures.md). What widened the spread was not traced. The 50 mA row keeps 28% of its limit and the 20 mA row 41%.
-
-The project's own rows, from the same run:
+<!-- results: written by doc/results.py -->
+Rows of the specification:
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| select_startup, highest select from en | at most 0.3 V | 0.0003 V | ss_cold |
-| fb_step_ratio | at most 0.25 | 0 | tt and ss_hot |
-| fb_stray_force | at most 20 mV | 19.8 mV | ss_hot |
-| mux_fb_leak and mux_rail_leak | within 10 nA | -0.14 nA | ff_cold at 125 C |
-| mux_fb_gate and mux_rail_gate | at most 50 kOhm | 42.1 kOhm | ss_cold |
-| rail_tap_settling, ATEST at the end of the rail step | within 5 mV | 1.52 mV | ss_hot |
-| dropout_pump_settled | within 20 mV | 8.0 mV | ff_cold |
-| dropout_exit | at most 1.85 V | 1.807 V | ff_cold |
+| function_typ | at most 2 % | 0.01336 % | tt iload=0.0 |
+| function | at most 2 % | 0.02849 % | ss_hot iload=0.0 |
+| dropout | at most 250 mV | 159.2 mV | ss_hot |
+| undershoot | at most 80 mV | 30.25 mV | ss_hot |
+| vout_accuracy | 1.7784 to 1.8216 V | 1.811 V | ss_hot, 3sigma of 16 samples |
+| sense_50ma | -15 to 15 % | -13.86 % | ss_cold, 3sigma of 16 samples |
+| sense_20ma | -30 to 30 % | -22.62 % | ss_cold, 3sigma of 16 samples |
+| ripple | at most 2 mV | 0.006261 mV | ff_cold |
+| quiescent | at most 250 uA | 128.4 uA | tt |
+| model_undershoot | -15 to 15 % | 8.661 % | ss_hot |
+| stability_light | at most 0.25 | 0.07892 | ss_cold |
+| stability_heavy | at most 0.25 | 0 | tt |
+| clamp_stability | at most 0.25 | 0.08957 | ff_cold |
+| startup | at most 150 us | 83.91 us | ss_cold iload=0.05 |
+| logic_bench | at most 0 | 0 | tt |
+| logic_reset | at most 0 | 0 | tt |
+| flow_setup_slow | at least 0 ns | 395.9 ns | tt |
+| flow_hold_slow | at least 0 ns | 0.3135 ns | tt |
+| flow_setup_fast | at least 0 ns | 398.7 ns | tt |
+| flow_hold_fast | at least 0 ns | 0.1028 ns | tt |
+| flow_violations | at most 0 | 0 | tt |
+| psrr (stretch) | at least 40 dB | 56.31 dB | tt |
+
+The project's own rows:
+
+| Row | Limit | Worst figure | At |
+|---|---|---|---|
+| reenable_step | at least 1.72 V | 1.764 V | tt iload=0.0 |
+| reenable_recovery | at most 150 us | 58.57 us | ss_cold iload=0.0 |
+| reenable_reset_low | at least -0.3 V | -0.004917 V | ss_cold iload=0.0 |
+| reenable_reset_high | at most 0.3 V | 0.07438 V | tt iload=0.0 |
+| weak_pump_never | at least 0.9 | 1 | tt |
+| powerup_settle | at most 150 us | 60.28 us | ss_cold |
+| powerup_reset | at least 0.9 | 0.9562 | ss_cold |
+| powerup_reset_low | at least -0.3 V | -6.195e-06 V | tt |
+| powerup_reset_high | at most 0.3 V | 0.07306 V | ss_cold |
+| powerup_select | at most 0.3 V | 0.03519 V | ss_cold |
+| release_back | at most 50 us | 0 us | tt gap=0.0001 |
+| release_return | at least 1.72 V | 1.763 V | ss_hot gap=0.0001 |
+| weak_pump_sag | at least 0.9 | 1 | tt |
+| select_startup | at most 0.3 V | 0.0004516 V | ff_cold iload=0.05 |
+| fb_step_ratio | at most 0.25 | 0 | tt |
+| fb_stray_force | at most 20 mV | 1.468 mV | tt |
+| fb_pin_vout | at most 2 % | 0.09374 % | ff_cold iload=0.05 pin_high=0 |
+| fb_pin_reading | -10 to 10 mV | -1.698 mV | ss_cold iload=0.05 pin_high=0 |
+| push_vout | at most 2 % | 1.081 % | ss_hot |
+| mux_fb_leak | -10 to 10 nA | -0.1357 nA | ff_cold temp=125 |
+| mux_rail_leak | -10 to 10 nA | -0.1255 nA | ff_cold temp=125 |
+| mux_fb_gate | at most 50 kOhm | 39.93 kOhm | ss_cold |
+| mux_rail_gate | at most 50 kOhm | 42.09 kOhm | ss_cold |
+| rail_tap_settling | -5 to 5 mV | 1.542 mV | ss_hot |
+| dropout_pump_settled | -20 to 20 mV | 23.86 mV | ff_cold |
+| dropout_exit | at most 1.85 V | 1.807 V | ss_cold |
 | vb_ceiling | at least 0.3 V | 1.43 V | ss_cold |
-| vpump_stress | at most 5.5 V | 5.295 V | ff_cold |
-| powerup_settle | at most 150 us | 66.1 us | ss_cold |
-| powerup_reset, VOUT at rst_n's release | at least 0.9 | 0.961 | tt |
-| powerup_select | at most 0.3 V | 0.037 V | ss_cold |
-| bias_hv_ring, vb at ss_cold and 3.6 V | at most 5 mV pp | 0.29 mV pp | ss_cold, 3.6 V |
-| bias_hv_function | at most 2% | 0.003% | ss_cold, 3.6 V |
-| weak_pump_never, tm_fail against VOUT | at least 0.9 | 1.014 | tt |
-| weak_pump_sag | at least 0.9 | 1.009 | tt |
-| release_back | at most 50 us | 0 us (never outside 2%) | every corner |
-| release_return | at least 1.72 V | 1.760 V | ss_hot |
-| model_ea_gain, EA gain from fb to vb | 20 to 30 | 29.19 | ff_cold |
+| vpump_stress | at most 5.5 V | 5.331 V | ff_cold iload=0.05 |
+| vpump_stress_crossing | at most 5.5 V | 5.337 V | ss_cold iload=0.0 vdd=3.6 |
+| low_vin_hold | at most 1 mV | no figure, open in signoff/pending | |
+| rail_ok_offset | at least 1 V | 1.312 V | ss_hot iload=0.05 |
+| bias_hv_ring | at most 5 mV | 0.2727 mV | ss_cold vdd=3.6 |
+| bias_hv_function | at most 2 % | 0.002823 % | ss_cold vdd=3.6 |
+| model_ea_gain | 20 to 30 | 29.19 | ff_cold |
+| model_startup | -15 to 15 % | 5.746 % | ss_hot iload=0.05 |
+| model_pump_ready | at least 1 us | 6.624 us | ff_cold |
+<!-- end of results -->
 
-vpump_stress read 5.426 V at ff_cold and 50 mA in the run of commit 029220c, against 5.288 V in this run. The builds ordered the extracted core's capacitors differently, and the first 30 us of the 029220c netlist at a 0.2 ns step peak at 5.283 V, so the row's 10 ns figure is an upper bound (doc/failures.md). fb_stray_force keeps only 0.2 mV to spare, because the force draws about 1 uA out of fb through the 200 kOhm tap and the loop answers with VOUT. model_ea_gain keeps 0.8 at ff_cold.
+The tables are written by `python3 doc/results.py --values RUN/build/signoff/alyservoldo/spec/values.csv` from the run's values.
 
-`signoff run` on signoff/ldo_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS matched, the array's on-resistance under 5 Ohm, and the layout fault caught). The faults of the main configuration were caught: the mux fault by mux_fb_leak, the logic fault by logic_bench and the gain resistor fault by model_ea_gain at ss_cold.
-
-Records outside CI (the crossings, the load release with 10 us and 1 ms gaps, the warm restart, the clock stop, the recovery to 0.2%, the line step, the sense sweep, and the model's start-up, servo convergence and releases up to a 3 ms gap) are in doc/crossings.md and doc/records.md, and the core's layout, checks and strap resistance in doc/core.md.
+The sense rows' 3-sigma bounds at ss_cold read -13.9% at 50 mA and -22.6% at 20 mA, against -10.8% and -17.8% in the run of 77de132, with the same seeds. Between the two runs the mismatch bench moved to two test sequences of 8 clocks and short correction passes, and the circuit gained the test buffer, the output discharge, the start floor and the rail_ok arming. The nominal samples at tt and ss_cold moved by under 0.2 points with the bench alone, and what widened the spread was not traced. The 50 mA row keeps 8% of its limit and the 20 mA row 25%. Quiescent current rose from 118.9 to 128.4 uA with the discharge's tail, the arming detector and the start floor.
 
 ## Deviations from the plan
 
@@ -178,43 +196,41 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. `.ci/run` on a clean clone of commit 27bbf9c took 1612 s of wall time and 11049 s (184 CPU-min) of user time plus 80 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. Both limits are met there, with 188 s and 15 CPU-min to spare, system time included. The runs of commits 77de132, d2d6050 and 8dd7f14, whose decks behave the same, took 1633 s and 188.5 CPU-min, 1539 s and 176 CPU-min, and 1578 s and 181 CPU-min.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not at present, and signoff/pending lists it. `.ci/run` on a clean clone of commit d396d3b took 2145 s of wall time and 14599 s (243 CPU-min) of user time plus 103 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The run of commit fa79ade, whose decks are the same, took 2138 s and 14492 s of user time (242 CPU-min) plus 102 s of system time.
 
-The margin is of the order of the machine's own spread. Earlier decks took 232 CPU-min in the run of commit 029220c and 207 CPU-min in that of 267bcfd, the same decks 12% apart, and the benches ran between 1.31 and 1.47 s of wall time per simulated microsecond in the three runs before 77de132 against 1.12 to 1.20 s since. One mismatch run at tt took 63 s alone and 62 to 75 s with seven more beside it, so contention between the runs explains little of that spread, and the host behind this machine was not observed.
+Against the run of 2e130fd (206.6 CPU-min) the review's cases add the fb_pin, push, reenable and low_vin benches, the start-up bench's two runs at slow, cold and 3.6 V, and the model's start-up and block extraction in each start-up run. Decks that did not change ran about 30% slower in the run of fa79ade than in the run of 77de132 (dropout 1434 s against 1093 s), so part of the rise is the machine's, and the host behind it was not observed. The attempts of this change cut the mismatch record from 40.1 to 30.6 us with two test sequences of 8 clocks a step, let a short correction pass end the mismatch correction, corrected at light load in 8 us passes instead of 40 us, ended the start-up, re-enable and power-up records once VOUT had held its band, and ran the model's start-up comparison on the start-up bench's own transistor record rather than on a second one. The next cuts are the re-enable bench's 150 us wait at no load, the dropout staircase below its crossing, and the start-up bench's block extraction.
 
-ngspice's runs take 10256 s of the user time of the run of 27bbf9c, the sum of the run times in the table below. The model bench, the faults, the flow, the core's configuration, the build and pytest take the rest. The mismatch bench takes 40% of the runs' time, because each of its 64 runs needs a whole test sequence of 40 us at 25 clocks a step for its sense readings, on top of its correction.
+The table gives each bench's runs in the run of d396d3b and the sum of their wall times, from the first to the last file written in each run's folder, on a machine loaded by the other runs of the sign-off.
 
-Four attempts cut the work. Commit b03098a, with shorter records and fewer passes than 3fcac63 (2644 s, 308 CPU-min), took 2314 s and 255 CPU-min. Commit 5430b17 started the mismatch correction with 3 us estimate passes and ended the start-up record once VOUT had held its band, and 000a661 after it took 1969 s and 224 CPU-min. Commit 029220c shortened the whole correction passes from 12 to 8 us, ran the probe without a reset and ended the weak-pump records at tm_fail, which took 7% off the simulated time. Commit 77de132 holds the correction's start values with bench sources that the passes move with alter, so that only the measured runs need a reset, which parses the kit's models again for about 1.7 s (139 resets in 522 transients against 404), and shortened the function records above no load and the release tail.
-
-The table gives each bench's runs in the run of 27bbf9c, the correction passes a run took (the mismatch bench's estimate passes included), the simulated time (the probe, the passes and the measured runs) and the sum of the runs' wall times, read from the run folders. For the model bench and the gain fault it gives the CPU time that the model bench prints, and for the logic and flow benches and the other faults their wall time.
-
-| Bench | Runs | Correction passes a run | Simulated (us) | CPU (s) | CPU s per simulated us |
-|---|---|---|---|---|---|
-| bias_hv | 1 | 1 to 1 | 61 | 59 | 0.96 |
-| clamp | 4 | 2 to 3 | 226 | 277 | 1.23 |
-| dropout | 4 | 2 to 2 | 908 | 1093 | 1.20 |
-| fb_step | 2 | 1 to 2 | 134 | 201 | 1.50 |
-| function | 12 | 1 to 2 | 516 | 683 | 1.32 |
-| load_release | 4 | 1 to 2 | 504 | 473 | 0.94 |
-| mismatch | 64 | 2 to 4 | 3524 | 4133 | 1.17 |
-| mux | 2 | none | 0 | 1 | - |
-| powerup | 2 | none | 460 | 385 | 0.84 |
-| psrr | 1 | 1 to 1 | 59 | 61 | 1.03 |
-| quiescent | 1 | 1 to 1 | 61 | 60 | 0.99 |
-| rail_tap | 1 | 2 to 2 | 53 | 59 | 1.11 |
-| ripple | 4 | 1 to 2 | 132 | 155 | 1.18 |
-| stability_heavy | 4 | 1 to 2 | 164 | 238 | 1.45 |
-| stability_light | 4 | 1 to 2 | 544 | 517 | 0.95 |
-| startup | 8 | 1 to 2 | 902 | 1252 | 1.39 |
-| undershoot | 4 | 1 to 2 | 112 | 144 | 1.29 |
-| weak_pump_never | 1 | none | 204 | 268 | 1.31 |
-| weak_pump_sag | 1 | 1 to 1 | 157 | 195 | 1.24 |
-| in all, ngspice benches | 124 | | 8722 | 10256 | 1.18 |
-| model (command) | 4 | | | 292 | - |
-| logic (command) | 1 | | | 4 | - |
-| flow (command) | 1 | | | 79 | - |
-| fault ea_gain_segment (model at ss_cold and ff_cold) | 2 | | | 150 | - |
-| faults logic_rail_gap and mux_shunt_phase | 2 | | | 5 | - |
+| Bench | Runs | Wall time of its runs (s) |
+|---|---|---|
+| mismatch | 64 | 4103 |
+| startup | 10 | 2077 |
+| dropout | 4 | 1348 |
+| reenable | 4 | 844 |
+| load_release | 4 | 711 |
+| function | 12 | 580 |
+| low_vin | 4 | 506 |
+| stability_light | 4 | 501 |
+| fb_pin | 9 | 473 |
+| model | 4 | 376 |
+| clamp | 4 | 373 |
+| powerup | 2 | 353 |
+| weak_pump_never | 1 | 324 |
+| stability_heavy | 4 | 315 |
+| fb_step | 2 | 247 |
+| weak_pump_sag | 1 | 233 |
+| ripple | 4 | 208 |
+| undershoot | 4 | 188 |
+| push | 2 | 188 |
+| rail_tap | 1 | 77 |
+| flow | 1 | 76 |
+| psrr | 1 | 73 |
+| quiescent | 1 | 50 |
+| bias_hv | 1 | 36 |
+| logic | 1 | 4 |
+| mux | 2 | 1 |
+| in all | 151 | 14265 |
 
 signoff/ldo_core.toml ran beside the main configuration, with DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault.
 
