@@ -5,6 +5,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+from results import pending
+
 START = "<!-- characteristics: written by doc/datasheet.py -->"
 STOP = "<!-- end of characteristics -->"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -83,11 +85,7 @@ if __name__ == "__main__":
     text = options.sheet.read_text()
     if START not in text or STOP not in text:
         raise SystemExit(f"{options.sheet} has no characteristics markers")
-    open_rows = set()
-    for line in Path("signoff/pending").read_text().splitlines():
-        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
-        if key.count(":") == 2:
-            open_rows.add(key.split(":")[2])
+    open_rows = pending()
     table = characteristics([Path("signoff/alyservoldo.toml"), Path("signoff/ldo_core.toml")], options.values, options.run, open_rows)
     head, rest = text.split(START, 1)
     _, tail = rest.split(STOP, 1)
