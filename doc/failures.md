@@ -146,6 +146,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Gate left low after a short disable at light load.** While disabled the gate was pulled to vss, and the error amplifier's follower held vb, so C_off lost its charge. At no load the re-enable left vb - vset under the start path's 0.1 V and ea_high low, so only the servo lifted the gate, while started latched and rst_n was released within 4 us. The re-enable bench on commit 2e130fd read 1.647 V (tt) and 1.269 V (ss_cold) as VOUT's lowest point after the 0 to 50 mA step 150 us after en returned, and at 10 mA and ss_cold VOUT fell from 1.616 to 1.278 V after en returned and took 73.5 us to come back within 2%. Fix: while disabled the gate is held at VOUT by an nfet whose gate is shifted onto VPUMP, which turns the pass off and keeps most of C_off's charge. A comparator on VPUMP runs the start path while vg lies below a start floor under the no-load gate, and started waits until vg is above it. The same bench then read 1.765 V (tt), 1.750 V (ss_hot), 1.766 V (ss_cold) and 1.775 V (ff_cold) after the step, and 21.6 us at 10 mA and ss_cold with VOUT no lower than 1.549 V after en returned (signoff sim, core extracted, other cells from their schematics).
 
+**Start-floor comparator starved at low VIN.** The first start-floor comparator had a PMOS pair on vg and the start floor with its tail from VPUMP. The pair needs its tail about 1.2 V above vg, near 3.8 V at ss_cold, while VPUMP stands near 3.6 V with VIN held at 2.0 V. The starved comparator read the gate as low, so the start path stayed on. In the sign-off run of commit fa79ade the low_vin bench at ss_cold read VOUT 1.950 V at 1 mA and 1.846 V at 50 mA, with 4.6 uA from the start path into vg. Fix: an NMOS pair with its tail to vss and a PMOS mirror load on VPUMP, and a PMOS second stage against a 0.5 uA sink, so gate_low swings from 0 to VPUMP and the second stage carries no current while vg is above the floor. The same bench then read 4.9 and 2.3 uV pp at ss_cold (1 and 50 mA) and 8.0 and 2.5 uV pp at tt, with VOUT at 1.7997 V (signoff sim, core extracted, other cells from their schematics). The dropout bench at ff_cold read a pump offset error of 7.2 mV on the new comparator, against 23.9 mV in the sign-off run of commit d396d3b, so the starved comparator was also behind that row's miss. How it loaded the rail in dropout was not traced.
+
 **Start-up slower under the bench's ideal sink.** With the gate held at VOUT while disabled, the start-up bench at ss_cold and 50 mA read 94.8 us against 85.5 us in the sign-off run of commit 77de132. Its ideal 50 mA sink drives VOUT to -0.40 V before enable, and the gate now follows VOUT below ground (-0.39 V) where it was held at vss before. C_off starts with that much more charge the wrong way, so when the error amplifier lifts vb to 1.97 V the gate rises only to 1.20 V (signoff sim, 12 us record), and the 8 uA start path has to make up the rest. The row is met. Fix: none in the circuit. A load that folds to zero near 0 V would leave VOUT and the gate at ground before enable, which was not run here.
 
 **Start floor above the no-load gate.** A first start floor hung 50 kOhm below the release floor, 0.15 V under the 1 uA copy of a pass finger. That copy runs at 33 times the no-load current density, and its VGS lies 130 to 170 mV above the no-load gate at 125 C, so at ss_hot and ff_cold the start path ran through every correction pass at no load (4 to 6 uA) and the correction never converged. Fix: a separate copy of 16 fingers at 62 nA each, twice the no-load density, with the start floor 0.1 V below it. The settled no-load gate then lies 57 mV (tt), 67 mV (ss_hot), 57 mV (ss_cold) and 49 mV (ff_cold) above the start floor.
