@@ -355,7 +355,7 @@ bench ran: the test sequence at light load, a re-enable at light load, the
 pump's first microseconds and VIN held low. Each case below failed on commit
 2e130fd in the bench that now holds it, in ``signoff sim`` runs of that
 commit's circuit with the new benches. The status of S1 to S7 comes from the
-sign-off run of commit d396d3b named in the README. The rows' benches were run
+sign-off run of commit d3ef438 named in the README. The rows' benches were run
 at all four corners by ``signoff sim`` on the branches that mended each case,
 before they were merged. ``make review``, which repeats that on the merged
 circuit, was not run.
@@ -384,7 +384,7 @@ circuit, was not run.
      - fb_pin bench at no load and 50 mA with the pin left at 0 V and at
        VOUT + 0.3 V, rows fb_pin_vout (tt, ff_cold) and fb_pin_reading (tt,
        ss_cold). push bench, row push_vout (tt, ss_hot).
-     - met: VOUT within 0.094% (ff_cold, 50 mA, pin at 0 V), ATEST within 1.70 mV of fb (ss_cold), 1.08% with 1 mA pushed in (ss_hot)
+     - met: VOUT within 0.093% (ff_cold, 50 mA, pin at 0 V), ATEST within 1.70 mV of fb (ss_cold), 1.08% with 1 mA pushed in (ss_hot)
    * - S2
      - After en was low for 20 us at no load the gate had been pulled to
        0 V, the start path did not run and rst_n was released within 4 us. A
@@ -398,7 +398,7 @@ circuit, was not run.
      - reenable bench at no load with the step and a second disable at
        50 mA, and at 10 mA, rows reenable_step and reenable_recovery (tt,
        ss_cold).
-     - met: lowest VOUT after the step 1.764 V (tt), back within 2% 58.6 us after en (ss_cold)
+     - met: lowest VOUT after the step 1.765 V (tt), back within 2% 58.6 us after en (ss_cold)
    * - S3
      - rail_ok set 34 to 50 ns after enable with VPUMP - VIN at 0.05 to
        0.13 V, so the start path ran before the pump, and the model's pump
@@ -411,7 +411,7 @@ circuit, was not run.
        the rail's quiescent drain.
      - row rail_ok_offset in the start-up bench at every corner, rows
        model_startup and model_pump_ready.
-     - met: rail_ok sets with VPUMP - VIN at 1.31 V at least (ss_hot), model's start-up within 5.7% (ss_hot, 50 mA), pump ready 6.6 us at least
+     - met: rail_ok sets with VPUMP - VIN at 1.32 V at least (ss_hot), model's start-up within 6.5% (ss_hot, 50 mA), pump ready 7.2 us at least (ff_cold)
    * - S4
      - vpump_stress was judged at ff_cold only, while the crossings read
        5.338 V at slow, cold and 3.6 V.
@@ -429,7 +429,7 @@ circuit, was not run.
        any VIN.
      - low_vin bench at VIN 2.0 V, row low_vin_hold (tt, ss_cold, 1 and
        50 mA).
-     - open: met at tt (8.3 and 4.5 uV pp), but at ss_cold the correction does not converge, because the start-floor comparator of S2 starves at VPUMP near 3.6 V and keeps the start path on; listed in signoff/pending
+     - met: 8.0 uV pp at most (tt, 1 mA), 4.2 and 2.6 uV pp at ss_cold. The first start-floor comparator of S2 starved at ss_cold with VIN at 2.0 V and kept the start path on; its NMOS-input replacement is in doc/failures.md
    * - S6
      - The start-up bench's ideal 50 mA sink drove VOUT to -0.45 V before the
        regulator started.
@@ -445,7 +445,7 @@ circuit, was not run.
        inverter drives rst_n.
      - rows powerup_reset_low and powerup_reset_high (tt, ss_cold), and
        reenable_reset_low and reenable_reset_high.
-     - met: rst_n from -0.0049 V to 0.074 V above VOUT in the re-enable runs, and to 0.073 V above VOUT in power-up
+     - met: rst_n from -0.0040 V to 0.079 V above VOUT in the re-enable runs, and to 0.073 V above VOUT in power-up
    * - S8
      - After a VIN dip, after power-up and through a 1 ms release, VOUT sat
        5 to 9 mV off for 0.3 ms or more while the servo settled.

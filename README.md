@@ -60,29 +60,29 @@ alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .at
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit d396d3b with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives the figure nearest its limit over its corners and loads, and where it was read. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest the limit. doc/datasheet.md gives every row with its least, typical and greatest figure, and doc/design_review.rst the review's cases.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit d3ef438 with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives the figure nearest its limit over its corners and loads, and where it was read. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest the limit. doc/datasheet.md gives every row with its least, typical and greatest figure, and doc/design_review.rst the review's cases.
 
-signoff/alyservoldo.toml ended SIGNOFF OPEN in that run, with the three items of signoff/pending open: low_vin_hold at ss_cold, dropout_pump_settled at ff_cold and the CI time. Every row of the specification was met at every corner, and all four faults were caught. signoff/ldo_core.toml ended SIGNOFF PASS.
+signoff/alyservoldo.toml ended SIGNOFF PASS in that run, with every row of the specification met at every corner and all three of its faults caught, and signoff/ldo_core.toml ended SIGNOFF PASS with its fault caught. The CI time stays open in signoff/pending (CPU time).
 
 <!-- results: written by doc/results.py -->
 Rows of the specification:
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| function_typ | at most 2 % | 0.01336 % | tt iload=0.0 |
+| function_typ | at most 2 % | 0.01337 % | tt iload=0.0 |
 | function | at most 2 % | 0.02849 % | ss_hot iload=0.0 |
 | dropout | at most 250 mV | 159.2 mV | ss_hot |
 | undershoot | at most 80 mV | 30.25 mV | ss_hot |
 | vout_accuracy | 1.7784 to 1.8216 V | 1.811 V | ss_hot, 3sigma of 16 samples |
-| sense_50ma | -15 to 15 % | -13.86 % | ss_cold, 3sigma of 16 samples |
-| sense_20ma | -30 to 30 % | -22.62 % | ss_cold, 3sigma of 16 samples |
-| ripple | at most 2 mV | 0.006261 mV | ff_cold |
+| sense_50ma | -15 to 15 % | -9.626 % | ss_cold, 3sigma of 16 samples |
+| sense_20ma | -30 to 30 % | -15.84 % | ss_cold, 3sigma of 16 samples |
+| ripple | at most 2 mV | 0.00515 mV | ff_cold |
 | quiescent | at most 250 uA | 128.4 uA | tt |
-| model_undershoot | -15 to 15 % | 8.661 % | ss_hot |
-| stability_light | at most 0.25 | 0.07892 | ss_cold |
+| model_undershoot | -15 to 15 % | 8.658 % | ss_hot |
+| stability_light | at most 0.25 | 0.07894 | ss_cold |
 | stability_heavy | at most 0.25 | 0 | tt |
-| clamp_stability | at most 0.25 | 0.08957 | ff_cold |
-| startup | at most 150 us | 83.91 us | ss_cold iload=0.05 |
+| clamp_stability | at most 0.25 | 0.08915 | ff_cold |
+| startup | at most 150 us | 84.02 us | ss_cold iload=0.05 |
 | logic_bench | at most 0 | 0 | tt |
 | logic_reset | at most 0 | 0 | tt |
 | flow_setup_slow | at least 0 ns | 395.9 ns | tt |
@@ -96,47 +96,47 @@ The project's own rows:
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| reenable_step | at least 1.72 V | 1.764 V | tt iload=0.0 |
-| reenable_recovery | at most 150 us | 58.57 us | ss_cold iload=0.0 |
-| reenable_reset_low | at least -0.3 V | -0.004917 V | ss_cold iload=0.0 |
-| reenable_reset_high | at most 0.3 V | 0.07438 V | tt iload=0.0 |
+| reenable_step | at least 1.72 V | 1.765 V | tt iload=0.0 |
+| reenable_recovery | at most 150 us | 58.63 us | ss_cold iload=0.0 |
+| reenable_reset_low | at least -0.3 V | -0.004015 V | tt iload=0.0 |
+| reenable_reset_high | at most 0.3 V | 0.07948 V | ss_cold iload=0.0 |
 | weak_pump_never | at least 0.9 | 1 | tt |
-| powerup_settle | at most 150 us | 60.28 us | ss_cold |
-| powerup_reset | at least 0.9 | 0.9562 | ss_cold |
-| powerup_reset_low | at least -0.3 V | -6.195e-06 V | tt |
-| powerup_reset_high | at most 0.3 V | 0.07306 V | ss_cold |
+| powerup_settle | at most 150 us | 60.37 us | ss_cold |
+| powerup_reset | at least 0.9 | 0.9563 | ss_cold |
+| powerup_reset_low | at least -0.3 V | -0.003796 V | ss_cold |
+| powerup_reset_high | at most 0.3 V | 0.07258 V | tt |
 | powerup_select | at most 0.3 V | 0.03519 V | ss_cold |
 | release_back | at most 50 us | 0 us | tt gap=0.0001 |
-| release_return | at least 1.72 V | 1.763 V | ss_hot gap=0.0001 |
+| release_return | at least 1.72 V | 1.764 V | ss_hot gap=0.0001 |
 | weak_pump_sag | at least 0.9 | 1 | tt |
-| select_startup | at most 0.3 V | 0.0004516 V | ff_cold iload=0.05 |
+| select_startup | at most 0.3 V | 0.0004527 V | ff_cold iload=0.05 |
 | fb_step_ratio | at most 0.25 | 0 | tt |
-| fb_stray_force | at most 20 mV | 1.468 mV | tt |
-| fb_pin_vout | at most 2 % | 0.09374 % | ff_cold iload=0.05 pin_high=0 |
+| fb_stray_force | at most 20 mV | 1.466 mV | tt |
+| fb_pin_vout | at most 2 % | 0.09263 % | ff_cold iload=0.05 pin_high=0 |
 | fb_pin_reading | -10 to 10 mV | -1.698 mV | ss_cold iload=0.05 pin_high=0 |
-| push_vout | at most 2 % | 1.081 % | ss_hot |
+| push_vout | at most 2 % | 1.082 % | ss_hot |
 | mux_fb_leak | -10 to 10 nA | -0.1357 nA | ff_cold temp=125 |
 | mux_rail_leak | -10 to 10 nA | -0.1255 nA | ff_cold temp=125 |
 | mux_fb_gate | at most 50 kOhm | 39.93 kOhm | ss_cold |
 | mux_rail_gate | at most 50 kOhm | 42.09 kOhm | ss_cold |
-| rail_tap_settling | -5 to 5 mV | 1.542 mV | ss_hot |
-| dropout_pump_settled | -20 to 20 mV | 23.86 mV | ff_cold |
-| dropout_exit | at most 1.85 V | 1.807 V | ss_cold |
-| vb_ceiling | at least 0.3 V | 1.43 V | ss_cold |
-| vpump_stress | at most 5.5 V | 5.331 V | ff_cold iload=0.05 |
-| vpump_stress_crossing | at most 5.5 V | 5.337 V | ss_cold iload=0.0 vdd=3.6 |
-| low_vin_hold | at most 1 mV | no figure, open in signoff/pending | |
-| rail_ok_offset | at least 1 V | 1.312 V | ss_hot iload=0.05 |
-| bias_hv_ring | at most 5 mV | 0.2727 mV | ss_cold vdd=3.6 |
-| bias_hv_function | at most 2 % | 0.002823 % | ss_cold vdd=3.6 |
+| rail_tap_settling | -5 to 5 mV | 1.485 mV | ss_hot |
+| dropout_pump_settled | -20 to 20 mV | 12.86 mV | tt |
+| dropout_exit | at most 1.85 V | 1.816 V | ss_cold |
+| vb_ceiling | at least 0.3 V | 1.414 V | ss_cold |
+| vpump_stress | at most 5.5 V | 5.295 V | ff_cold iload=0.0 |
+| vpump_stress_crossing | at most 5.5 V | 5.338 V | ss_cold iload=0.0 vdd=3.6 |
+| low_vin_hold | at most 1 mV | 0.00804 mV | tt iload=0.001 vdd=2.0 |
+| rail_ok_offset | at least 1 V | 1.317 V | ss_hot iload=0.05 |
+| bias_hv_ring | at most 5 mV | 0.3638 mV | ss_cold vdd=3.6 |
+| bias_hv_function | at most 2 % | 0.002803 % | ss_cold vdd=3.6 |
 | model_ea_gain | 20 to 30 | 29.19 | ff_cold |
-| model_startup | -15 to 15 % | 5.746 % | ss_hot iload=0.05 |
-| model_pump_ready | at least 1 us | 6.624 us | ff_cold |
+| model_startup | -15 to 15 % | 6.482 % | ss_hot iload=0.05 |
+| model_pump_ready | at least 1 us | 7.244 us | ff_cold |
 <!-- end of results -->
 
 The tables are written by `python3 doc/results.py --values RUN/build/signoff/alyservoldo/spec/values.csv` from the run's values.
 
-The sense rows' 3-sigma bounds at ss_cold read -13.9% at 50 mA and -22.6% at 20 mA, against -10.8% and -17.8% in the run of 77de132, with the same seeds. Between the two runs the mismatch bench moved to two test sequences of 8 clocks and short correction passes, and the circuit gained the test buffer, the output discharge, the start floor and the rail_ok arming. The nominal samples at tt and ss_cold moved by under 0.2 points with the bench alone, and what widened the spread was not traced. The 50 mA row keeps 8% of its limit and the 20 mA row 25%. Quiescent current rose from 118.9 to 128.4 uA with the discharge's tail, the arming detector and the start floor.
+The sense rows' 3-sigma bounds at ss_cold read -9.6% at 50 mA and -15.8% at 20 mA in that run. The run of d396d3b, whose only circuit difference is the start-floor comparator, read -13.9% and -22.6% with the same seeds and decks, and the run of 77de132 read -10.8% and -17.8%. How the comparator moved the sense spread was not traced. Quiescent current is 128.4 uA, against 118.9 uA before the output discharge's tail, the arming detector and the start floor.
 
 ## Deviations from the plan
 
@@ -196,41 +196,41 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not at present, and signoff/pending lists it. `.ci/run` on a clean clone of commit d396d3b took 2145 s of wall time and 14599 s (243 CPU-min) of user time plus 103 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The run of commit fa79ade, whose decks are the same, took 2138 s and 14492 s of user time (242 CPU-min) plus 102 s of system time.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not at present, and signoff/pending lists it. `.ci/run` on a clean clone of commit d3ef438 took 2383 s of wall time and 16000 s (267 CPU-min) of user time plus 111 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The run of commit d396d3b took 2145 s and 14599 s of user time (243 CPU-min) plus 103 s of system time.
 
-Against the run of 2e130fd (206.6 CPU-min) the review's cases add the fb_pin, push, reenable and low_vin benches, the start-up bench's two runs at slow, cold and 3.6 V, and the model's start-up and block extraction in each start-up run. Decks that did not change ran about 30% slower in the run of fa79ade than in the run of 77de132 (dropout 1434 s against 1093 s), so part of the rise is the machine's, and the host behind it was not observed. The attempts of this change cut the mismatch record from 40.1 to 30.6 us with two test sequences of 8 clocks a step, let a short correction pass end the mismatch correction, corrected at light load in 8 us passes instead of 40 us, ended the start-up, re-enable and power-up records once VOUT had held its band, and ran the model's start-up comparison on the start-up bench's own transistor record rather than on a second one. The next cuts are the re-enable bench's 150 us wait at no load, the dropout staircase below its crossing, and the start-up bench's block extraction.
+Between the two runs only the start-floor comparator changed. Most benches took about 10% longer in the run of d3ef438 (mismatch 4508 s against 4103 s, load_release 882 s against 711 s), the low_vin bench, whose correction now converges at ss_cold, took 316 s against 506 s, and ripple and undershoot took the same time. The host's share of the rise was not observed. Against the run of 2e130fd (206.6 CPU-min) the review's cases add the fb_pin, push, reenable and low_vin benches, the start-up bench's two runs at slow, cold and 3.6 V, and the model's start-up and block extraction in each start-up run. The attempts so far cut the mismatch record from 40.1 to 30.6 us with two test sequences of 8 clocks a step, let a short correction pass end the mismatch correction, corrected at light load in 8 us passes instead of 40 us, ended the start-up, re-enable and power-up records once VOUT had held its band, and ran the model's start-up comparison on the start-up bench's own transistor record rather than on a second one. The next cuts are one block extraction per corner and VIN in the start-up bench instead of one per run, a pump deck that ends once its offset holds, the mismatch bench's settle passes and reading windows, and the dropout staircase above its crossing.
 
-The table gives each bench's runs in the run of d396d3b and the sum of their wall times, from the first to the last file written in each run's folder, on a machine loaded by the other runs of the sign-off.
+The table gives each bench's runs in the run of d3ef438 and the sum of their wall times, from the first to the last file written in each run's folder, on a machine loaded by the other runs of the sign-off.
 
 | Bench | Runs | Wall time of its runs (s) |
 |---|---|---|
-| mismatch | 64 | 4103 |
-| startup | 10 | 2077 |
-| dropout | 4 | 1348 |
-| reenable | 4 | 844 |
-| load_release | 4 | 711 |
-| function | 12 | 580 |
-| low_vin | 4 | 506 |
-| stability_light | 4 | 501 |
-| fb_pin | 9 | 473 |
-| model | 4 | 376 |
-| clamp | 4 | 373 |
-| powerup | 2 | 353 |
-| weak_pump_never | 1 | 324 |
-| stability_heavy | 4 | 315 |
-| fb_step | 2 | 247 |
-| weak_pump_sag | 1 | 233 |
+| mismatch | 64 | 4508 |
+| startup | 10 | 2459 |
+| dropout | 4 | 1378 |
+| reenable | 4 | 930 |
+| load_release | 4 | 882 |
+| function | 12 | 599 |
+| fb_pin | 9 | 545 |
+| stability_light | 4 | 536 |
+| model | 4 | 439 |
+| clamp | 4 | 407 |
+| powerup | 2 | 402 |
+| weak_pump_never | 1 | 382 |
+| stability_heavy | 4 | 342 |
+| low_vin | 4 | 316 |
+| fb_step | 2 | 298 |
+| weak_pump_sag | 1 | 255 |
 | ripple | 4 | 208 |
+| push | 2 | 206 |
 | undershoot | 4 | 188 |
-| push | 2 | 188 |
-| rail_tap | 1 | 77 |
-| flow | 1 | 76 |
-| psrr | 1 | 73 |
-| quiescent | 1 | 50 |
-| bias_hv | 1 | 36 |
-| logic | 1 | 4 |
+| rail_tap | 1 | 87 |
+| psrr | 1 | 84 |
+| flow | 1 | 81 |
+| quiescent | 1 | 52 |
+| bias_hv | 1 | 43 |
+| logic | 1 | 5 |
 | mux | 2 | 1 |
-| in all | 151 | 14265 |
+| in all | 151 | 15634 |
 
 signoff/ldo_core.toml ran beside the main configuration, with DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault.
 
