@@ -33,7 +33,10 @@ vload lset 0 50m
 .control
 set settle_limit = 10
 set settle_length = 8e-6
-set settle_step = 10n
+* The clock's edges, not this 20 ns step, set most time points. Against a
+* 10 ns step the dropout moved by 0.02 mV and the plateau's pump offset error
+* by 0.26 mV at tt, for 9% less CPU time.
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
@@ -41,7 +44,7 @@ set settle_step = 10n
 * reference level at 2.7 V
 reset
 save v(vout) v(vin) v(xldo.vb)
-tran 10n 10u
+tran 20n 10u
 meas tran vout_reference avg v(vout) from=5u to=10u
 wrdata dropout_reference.dat v(vout) v(vin) v(xldo.vb)
 let vout_limit = 0.98 * vout_reference
@@ -56,7 +59,7 @@ alterparam down_at = 0
 alterparam vpump0 = 3.475
 reset
 save v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump) v(xldo.vb)
-tran 10n 170u
+tran 20n 170u
 wrdata dropout.dat v(vout) v(vin) v(supply) v(xldo.vg) v(xldo.vpump) v(xldo.vb)
 
 * Settled rail at the plateau where VOUT first crosses the 2% line, again
@@ -79,7 +82,7 @@ alterparam vg0 = $&drop_vg
 alterparam vb0 = $&drop_vb
 reset
 save v(vin) v(xldo.vpump)
-tran 10n 30u
+tran 20n 30u
 wrdata dropout_hold.dat v(vin) v(xldo.vpump)
 .endc
 

@@ -5,9 +5,11 @@ mismatch: VOUT at 10 mA and the ATEST sense current at 20 and 50 mA
 
 vsupply supply 0 {vdd}
 ven en_drive 0 {vlogic}
-vstart start_drive 0 pwl(0 0 {test_at} 0 {test_at + 5n} {vlogic} {test_at + 12.5u} {vlogic} {test_at + 12.505u} 0
-+ {test_at + 15.5u} 0 {test_at + 15.505u} {vlogic})
-vload lset 0 pwl(0 10m {test_at + 0.5u} 10m {test_at + 1.5u} 50m {test_at + 14.7u} 50m {test_at + 15.7u} 20m)
+* tm_start falls and rises again within the first sense step, so the second
+* test starts as soon as the first one ends
+vstart start_drive 0 pwl(0 0 {test_at} 0 {test_at + 5n} {vlogic} {test_at + 11.5u} {vlogic} {test_at + 11.505u} 0
++ {test_at + 12.5u} 0 {test_at + 12.505u} {vlogic})
+vload lset 0 pwl(0 10m {test_at + 0.5u} 10m {test_at + 1.5u} 50m {test_at + 13.2u} 50m {test_at + 14.2u} 20m)
 
 * tester forcing 1 V on ATEST
 vforce force 0 1.0
@@ -29,22 +31,23 @@ set settle_estimate_limit = 3
 * VOUT at 10 mA by about 0.1 mV through the loop's gain, and the sense
 * readings do not depend on the servo's balance.
 set settle_estimate_final = 1
-set settle_step = 10n
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
 .control
 * VOUT at 10 mA is read from the last correction pass. The test then runs
-* two sequences of 8 clocks a step, with the sense step of the first at 50 mA
-* and that of the second at 20 mA. Each load step lies at least 9 us before
-* its sense step, because the sense current needs up to 6 us after a load
-* step to settle, at ss_cold, and each reading starts 2.5 us into its step,
-* where the clamp has settled.
+* two sequences of 7 clocks a step, with the sense step of the first at 50 mA
+* and that of the second at 20 mA. Each load step ends at least 10 us before
+* its reading, because the sense current needs up to 6 us after a load step
+* to settle, at ss_cold. Each reading lasts from 2.5 us into its 3.5 us step,
+* where the clamp has settled, to 50 ns before the step ends. A 20 ns step
+* moved the readings by under 0.001% against a 10 ns one, at tt.
 alterparam test_at = 0.5u
-alterparam tm_count = 8
+alterparam tm_count = 7
 reset
 save v(vout) v(lset) i(vforce) v(xldo.sel0) v(xldo.sel1)
-tran 10n 30.6u
+tran 20n 26.1u
 wrdata mismatch.dat v(vout) v(lset) i(vforce) v(xldo.sel0) v(xldo.sel1)
 .endc
 

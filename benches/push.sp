@@ -19,7 +19,7 @@ vload lset 0 pwl(0 0 {push_at} 0 {push_at + 1u} -1m)
 .control
 set settle_limit = 10
 set settle_length = 8e-6
-set settle_step = 10n
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
@@ -31,7 +31,7 @@ alterparam push_at = 1u
 reset
 save v(vout) v(lset)
 stop when time > 25u
-tran 10n 50u
+tran 20n 50u
 while 1
   let record_end = time[length(time) - 1]
   let window_start = record_end - 10u

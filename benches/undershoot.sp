@@ -19,7 +19,7 @@ vload lset 0 pwl(0 1m {step_at} 1m {step_at + 1u} 50m)
 .control
 set settle_limit = 10
 set settle_length = 8e-6
-set settle_step = 10n
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 

@@ -2,8 +2,8 @@ from measure import metrics, settle
 from measure.waveform import MeasureError, load, main
 
 # windows of the final run, set by the deck's load and test timing
-SENSE_50MA_WINDOW = (14.1e-6, 15.05e-6)
-SENSE_20MA_WINDOW = (29.6e-6, 30.55e-6)
+SENSE_50MA_WINDOW = (12.6e-6, 13.55e-6)
+SENSE_20MA_WINDOW = (25.1e-6, 26.05e-6)
 
 
 def sense_error(time, sense, load_current, span):

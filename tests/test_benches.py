@@ -168,12 +168,12 @@ def test_clamp_ring_in_current(run):
 
 def test_mismatch_sense_errors_with_sign(tmp_path):
     write_settle(tmp_path, vout_settled=1.803)
-    time = grid(30.6e-6, 30601)
+    time = grid(26.1e-6, 26101)
     load_current = steps(time, [1e-6], 10e-3, 50e-3, 1e-6)
-    load_current = np.where(time > 15.2e-6, 50e-3 - 30e-3 * np.clip((time - 15.2e-6) / 1e-6, 0, 1), load_current)
-    gain = np.where(time < 16.2e-6, 0.95, 1.1)
+    load_current = np.where(time > 13.7e-6, 50e-3 - 30e-3 * np.clip((time - 13.7e-6) / 1e-6, 0, 1), load_current)
+    gain = np.where(time < 14.7e-6, 0.95, 1.1)
     # the two sense steps of the two sequences
-    selected = np.where(((time > 11.6e-6) & (time < 15.6e-6)) | (time > 27.1e-6), 1.8, 0.0)
+    selected = np.where(((time > 10.1e-6) & (time < 13.6e-6)) | (time > 22.6e-6), 1.8, 0.0)
     write_wave(tmp_path / "mismatch.dat", {
         "time": time, "v(vout)": np.full_like(time, 1.79), "v(lset)": load_current,
         "i(vforce)": gain * load_current / 1000, "v(xldo.sel0)": selected, "v(xldo.sel1)": selected,
