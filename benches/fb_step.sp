@@ -26,7 +26,7 @@ rtester tester atest {tester_r}
 .control
 set settle_limit = 10
 set settle_length = 8e-6
-set settle_step = 10n
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
@@ -39,21 +39,26 @@ option reltol = 1e-5
 alterparam test_at = 0.5u
 reset
 save v(vout) v(lset) v(xldo.sel0) v(xldo.sel1)
-tran 2n 18u 0 2n
+tran 2n 12u 0 2n
 wrdata fb_step_quiet.dat v(vout) v(lset) v(xldo.sel0) v(xldo.sel1)
 
-alterparam step_at = 11u
+* The fb step starts at 2.1 us, and the precharge's transient on VOUT was
+* over 3 us later at tt and ss_hot. The load step comes at 8 us, and the
+* response settled within 1.1 us, so the record ends 4 us after it.
+alterparam step_at = 8u
 reset
 save v(vout) v(lset) v(xldo.sel0) v(xldo.sel1)
-tran 2n 18u 0 2n
+tran 2n 12u 0 2n
 wrdata fb_step.dat v(vout) v(lset) v(xldo.sel0) v(xldo.sel1)
 
+* The force's error peaked 0.2 us into the fb step and was under 1% of
+* that peak 2 us later at tt and ss_hot, so this record ends at 8 us.
 option reltol = 1e-3
 alterparam step_at = 1
 alterparam tester_r = 50
 reset
 save v(vout) v(xldo.sel0) v(xldo.sel1)
-tran 10n 18u
+tran 20n 8u
 wrdata fb_stray.dat v(vout) v(xldo.sel0) v(xldo.sel1)
 .endc
 
