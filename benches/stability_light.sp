@@ -19,7 +19,7 @@ vload lset 0 pwl(0 0.1m {up_at} 0.1m {up_at + 100n} 1m {up_at + 40u} 1m {up_at +
 .control
 set settle_limit = 12
 set settle_length = 8e-6
-set settle_step = 10n
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
@@ -27,7 +27,7 @@ set settle_step = 10n
 alterparam up_at = 5u
 reset
 save v(vout) v(lset)
-tran 10n 85u
+tran 20n 85u
 wrdata stability_light.dat v(vout) v(lset)
 .endc
 
