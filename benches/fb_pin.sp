@@ -28,7 +28,7 @@ vtester_on tester_on 0 pwl(0 1 {test_at - 0.2u} 1 {test_at - 0.19u} 0)
 .control
 set settle_limit = 10
 set settle_length = 8e-6
-set settle_step = 10n
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
@@ -38,7 +38,7 @@ set settle_step = 10n
 alterparam test_at = 0.5u
 reset
 save v(vout) v(atest) v(xldo.xea.fb) v(xldo.sel0) v(xldo.sel1)
-tran 10n 20u
+tran 20n 20u
 wrdata fb_pin.dat v(vout) v(atest) v(xldo.xea.fb) v(xldo.sel0) v(xldo.sel1)
 .endc
 
