@@ -28,7 +28,7 @@ vload lset 0 {iload}
 .control
 set settle_limit = 12
 set settle_length = "$&pass_length"
-set settle_step = 10n
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
@@ -36,7 +36,7 @@ set settle_step = 10n
 alterparam glitch_at = 2u
 reset
 save v(vout)
-tran 10n $&record_length
+tran 20n $&record_length
 wrdata function.dat v(vout)
 .endc
 
