@@ -22,7 +22,7 @@ vload lset 0 {iload}
 .control
 set settle_limit = 10
 set settle_length = 8e-6
-set settle_step = 10n
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
@@ -31,7 +31,7 @@ set settle_step = 10n
 .control
 reset
 save v(vout) v(vin) v(xldo.ea_high) v(xldo.vb) v(xldo.vset)
-tran 10n 20u
+tran 20n 20u
 wrdata low_vin.dat v(vout) v(vin) v(xldo.ea_high) v(xldo.vb) v(xldo.vset)
 .endc
 
