@@ -42,17 +42,19 @@ save v(vout) v(lset) v(xldo.sel0) v(xldo.sel1)
 tran 2n 12u 0 2n
 wrdata fb_step_quiet.dat v(vout) v(lset) v(xldo.sel0) v(xldo.sel1)
 
-* The fb step starts at 2.1 us, and the precharge's transient on VOUT was
-* over 3 us later at tt and ss_hot. The load step comes at 8 us, and the
-* response settled within 1.1 us, so the record ends 4 us after it.
+* The fb step starts at 2.1 us. In the sign-off run of commit d3ef438 the
+* precharge's transient on VOUT was over by 5 us at tt and ss_hot, and the
+* response to the load step settled within 1.1 us. The load step comes at
+* 8 us and the record ends 4 us after it.
 alterparam step_at = 8u
 reset
 save v(vout) v(lset) v(xldo.sel0) v(xldo.sel1)
 tran 2n 12u 0 2n
 wrdata fb_step.dat v(vout) v(lset) v(xldo.sel0) v(xldo.sel1)
 
-* The force's error peaked 0.2 us into the fb step and was under 1% of
-* that peak 2 us later at tt and ss_hot, so this record ends at 8 us.
+* In that run the force's error peaked 0.2 us into the fb step and was
+* under 1% of that peak 2 us later at tt and ss_hot, so this record ends
+* at 8 us.
 option reltol = 1e-3
 alterparam step_at = 1
 alterparam tester_r = 50

@@ -25,9 +25,9 @@ vload lset 0 {iload}
 * 14 us record read 0.03 mV below a 20 us one, so that record keeps 20 us.
 .csparam record_length = {iload < 5m ? 20u : 14u}
 
-* The first whole pass read 3 to 10 mV of residual in nine of the twelve
-* runs, and one or two more confirmed the correction, so a short estimate
-* pass takes the first.
+* In the sign-off run of commit d3ef438 the first whole pass read 3 to 10 mV
+* of residual in nine of the twelve runs, and one or two more confirmed the
+* correction, so a short estimate pass takes the first.
 .control
 set settle_limit = 12
 set settle_estimate_limit = 1

@@ -30,8 +30,9 @@ reset
 save v(vout) v(lset)
 
 * VOUT's lowest point after the return came 1.5 to 2.4 us after its step
-* starts. The record ends once that point lies 1 us back, looked at every
-* 1 us from 3 us after the step, and 10 us after it at the latest.
+* started in the sign-off run of commit d3ef438. The record ends once that
+* point lies 1 us back, looked at every 1 us from 3 us after the step, and
+* 10 us after it at the latest.
 let return_at = 2u + gap_length
 let first_look = return_at + 3u
 let stop = return_at + 10u

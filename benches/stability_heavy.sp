@@ -26,8 +26,9 @@ set settle_step = 20n
 * The step moves VOUT by a fraction of a millivolt under the pump ripple, so
 * both runs start from one state with one step limit and a tight reltol and
 * the post script subtracts them. The response settled within 1.1 us at
-* every corner, and each step holds 4 us, so the 2 us that set the next
-* step's floor come after it has settled.
+* every corner in the sign-off run of commit d3ef438, and each step holds
+* 4 us, so the 2 us that set the next step's floor come after it has
+* settled.
 .control
 option reltol = 1e-5
 reset

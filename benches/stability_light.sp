@@ -16,9 +16,9 @@ vload lset 0 pwl(0 0.1m {up_at} 0.1m {up_at + 100n} 1m {up_at + 40u} 1m {up_at +
 .param vg0 = {vout0 + 0.62}
 .param vb0 = 0.78
 
-* The first whole pass read 2 to 5 mV of residual at three corners, and a
-* second one confirmed the correction, so a short estimate pass takes the
-* first.
+* In the sign-off run of commit d3ef438 the first whole pass read 2 to 5 mV
+* of residual at three corners, and a second one confirmed the correction,
+* so a short estimate pass takes the first.
 .control
 set settle_limit = 12
 set settle_estimate_limit = 1
