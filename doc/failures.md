@@ -66,6 +66,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Two sense readings in one step.** A shorter mismatch record first read 20 mA early in the sense step and stepped the load to 50 mA inside it. After the upward step the sense current overshot by 5% at tt and was still 2.9% high at the end of an 18-clock step at ss_cold, where the downward step settles in 6 us. Fix: two test sequences of 8 clocks a step, each with its load settled before the sequence starts.
 
+**Short correction passes at VIN 2.0 V.** At 50 mA and tt the low VIN bench corrects C_off's charge in four whole passes of 8 us, so two 3 us estimate passes were tried before them. Over 2 to 3 us of the first short pass the servo and start path delivered 5.8 uA into vg, where the first whole pass reads 23 nA over 4 to 8 us, and the correction then took two short and three whole passes, 30 us against 32 us. Fix: the low VIN bench keeps whole passes only.
+
 ## Loop (ldo_ea, ldo_servo, ldo_core)
 
 **Replica offset.** vb - vset was -57 mV because the replica was scaled by width, and narrow-width threshold shifts differ. Fix: the replica uses the same unit devices, scaled by count only.
