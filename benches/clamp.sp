@@ -21,10 +21,14 @@ rforce force atest 50
 .param vg0 = {vout0 + 1.02}
 .param vb0 = 0.78
 
+* In the sign-off run of commit d3ef438 the first whole pass read 4 to 8 mV
+* of residual at every corner, and one or two more confirmed the correction,
+* so a short estimate pass takes the first.
 .control
 set settle_limit = 10
+set settle_estimate_limit = 1
 set settle_length = 8e-6
-set settle_step = 10n
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
@@ -36,7 +40,7 @@ alterparam step_at = 31u
 alterparam tm_count = 23
 reset
 save i(vforce) v(lset)
-tran 5n 37.5u
+tran 10n 37.5u
 wrdata clamp.dat i(vforce) v(lset)
 .endc
 
