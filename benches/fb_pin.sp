@@ -25,8 +25,15 @@ vtester_on tester_on 0 pwl(0 1 {test_at - 0.2u} 1 {test_at - 0.19u} 0)
 .param vg0 = {vout0 + 0.62 + 2.8 * sqrt(iload)}
 .param vb0 = 0.78
 
+* In the sign-off run of commit d3ef438 the first whole pass at no load read
+* 2.6 to 4.5 mV of residual and a second one confirmed the correction, so a
+* short estimate pass takes the first there. At 50 mA one whole pass was
+* enough at tt and ff_cold.
+.csparam estimate_limit = {iload < 5m ? 1 : 0}
+
 .control
 set settle_limit = 10
+set settle_estimate_limit = "$&estimate_limit"
 set settle_length = 8e-6
 set settle_step = 20n
 .endc
