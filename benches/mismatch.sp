@@ -31,6 +31,10 @@ set settle_estimate_limit = 3
 * VOUT at 10 mA by about 0.1 mV through the loop's gain, and the sense
 * readings do not depend on the servo's balance.
 set settle_estimate_final = 1
+* Short passes go on until one reads under 2 mV. In the first six samples at
+* tt the three that had needed a whole pass ended on a second short pass
+* instead, 5 us sooner, with VOUT the same to 0.01 mV.
+set settle_estimate_switch = 2m
 set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl

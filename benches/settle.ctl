@@ -56,6 +56,9 @@ end
 if $?settle_estimate_final = 0
   set settle_estimate_final = 0
 end
+if $?settle_estimate_switch = 0
+  set settle_estimate_switch = 5m
+end
 set estimating = 0
 if $settle_estimate_limit > 0
   set estimating = 1
@@ -75,8 +78,9 @@ alter vhold_vb dc = $&vset_probe
 * read the residual from the servo current in their last third. In the
 * mismatch runs that came within about 10% of a whole pass's figure, where
 * the samples' offsets put the first guess up to 20 mV off. Once a short
-* pass reads under 5 mV, its correction leaves a whole pass well under the
-* 2 mV that it must show to end the correction. A bench that sets
+* pass reads under settle_estimate_switch, 5 mV unless a bench sets it, its
+* correction leaves a whole pass well under the 2 mV that it must show to end
+* the correction. A bench that sets
 * settle_estimate_final lets a short pass under 2 mV end it.
 while $settle_pass < $settle_limit
   set pass_length = $settle_length
@@ -131,7 +135,7 @@ while $settle_pass < $settle_limit
       let vb_next = vb_last
       break
     end
-    if abs(residual) < 5m or $estimate_passes >= $settle_estimate_limit
+    if abs(residual) < $settle_estimate_switch or $estimate_passes >= $settle_estimate_limit
       set estimating = 0
     end
   else
