@@ -12,10 +12,10 @@ vsupply supply 0 {vdd}
 ven en_drive 0 pwl(0 0 2u 0 2.005u {vlogic})
 vload lset 0 1m
 
-* tm_start rises every 20 us from 70 us, so a test starts soon after rst_n
-* is released, about 70 us at tt, since rail_ok comes from the 45 us timer
-* here. A test that misses the 70 us edge starts at 90 us, within the record.
-vstart start_drive 0 pulse(0 {vlogic} 70u 5n 5n 10u 20u)
+* tm_start rises every 10 us from 80 us, so a test starts soon after rst_n
+* is released, at 79 us at tt, since rail_ok comes from the 45 us timer
+* here. A test that misses the 80 us edge starts at 90 us, within the record.
+vstart start_drive 0 pulse(0 {vlogic} 80u 5n 5n 5u 10u)
 
 .control
 set wr_singlescale
