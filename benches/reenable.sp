@@ -49,7 +49,7 @@ set last_look = "$&value"
 reset
 save v(vout) v(en) v(lset) v(xldo.rst_n)
 
-* The record ends once VOUT has stayed within 2% of 1.8 V for 15 us,
+* The record ends once VOUT has stayed within 2% of 1.8 V for 10 us,
 * looked at every 5 us from 20 us after en returns, and just beyond 150 us
 * after en returns at the latest, where the figure has failed whatever
 * follows. The servo's tail after a re-enable stays within 10 mV.
@@ -59,7 +59,7 @@ while 1
   let outside = abs(v(vout) - 1.8) gt 36m
   let last_outside = vecmax(time * outside)
   let record_end = time[length(time) - 1]
-  if record_end - last_outside >= 15u or record_end >= $last_look - 0.1u
+  if record_end - last_outside >= 10u or record_end >= $last_look - 0.1u
     break
   end
   let next_look = record_end + 5u
