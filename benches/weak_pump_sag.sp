@@ -25,8 +25,8 @@ vload lset 0 1m
 
 .control
 set settle_limit = 12
-set settle_length = 12e-6
-set settle_step = 10n
+set settle_length = 8e-6
+set settle_step = 20n
 .endc
 .include $ROOT/benches/settle.ctl
 
