@@ -66,6 +66,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Two sense readings in one step.** A shorter mismatch record first read 20 mA early in the sense step and stepped the load to 50 mA inside it. After the upward step the sense current overshot by 5% at tt and was still 2.9% high at the end of an 18-clock step at ss_cold, where the downward step settles in 6 us. Fix: two test sequences of 8 clocks a step, each with its load settled before the sequence starts.
 
+**Coarser steps read rst_n's spikes low.** A 20 ns maximum step in place of 10 ns was tried on the power-up, re-enable and weak-pump records to save CPU time. At tt the re-enable record at 10 mA then read rst_n at most 46.4 mV above VOUT against 73.5 mV at 10 ns, and the power-up record 50.4 mV against 72.6 mV, while the power-up pump peak rose from 5.016 to 5.070 V. The 20 ns weak-pump record held 12% fewer time points than the 10 ns one and took about the same user CPU time (433.9 s against 438.3 s on a machine shared with other runs). Fix: the records keep the 10 ns step. Correction passes, which are read as averages, may take 20 ns steps.
+
 ## Loop (ldo_ea, ldo_servo, ldo_core)
 
 **Replica offset.** vb - vset was -57 mV because the replica was scaled by width, and narrow-width threshold shifts differ. Fix: the replica uses the same unit devices, scaled by count only.
