@@ -68,6 +68,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Short correction passes at VIN 2.0 V.** At 50 mA and tt the low VIN bench corrects C_off's charge in four whole passes of 8 us, so two 3 us estimate passes were tried before them. Over 2 to 3 us of the first short pass the servo and start path delivered 5.8 uA into vg, where the first whole pass reads 23 nA over 4 to 8 us, and the correction then took two short and three whole passes, 30 us against 32 us. Fix: the low VIN bench keeps whole passes only.
 
+**Coarser steps read rst_n's spikes low.** A 20 ns maximum step in place of 10 ns was tried on the power-up, re-enable and weak-pump records to save CPU time. At tt the re-enable record at 10 mA then read rst_n at most 46.4 mV above VOUT against 73.5 mV at 10 ns, and the power-up record 50.4 mV against 72.6 mV, while the power-up pump peak rose from 5.016 to 5.070 V. The 20 ns weak-pump record held 12% fewer time points than the 10 ns one and took about the same user CPU time (433.9 s against 438.3 s on a machine shared with other runs). Fix: the records keep the 10 ns step. Correction passes, which are read as averages, may take 20 ns steps.
+
 ## Loop (ldo_ea, ldo_servo, ldo_core)
 
 **Replica offset.** vb - vset was -57 mV because the replica was scaled by width, and narrow-width threshold shifts differ. Fix: the replica uses the same unit devices, scaled by count only.
