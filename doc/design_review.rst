@@ -142,9 +142,10 @@ Findings of the first review
      - minor
      - The skip comparator decides each half cycle, C_res 400 pF.
      - row vpump_stress, VPUMP and both flying nodes from enable at ff_cold.
-     - met, 5.295 V at ff_cold (5.426 V
-       in the run of 029220c, an upper
-       bound, doc/failures.md)
+     - met, 5.445 V at ff_cold and 50 mA
+       in the run of ef0673a (5.426 V in
+       that of 029220c), an upper bound
+       (doc/failures.md)
    * - M2
      - A 100 ns low pulse on en restarts the regulator.
      - minor
@@ -355,7 +356,7 @@ bench ran: the test sequence at light load, a re-enable at light load, the
 pump's first microseconds and VIN held low. Each case below failed on commit
 2e130fd in the bench that now holds it, in ``signoff sim`` runs of that
 commit's circuit with the new benches. The status of S1 to S7 comes from the
-sign-off run of commit d3ef438 named in the README. The rows' benches were run
+sign-off run of commit ef0673a named in the README. The rows' benches were run
 at all four corners by ``signoff sim`` on the branches that mended each case,
 before they were merged. ``make review`` repeated that on the circuit of
 commit d3ef438, with ldo_core extracted and the other cells from their
@@ -422,7 +423,7 @@ ss_cold), 0.093% (fb_pin_vout, ff_cold), 1.70 mV (fb_pin_reading, ss_cold),
      - minor
      - None needed in the circuit.
      - row vpump_stress_crossing at ss_cold with VIN 3.6 V.
-     - met, 5.337 V at no load
+     - met, 5.336 V at no load
    * - S5
      - With VIN held at 2.0 V at ss_cold and 50 mA, VOUT moved 4.3 mV pp
        because ea_high's threshold followed VIN into the amplifier's working
@@ -433,7 +434,7 @@ ss_cold), 0.093% (fb_pin_vout, ff_cold), 1.70 mV (fb_pin_reading, ss_cold),
        any VIN.
      - low_vin bench at VIN 2.0 V, row low_vin_hold (tt, ss_cold, 1 and
        50 mA).
-     - met: 8.0 uV pp at most (tt, 1 mA), 4.2 and 2.6 uV pp at ss_cold. The first start-floor comparator of S2 starved at ss_cold with VIN at 2.0 V and kept the start path on; its NMOS-input replacement is in doc/failures.md
+     - met: 8.2 uV pp at most (tt, 1 mA), 4.3 and 2.2 uV pp at ss_cold. The first start-floor comparator of S2 starved at ss_cold with VIN at 2.0 V and kept the start path on; its NMOS-input replacement is in doc/failures.md
    * - S6
      - The start-up bench's ideal 50 mA sink drove VOUT to -0.45 V before the
        regulator started.
@@ -449,7 +450,7 @@ ss_cold), 0.093% (fb_pin_vout, ff_cold), 1.70 mV (fb_pin_reading, ss_cold),
        inverter drives rst_n.
      - rows powerup_reset_low and powerup_reset_high (tt, ss_cold), and
        reenable_reset_low and reenable_reset_high.
-     - met: rst_n from -0.0040 V to 0.079 V above VOUT in the re-enable runs, and to 0.073 V above VOUT in power-up
+     - met: rst_n from -0.0047 V to 0.0036 V above VOUT in the re-enable runs, and to 0.073 V above VOUT in power-up. The spike's height moves with the core extraction's element order (79 mV in the run of d3ef438, doc/failures.md)
    * - S8
      - After a VIN dip, after power-up and through a 1 ms release, VOUT sat
        5 to 9 mV off for 0.3 ms or more while the servo settled.

@@ -60,7 +60,7 @@ alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .at
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit d3ef438 with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives the figure nearest its limit over its corners and loads, and where it was read. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest the limit. doc/datasheet.md gives every row with its least, typical and greatest figure, and doc/design_review.rst the review's cases.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit ef0673a with an empty HOME (`signoff run` on signoff/alyservoldo.toml and signoff/ldo_core.toml). ldo_core is simulated from its drawn layout, extracted with capacitance only and identical fingers merged, and every other cell from its schematic. Each row gives the figure nearest its limit over its corners and loads, and where it was read. The mismatch rows hold 16 fixed-seed samples at each of the four corners, and their figure is the 3-sigma bound nearest the limit. doc/datasheet.md gives every row with its least, typical and greatest figure, and doc/design_review.rst the review's cases.
 
 signoff/alyservoldo.toml ended SIGNOFF PASS in that run, with every row of the specification met at every corner and all three of its faults caught, and signoff/ldo_core.toml ended SIGNOFF PASS with its fault caught. The CI time stays open in signoff/pending (CPU time).
 
@@ -69,20 +69,20 @@ Rows of the specification:
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| function_typ | at most 2 % | 0.01337 % | tt iload=0.0 |
-| function | at most 2 % | 0.02849 % | ss_hot iload=0.0 |
+| function_typ | at most 2 % | 0.0139 % | tt iload=0.0 |
+| function | at most 2 % | 0.0281 % | ss_hot iload=0.0 |
 | dropout | at most 250 mV | 159.2 mV | ss_hot |
 | undershoot | at most 80 mV | 30.25 mV | ss_hot |
 | vout_accuracy | 1.7784 to 1.8216 V | 1.811 V | ss_hot, 3sigma of 16 samples |
-| sense_50ma | -15 to 15 % | -9.626 % | ss_cold, 3sigma of 16 samples |
-| sense_20ma | -30 to 30 % | -15.84 % | ss_cold, 3sigma of 16 samples |
-| ripple | at most 2 mV | 0.00515 mV | ff_cold |
-| quiescent | at most 250 uA | 128.4 uA | tt |
-| model_undershoot | -15 to 15 % | 8.658 % | ss_hot |
-| stability_light | at most 0.25 | 0.07894 | ss_cold |
+| sense_50ma | -15 to 15 % | -9.591 % | ss_cold, 3sigma of 16 samples |
+| sense_20ma | -30 to 30 % | -15.99 % | ss_cold, 3sigma of 16 samples |
+| ripple | at most 2 mV | 0.006236 mV | ff_cold |
+| quiescent | at most 250 uA | 128.3 uA | tt |
+| model_undershoot | -15 to 15 % | 8.653 % | ss_hot |
+| stability_light | at most 0.25 | 0.07892 | ss_cold |
 | stability_heavy | at most 0.25 | 0 | tt |
-| clamp_stability | at most 0.25 | 0.08915 | ff_cold |
-| startup | at most 150 us | 84.02 us | ss_cold iload=0.05 |
+| clamp_stability | at most 0.25 | 0.08962 | ff_cold |
+| startup | at most 150 us | 83.89 us | ss_cold iload=0.05 |
 | logic_bench | at most 0 | 0 | tt |
 | logic_reset | at most 0 | 0 | tt |
 | flow_setup_slow | at least 0 ns | 395.9 ns | tt |
@@ -97,40 +97,40 @@ The project's own rows:
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
 | reenable_step | at least 1.72 V | 1.765 V | tt iload=0.0 |
-| reenable_recovery | at most 150 us | 58.63 us | ss_cold iload=0.0 |
-| reenable_reset_low | at least -0.3 V | -0.004015 V | tt iload=0.0 |
-| reenable_reset_high | at most 0.3 V | 0.07948 V | ss_cold iload=0.0 |
+| reenable_recovery | at most 150 us | 58.59 us | ss_cold iload=0.0 |
+| reenable_reset_low | at least -0.3 V | -0.004744 V | ss_cold iload=0.01 |
+| reenable_reset_high | at most 0.3 V | 0.003621 V | tt iload=0.0 |
 | weak_pump_never | at least 0.9 | 1 | tt |
-| powerup_settle | at most 150 us | 60.37 us | ss_cold |
+| powerup_settle | at most 150 us | 60.36 us | ss_cold |
 | powerup_reset | at least 0.9 | 0.9563 | ss_cold |
-| powerup_reset_low | at least -0.3 V | -0.003796 V | ss_cold |
-| powerup_reset_high | at most 0.3 V | 0.07258 V | tt |
+| powerup_reset_low | at least -0.3 V | -6.199e-06 V | tt |
+| powerup_reset_high | at most 0.3 V | 0.07257 V | tt |
 | powerup_select | at most 0.3 V | 0.03519 V | ss_cold |
 | release_back | at most 50 us | 0 us | tt gap=0.0001 |
 | release_return | at least 1.72 V | 1.764 V | ss_hot gap=0.0001 |
 | weak_pump_sag | at least 0.9 | 1 | tt |
-| select_startup | at most 0.3 V | 0.0004527 V | ff_cold iload=0.05 |
+| select_startup | at most 0.3 V | 0.0004306 V | ff_cold iload=0.0 |
 | fb_step_ratio | at most 0.25 | 0 | tt |
-| fb_stray_force | at most 20 mV | 1.466 mV | tt |
-| fb_pin_vout | at most 2 % | 0.09263 % | ff_cold iload=0.05 pin_high=0 |
+| fb_stray_force | at most 20 mV | 1.469 mV | tt |
+| fb_pin_vout | at most 2 % | 0.09337 % | ff_cold iload=0.05 pin_high=0 |
 | fb_pin_reading | -10 to 10 mV | -1.698 mV | ss_cold iload=0.05 pin_high=0 |
 | push_vout | at most 2 % | 1.082 % | ss_hot |
 | mux_fb_leak | -10 to 10 nA | -0.1357 nA | ff_cold temp=125 |
 | mux_rail_leak | -10 to 10 nA | -0.1255 nA | ff_cold temp=125 |
 | mux_fb_gate | at most 50 kOhm | 39.93 kOhm | ss_cold |
 | mux_rail_gate | at most 50 kOhm | 42.09 kOhm | ss_cold |
-| rail_tap_settling | -5 to 5 mV | 1.485 mV | ss_hot |
-| dropout_pump_settled | -20 to 20 mV | 12.86 mV | tt |
-| dropout_exit | at most 1.85 V | 1.816 V | ss_cold |
+| rail_tap_settling | -5 to 5 mV | 1.41 mV | ss_hot |
+| dropout_pump_settled | -20 to 20 mV | 10.53 mV | tt |
+| dropout_exit | at most 1.85 V | 1.817 V | ss_cold |
 | vb_ceiling | at least 0.3 V | 1.414 V | ss_cold |
-| vpump_stress | at most 5.5 V | 5.295 V | ff_cold iload=0.0 |
-| vpump_stress_crossing | at most 5.5 V | 5.338 V | ss_cold iload=0.0 vdd=3.6 |
-| low_vin_hold | at most 1 mV | 0.00804 mV | tt iload=0.001 vdd=2.0 |
+| vpump_stress | at most 5.5 V | 5.445 V | ff_cold iload=0.05 |
+| vpump_stress_crossing | at most 5.5 V | 5.336 V | ss_cold iload=0.0 vdd=3.6 |
+| low_vin_hold | at most 1 mV | 0.008232 mV | tt iload=0.001 vdd=2.0 |
 | rail_ok_offset | at least 1 V | 1.317 V | ss_hot iload=0.05 |
-| bias_hv_ring | at most 5 mV | 0.3638 mV | ss_cold vdd=3.6 |
+| bias_hv_ring | at most 5 mV | 0.363 mV | ss_cold vdd=3.6 |
 | bias_hv_function | at most 2 % | 0.002803 % | ss_cold vdd=3.6 |
 | model_ea_gain | 20 to 30 | 29.19 | ff_cold |
-| model_startup | -15 to 15 % | 6.482 % | ss_hot iload=0.05 |
+| model_startup | -15 to 15 % | 6.479 % | ss_hot iload=0.05 |
 | model_pump_ready | at least 1 us | 7.244 us | ff_cold |
 <!-- end of results -->
 
@@ -188,7 +188,7 @@ The records use records/alyservoldo.toml, which adds their benches and the cross
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from held values of VOUT, VPUMP, vg and vb and then corrects C_off's charge (benches/settle.ctl). Bench sources hold those four nodes through the operating point and let go after 1 ns, as initial conditions would, and the correction passes move them with alter. A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 8 us. At no load and 0.1 mA, where the loop's crossover is near 1 kHz, 8 us passes read VOUT 0.1 mV higher than the 40 us passes of earlier commits at tt and ss_hot, and stability_light's ratio at ss_cold the same. In `signoff sim` runs of the decks of commit 029220c at ss_hot, against the sign-off run of 000a661 with 12 us passes, 8 us passes moved the rows' figures by at most 0.2 mV (the dropout bench's pump offset error), 0.1 us and 0.0003 of a ratio. The mismatch bench, whose samples' offsets put the first guess up to 20 mV from the balance, starts with up to three passes of 3 us that read the residual from the servo current in their last third, and a short pass under 2 mV may end its correction, since 2 mV moves VOUT at 10 mA by about 0.1 mV. In eight samples at tt and ss_cold that moved VOUT and the sense errors by under 0.1 mV and 0.01 points. The probe and the passes therefore run on the circuit as loaded, and only a bench's measured runs follow a reset, which parses the kit's models again for about 1.7 s. The start-up record starts from en low with VPUMP at VIN, as the bleed leaves a disabled rail, with a load that folds to zero below 0.3 V. It ends once VOUT has stayed within 2% of the passes' level for 20 us, looked at every 10 us from 40 us, and at 130 us at the latest. The power-up record ends once VOUT has held 2% of 1.8 V for 40 us, from 150 us, and the re-enable records once it has held 2% for 15 us. The two weak-pump records end 5 us after tm_fail rises. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The start-up deck runs inside a command bench (`python3 -m measure.model startup`), which then extracts the block parameters and runs the model's start-up at the same corner and load, so that the model is held against the same transistor record. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
+Each bench is a plain ngspice deck in benches/ that simulates the whole regulator with the pump running. VIN comes from the supply through 0.1 Ohm with 1 uF, vref through 10 kOhm, the logic inputs from the 1.8 V rail through 1 kOhm with 5 ns edges, and ATEST sees a 10 pF tester. The pumped rail has no DC operating point, so every bench but start-up and power-up starts from held values of VOUT, VPUMP, vg and vb and then corrects C_off's charge (benches/settle.ctl). Bench sources hold those four nodes through the operating point and let go after 1 ns, as initial conditions would, and the correction passes move them with alter. A 1 us probe first reads the pass-array replica's gate voltage and vset, which DC currents set at once, and the correction passes then move C_off's charge until the servo's mean output current over its transconductance is under 2 mV. A pass lasts 8 us. At no load and 0.1 mA, where the loop's crossover is near 1 kHz, 8 us passes read VOUT 0.1 mV higher than the 40 us passes of earlier commits at tt and ss_hot, and stability_light's ratio at ss_cold the same. In `signoff sim` runs of the decks of commit 029220c at ss_hot, against the sign-off run of 000a661 with 12 us passes, 8 us passes moved the rows' figures by at most 0.2 mV (the dropout bench's pump offset error), 0.1 us and 0.0003 of a ratio. The mismatch bench, whose samples' offsets put the first guess up to 20 mV from the balance, starts with up to three passes of 3 us that read the residual from the servo current in their last third, and a short pass under 2 mV may end its correction, since 2 mV moves VOUT at 10 mA by about 0.1 mV. In eight samples at tt and ss_cold that moved VOUT and the sense errors by under 0.1 mV and 0.01 points. Its short passes go on until one reads under 2 mV. The start-up bench starts its correction the same way, and the function, stability_light, clamp and no-load fb_pin runs start theirs with one short pass before whole passes. Correction passes step at most 20 ns, and so do most records. The records that read rst_n's spikes or the pump's peaks keep 10 ns, because a 20 ns step read rst_n's spike 27 mV low (doc/failures.md), and the heavy-load stability, fb step, ripple and undershoot records keep their 2 and 5 ns steps. The probe and the passes therefore run on the circuit as loaded, and only a bench's measured runs follow a reset, which parses the kit's models again for about 1.7 s. The start-up record starts from en low with VPUMP at VIN, as the bleed leaves a disabled rail, with a load that folds to zero below 0.3 V. It ends once VOUT has stayed within 2% of the passes' level for 15 us, looked at every 5 us from 40 us, and at 130 us at the latest. The power-up record ends once VOUT has held 2% of 1.8 V for 40 us, from 150 us, and the re-enable records once it has held 2% for 10 us. The two weak-pump records end 5 us after tm_fail rises. Each bench prints the final vb - vset, the residual servo current and VOUT in the last pass. A Python post script in measure/ reads the waveforms and prints the figures. The start-up deck runs inside a command bench (`python3 -m measure.model startup`), which then extracts the block parameters and runs the model's start-up at the same corner and load, so that the model is held against the same transistor record. The mux bench alone simulates one cell, ldo_mux, at DC. The decks solve with KLU. ngspice lowers its truncation tolerance trtol to 1 wherever XSPICE devices appear, and the benches keep that, because at the analog default of 7 the pump's phase latch takes false steps (doc/failures.md). The start-up bench integrates with Gear's rule, which damps the latch's point-to-point ringing that lifted the flying nodes' peak under the trapezoidal rule.
 
 The benches of the review's cases S1 to S7 (doc/design_review.rst) follow the same pattern. fb_pin runs the fb test step at no load and at 50 mA with the tester's pin released at 0 V or at VOUT + 0.3 V before tm_start, and push pushes 1 mA into VOUT at no load. reenable disables the settled regulator for 20 us at no load, steps the load from 0 to 50 mA 150 us after en returns and disables it again at 50 mA, and its second run does the same at 10 mA. low_vin holds VIN at 2.0 V, between the lock-out's thresholds, with the lock-out started running by an initial condition as in the dropout bench. `make review` runs these four at every corner, beyond the corners of their rows.
 
@@ -196,41 +196,45 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not at present, and signoff/pending lists it. `.ci/run` on a clean clone of commit d3ef438 took 2383 s of wall time and 16000 s (267 CPU-min) of user time plus 111 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The run of commit d396d3b took 2145 s and 14599 s of user time (243 CPU-min) plus 103 s of system time.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not at present, and signoff/pending lists it. `.ci/run` on a clean clone of commit ef0673a took 2590 s of wall time and 17049 s (284 CPU-min) of user time plus 132 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The run of commit d3ef438 took 2383 s and 16000 s (267 CPU-min) of user time plus 111 s of system time.
 
-Between the two runs only the start-floor comparator changed. Most benches took about 10% longer in the run of d3ef438 (mismatch 4508 s against 4103 s, load_release 882 s against 711 s), the low_vin bench, whose correction now converges at ss_cold, took 316 s against 506 s, and ripple and undershoot took the same time. The host's share of the rise was not observed. Against the run of 2e130fd (206.6 CPU-min) the review's cases add the fb_pin, push, reenable and low_vin benches, the start-up bench's two runs at slow, cold and 3.6 V, and the model's start-up and block extraction in each start-up run. The attempts so far cut the mismatch record from 40.1 to 30.6 us with two test sequences of 8 clocks a step, let a short correction pass end the mismatch correction, corrected at light load in 8 us passes instead of 40 us, ended the start-up, re-enable and power-up records once VOUT had held its band, and ran the model's start-up comparison on the start-up bench's own transistor record rather than on a second one. The next cuts are one block extraction per corner and VIN in the start-up bench instead of one per run, a pump deck that ends once its offset holds, the mismatch bench's settle passes and reading windows, and the dropout staircase above its crossing.
+The host's speed moved by more than the cuts between those runs. The mismatch run of d3ef438 at tt, sample 1, took 49.6 CPU-s alone on this machine while the cuts were being measured and 69.3 and 71.7 CPU-s alone just after the run of ef0673a. The cuts are therefore judged side by side on the same host. Run that way, the mismatch run of ef0673a took 56.1 CPU-s against 69.3 CPU-s for that of d3ef438 (19% less) and the dropout run at tt 395 CPU-s against 435 CPU-s (9% less). At tt the cut load_release, fb_step, stability_heavy, stability_light, fb_pin, function, clamp and low_vin runs took 4% to 25% less than those of d3ef438 run one after the other in the same queue. The cut start-up, re-enable and weak_pump_never records hold up to 6% fewer time points, and their CPU times in such runs stayed within the host's spread.
 
-The table gives each bench's runs in the run of d3ef438 and the sum of their wall times, from the first to the last file written in each run's folder, on a machine loaded by the other runs of the sign-off.
+Most time points fall on the clock's edges, about 30 on each at the truncation tolerance of 1 that the XSPICE bridges set, while the pump switches. A longer step therefore saves little, and the cuts shorten what is simulated. In ef0673a the mismatch test runs two sequences of 7 clocks a step instead of 8, the second queued by tm_start during the first, and reads 2.5 us into each sense step, so its record lasts 26.1 us instead of 30.6 us. Its short correction passes go on until one reads under 2 mV. The load_release record ends once the return's lowest VOUT lies 1 us back, the fb_step records last 12 us instead of 18 us, stability_heavy holds each load step 4 us instead of 6 us, and the weak_pump_never test starts 10 us sooner after rst_n's release. The start-up and re-enable records end after 15 and 10 us inside the band instead of 20 and 15 us. The correction passes step at 20 ns, and start with short passes in the start-up, function, stability_light, clamp and no-load fb_pin runs. The earlier attempts cut the mismatch record from 40.1 to 30.6 us, let a short pass end the mismatch correction, shortened the light-load passes from 40 to 8 us, ended the start-up, re-enable and power-up records once VOUT had held its band, and ran the model's start-up comparison on the start-up bench's own record.
 
-| Bench | Runs | Wall time of its runs (s) |
-|---|---|---|
-| mismatch | 64 | 4508 |
-| startup | 10 | 2459 |
-| dropout | 4 | 1378 |
-| reenable | 4 | 930 |
-| load_release | 4 | 882 |
-| function | 12 | 599 |
-| fb_pin | 9 | 545 |
-| stability_light | 4 | 536 |
-| model | 4 | 439 |
-| clamp | 4 | 407 |
-| powerup | 2 | 402 |
-| weak_pump_never | 1 | 382 |
-| stability_heavy | 4 | 342 |
-| low_vin | 4 | 316 |
-| fb_step | 2 | 298 |
-| weak_pump_sag | 1 | 255 |
-| ripple | 4 | 208 |
-| push | 2 | 206 |
-| undershoot | 4 | 188 |
-| rail_tap | 1 | 87 |
-| psrr | 1 | 84 |
-| flow | 1 | 81 |
-| quiescent | 1 | 52 |
-| bias_hv | 1 | 43 |
-| logic | 1 | 5 |
-| mux | 2 | 1 |
-| in all | 151 | 15634 |
+Tried and dropped were `.options bypass=1`, with which the mismatch run's sense step never turned on, a clock source with smooth edges and no breakpoints, which gave 11% fewer time points for 14% more CPU time, 20 ns records in the power-up and re-enable benches, which read rst_n's spikes low, and short passes at VIN 2.0 V, which took longer. Every point of the block extraction's DC sweeps of the servo falls back to gmin stepping (18 to 44 s a sweep, in each start-up and model run). Neither itl2 nor rshunt removed that without moving the servo's current at its transitions, so that is the next cut to find.
+
+The table gives each bench's runs and the sum of their wall times, from the first to the last file written in each run's folder, on a machine loaded by the other runs of the sign-off.
+
+| Bench | Runs | Wall time of its runs, ef0673a (s) | Same, d3ef438 (s) |
+|---|---|---|---|
+| mismatch | 64 | 4355 | 4508 |
+| startup | 10 | 2618 | 2459 |
+| dropout | 4 | 1677 | 1378 |
+| reenable | 4 | 1139 | 930 |
+| load_release | 4 | 858 | 882 |
+| function | 12 | 836 | 599 |
+| stability_light | 4 | 518 | 536 |
+| powerup | 2 | 518 | 402 |
+| fb_pin | 9 | 496 | 545 |
+| model | 4 | 492 | 439 |
+| clamp | 4 | 429 | 407 |
+| weak_pump_never | 1 | 418 | 382 |
+| low_vin | 4 | 357 | 316 |
+| stability_heavy | 4 | 301 | 342 |
+| ripple | 4 | 270 | 208 |
+| weak_pump_sag | 1 | 258 | 255 |
+| undershoot | 4 | 238 | 188 |
+| fb_step | 2 | 200 | 298 |
+| push | 2 | 197 | 206 |
+| flow | 1 | 103 | 81 |
+| psrr | 1 | 99 | 84 |
+| rail_tap | 1 | 98 | 87 |
+| quiescent | 1 | 64 | 52 |
+| bias_hv | 1 | 52 | 43 |
+| logic | 1 | 5 | 5 |
+| mux | 2 | 1 | 1 |
+| in all | 151 | 16597 | 15633 |
 
 signoff/ldo_core.toml ran beside the main configuration, with DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault.
 

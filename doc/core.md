@@ -138,4 +138,4 @@ The CPU times are user time of each `signoff sim` command, read by `make core-rc
 
 The core_dropout deck reads 160.4 mV on the capacitance-only core against 158.8 mV from the whole regulator's bench, so it stands close to the bench. The straps add 7.6 mV at ss_hot, which gives an estimate of about 166 mV for the dropout row there. That is not a simulated figure of the whole regulator. The row's margin at ss_hot is 91.2 mV, and 7.6 mV is under a tenth of it.
 
-The straps move the sense error by -0.50% at 50 mA and -0.32% at 20 mA at ss_cold, both without mismatch. The Kelvin point at the array's centre sits above the average finger's source on the vout plate, so the sense finger gets less gate drive than the average pass finger and reads low. The 3-sigma rows at ss_cold read -9.6 to 4.8% at 50 mA and -15.8 to 8.6% at 20 mA on the capacitance-only core in the sign-off run of commit d3ef438 (README), margins of 5.4% and 14.2%. Both shifts move the lower bounds toward their limits, by under a tenth of the margin at 20 mA and about a tenth at 50 mA, so the 50 mA row would read about -10.1% on the resistance extraction. The 3-sigma rows themselves were not rerun on the resistance extraction. The straps were not widened.
+The straps move the sense error by -0.50% at 50 mA and -0.32% at 20 mA at ss_cold, both without mismatch. The Kelvin point at the array's centre sits above the average finger's source on the vout plate, so the sense finger gets less gate drive than the average pass finger and reads low. The 3-sigma rows at ss_cold read -9.6 to 4.8% at 50 mA and -16.0 to 8.6% at 20 mA on the capacitance-only core in the sign-off run of commit ef0673a (README), margins of 5.4% and 14.0%. Both shifts move the lower bounds toward their limits, by under a tenth of the margin at 20 mA and about a tenth at 50 mA, so the 50 mA row would read about -10.1% on the resistance extraction. The 3-sigma rows themselves were not rerun on the resistance extraction. The straps were not widened.

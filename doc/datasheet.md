@@ -63,20 +63,20 @@ The table gives every row that the sign-off judges, with its corners, its least,
 <!-- characteristics: written by doc/datasheet.py -->
 | Parameter | Corners | Least | Typical | Greatest | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| VOUT error at 0, 10 and 50 mA, whole circuit (typical) | tt | 0.001068 | 0.006937 | 0.01337 | at most 2 | % | core extracted, other cells schematic |
-| VOUT error at 0, 10 and 50 mA, whole circuit | tt, ss_hot, ss_cold, ff_cold | 0.001068 | 0.006937 | 0.02849 | at most 2 | % | core extracted, other cells schematic |
-| dropout at 50 mA, VOUT 2% low, VIN stepped down from 2.7 V (extracted) | tt, ss_hot, ss_cold, ff_cold | 75.81 | 112.2 | 159.2 | at most 250 | mV | core extracted, other cells schematic |
-| undershoot, 1 to 50 mA in 1 us (extracted) | tt, ss_hot, ss_cold, ff_cold | 15.27 | 21.14 | 30.25 | at most 80 | mV | core extracted, other cells schematic |
+| VOUT error at 0, 10 and 50 mA, whole circuit (typical) | tt | 0.003594 | 0.007839 | 0.0139 | at most 2 | % | core extracted, other cells schematic |
+| VOUT error at 0, 10 and 50 mA, whole circuit | tt, ss_hot, ss_cold, ff_cold | 0.002302 | 0.007839 | 0.0281 | at most 2 | % | core extracted, other cells schematic |
+| dropout at 50 mA, VOUT 2% low, VIN stepped down from 2.7 V (extracted) | tt, ss_hot, ss_cold, ff_cold | 75.81 | 112.3 | 159.2 | at most 250 | mV | core extracted, other cells schematic |
+| undershoot, 1 to 50 mA in 1 us (extracted) | tt, ss_hot, ss_cold, ff_cold | 15.27 | 21.13 | 30.25 | at most 80 | mV | core extracted, other cells schematic |
 | VOUT at 10 mA, mean plus or minus 3 sigma (schematic) | tt, ss_hot, ss_cold, ff_cold | 1.79 | 1.801 | 1.811 | 1.7784 to 1.8216 | V | core extracted, other cells schematic |
-| ATEST sense current error against load/1000 at 50 mA, mean plus or minus 3 sigma (extracted) | tt, ss_hot, ss_cold, ff_cold | -9.626 | -1.887 | 4.838 | -15 to 15 | % | core extracted, other cells schematic |
-| ATEST sense current error against load/1000 at 20 mA, mean plus or minus 3 sigma (extracted) | tt, ss_hot, ss_cold, ff_cold | -15.84 | -2.758 | 8.632 | -30 to 30 | % | core extracted, other cells schematic |
-| pump ripple on VOUT peak to peak at 50 mA (extracted) | tt, ss_hot, ss_cold, ff_cold | 0.002908 | 0.003883 | 0.00515 | at most 2 | mV | core extracted, other cells schematic |
-| no-load current from VIN with the pump running (schematic) | tt | 128.4 | 128.4 | 128.4 | at most 250 | uA | core extracted, other cells schematic |
-| model undershoot against the transistors, 1 to 50 mA in 1 us | tt, ss_hot, ss_cold, ff_cold | 4.488 | 5.241 | 8.658 | -15 to 15 | % | model against the transistors, core extracted |
-| each opposite VOUT peak against the one before, 0.1 to 1 mA steps with 100 ns edges | tt, ss_hot, ss_cold, ff_cold | 0 | 0 | 0.07894 | at most 0.25 |  | core extracted, other cells schematic |
+| ATEST sense current error against load/1000 at 50 mA, mean plus or minus 3 sigma (extracted) | tt, ss_hot, ss_cold, ff_cold | -9.591 | -1.893 | 4.824 | -15 to 15 | % | core extracted, other cells schematic |
+| ATEST sense current error against load/1000 at 20 mA, mean plus or minus 3 sigma (extracted) | tt, ss_hot, ss_cold, ff_cold | -15.99 | -2.788 | 8.583 | -30 to 30 | % | core extracted, other cells schematic |
+| pump ripple on VOUT peak to peak at 50 mA (extracted) | tt, ss_hot, ss_cold, ff_cold | 0.003308 | 0.004782 | 0.006236 | at most 2 | mV | core extracted, other cells schematic |
+| no-load current from VIN with the pump running (schematic) | tt | 128.3 | 128.3 | 128.3 | at most 250 | uA | core extracted, other cells schematic |
+| model undershoot against the transistors, 1 to 50 mA in 1 us | tt, ss_hot, ss_cold, ff_cold | 4.459 | 5.279 | 8.653 | -15 to 15 | % | model against the transistors, core extracted |
+| each opposite VOUT peak against the one before, 0.1 to 1 mA steps with 100 ns edges | tt, ss_hot, ss_cold, ff_cold | 0 | 0 | 0.07892 | at most 0.25 |  | core extracted, other cells schematic |
 | each opposite VOUT peak against the one before, 49 to 50 mA steps with 100 ns edges | tt, ss_hot, ss_cold, ff_cold | 0 | 0 | 0 | at most 0.25 |  | core extracted, other cells schematic |
-| each opposite peak of the ATEST sense current against the one before, after a load step in the sense phase | tt, ss_hot, ss_cold, ff_cold | 0.05312 | 0.08242 | 0.08915 | at most 0.25 |  | core extracted, other cells schematic |
-| time from enable until VOUT stays within 2% of its final value, at no load and at 50 mA | tt, ss_hot, ss_cold, ff_cold | 31.02 | 40.73 | 84.02 | at most 150 | us | core extracted, other cells schematic |
+| each opposite peak of the ATEST sense current against the one before, after a load step in the sense phase | tt, ss_hot, ss_cold, ff_cold | 0.05307 | 0.08186 | 0.08962 | at most 0.25 |  | core extracted, other cells schematic |
+| time from enable until VOUT stays within 2% of its final value, at no load and at 50 mA | tt, ss_hot, ss_cold, ff_cold | 31.02 | 40.72 | 83.89 | at most 150 | us | core extracted, other cells schematic |
 | failed checks of the self-checking sequencer bench around the model | tt | 0 | 0 | 0 | at most 0 |  | RTL in Icarus, with the model |
 | unknown outputs after reset in Icarus | tt | 0 | 0 | 0 | at most 0 |  | RTL in Icarus, with the model |
 | setup slack at the slow corner with a 5% derate, routed | tt | 395.9 | 395.9 | 395.9 | at least 0 | ns | routed sequencer |
@@ -86,44 +86,44 @@ The table gives every row that the sign-off judges, with its corners, its least,
 | routing DRC and antenna violations of the routed sequencer | tt | 0 | 0 | 0 | at most 0 |  | routed sequencer |
 | rejection of 50 mV at 100 kHz on VIN, 50 mA, pump running (stretch) | tt | 56.31 | 56.31 | 56.31 | at least 40 | dB | core extracted, other cells schematic |
 | lowest VOUT after a 0 to 50 mA step in 1 us, 150 us after en returns from 20 us low at no load | tt, ss_cold | 1.765 | 1.765 | 1.766 | at least 1.72 | V | core extracted, other cells schematic |
-| time from en's return after 20 us low until VOUT stays within 2% of its level before en fell, at 10 mA, and at 50 mA in the no-load run after its step | tt, ss_cold | 4.979 | 15.96 | 58.63 | at most 150 | us | core extracted, other cells schematic |
-| lowest rst_n through two disables and re-enables, into the sequencer's standard-cell buffer | tt, ss_cold | -0.004015 | -0.002032 | -5.876e-06 | at least -0.3 | V | core extracted, other cells schematic |
-| highest rst_n above VOUT through two disables and re-enables | tt, ss_cold | 0.07344 | 0.07575 | 0.07948 | at most 0.3 | V | core extracted, other cells schematic |
+| time from en's return after 20 us low until VOUT stays within 2% of its level before en fell, at 10 mA, and at 50 mA in the no-load run after its step | tt, ss_cold | 4.978 | 15.96 | 58.59 | at most 150 | us | core extracted, other cells schematic |
+| lowest rst_n through two disables and re-enables, into the sequencer's standard-cell buffer | tt, ss_cold | -0.004744 | -0.003649 | -0.003206 | at least -0.3 | V | core extracted, other cells schematic |
+| highest rst_n above VOUT through two disables and re-enables | tt, ss_cold | 0.003552 | 0.003618 | 0.003621 | at most 0.3 | V | core extracted, other cells schematic |
 | tm_fail against VOUT after a test sequence, with VPUMP loaded below its threshold from enable | tt | 1 | 1 | 1 | at least 0.9 |  | core extracted, other cells schematic |
-| time from the end of a 100 us VIN ramp with en high until VOUT stays within 2% of its level at the record's end, no load | tt, ss_cold | 19.18 | 19.18 | 60.37 | at most 150 | us | core extracted, other cells schematic |
+| time from the end of a 100 us VIN ramp with en high until VOUT stays within 2% of its level at the record's end, no load | tt, ss_cold | 19.18 | 19.18 | 60.36 | at most 150 | us | core extracted, other cells schematic |
 | VOUT at rst_n's release as a fraction of its level, power-up from zero with en high | tt, ss_cold | 0.9563 | 0.964 | 0.964 | at least 0.9 |  | core extracted, other cells schematic |
-| lowest rst_n during power-up from zero with en high | tt, ss_cold | -0.003796 | -6.199e-06 | -6.199e-06 | at least -0.3 | V | core extracted, other cells schematic |
-| highest rst_n above VOUT during power-up from zero with en high | tt, ss_cold | 5.426e-05 | 0.07258 | 0.07258 | at most 0.3 | V | core extracted, other cells schematic |
+| lowest rst_n during power-up from zero with en high | tt, ss_cold | -6.199e-06 | -6.199e-06 | -7.275e-10 | at least -0.3 | V | core extracted, other cells schematic |
+| highest rst_n above VOUT during power-up from zero with en high | tt, ss_cold | 0.07193 | 0.07257 | 0.07257 | at most 0.3 | V | core extracted, other cells schematic |
 | peak of sel0, sel1 and tm_fail during power-up from zero with en high | tt, ss_cold | 0.01392 | 0.01392 | 0.03519 | at most 0.3 | V | core extracted, other cells schematic |
 | time from a release of 50 mA to no load until VOUT stays within 2% of 1.8 V | tt, ss_hot, ss_cold, ff_cold | 0 | 0 | 0 | at most 50 | us | core extracted, other cells schematic |
 | lowest VOUT after 50 mA returns 100 us after a release to no load | tt, ss_hot, ss_cold, ff_cold | 1.764 | 1.775 | 1.782 | at least 1.72 | V | core extracted, other cells schematic |
 | tm_fail against VOUT after a test sequence, with VPUMP loaded below its threshold after start-up | tt | 1 | 1 | 1 | at least 0.9 |  | core extracted, other cells schematic |
-| highest select or tm_fail level from en rising until VOUT settles, at no load and at 50 mA | tt, ss_hot, ss_cold, ff_cold | 0.0002058 | 0.0003351 | 0.0004527 | at most 0.3 | V | core extracted, other cells schematic |
+| highest select or tm_fail level from en rising until VOUT settles, at no load and at 50 mA | tt, ss_hot, ss_cold, ff_cold | 0.0002621 | 0.0003115 | 0.0004306 | at most 0.3 | V | core extracted, other cells schematic |
 | each opposite VOUT peak against the one before, 49 to 50 mA in the fb test step with ATEST precharged to 1 V | tt, ss_hot | 0 | 0 | 0 | at most 0.25 |  | core extracted, other cells schematic |
-| VOUT change in the fb test step while the tester forces 1 V on ATEST | tt, ss_hot | 1.196 | 1.466 | 1.466 | at most 20 | mV | core extracted, other cells schematic |
-| VOUT against 1.8 V from the start of the fb test step to 1.9 us after its end, with the tester's pin left at 0 V or at VOUT + 0.3 V, high impedance with 10 pF | tt, ff_cold | 0.01184 | 0.03713 | 0.09263 | at most 2 | % | core extracted, other cells schematic |
+| VOUT change in the fb test step while the tester forces 1 V on ATEST | tt, ss_hot | 1.209 | 1.469 | 1.469 | at most 20 | mV | core extracted, other cells schematic |
+| VOUT against 1.8 V from the start of the fb test step to 1.9 us after its end, with the tester's pin left at 0 V or at VOUT + 0.3 V, high impedance with 10 pF | tt, ff_cold | 0.01239 | 0.03745 | 0.09337 | at most 2 | % | core extracted, other cells schematic |
 | ATEST against fb over the last clock of the fb test step, 50 mA, the tester's pin left at 0 V. The reading moved by under 0.01 mV between the loads and pin levels of fb_pin_vout at every corner | tt, ss_cold | -1.698 | -0.3806 | -0.3806 | -10 to 10 | mV | core extracted, other cells schematic |
-| highest VOUT against 1.8 V at no load with 1 mA pushed into it, which only the output discharge can take | tt, ss_hot | 0.8258 | 0.8258 | 1.082 | at most 2 | % | core extracted, other cells schematic |
+| highest VOUT against 1.8 V at no load with 1 mA pushed into it, which only the output discharge can take | tt, ss_hot | 0.8257 | 0.8257 | 1.082 | at most 2 | % | core extracted, other cells schematic |
 | current into fb_tap with the mux open and ATEST at VOUT + 0.3 V. fb_tap is the test buffer's output and is off then, so the leak does not reach fb, and the row holds the open mux's isolation of its tap input | ff_cold | -0.1357 |  | -0.1357 | -10 to 10 | nA | ldo_mux schematic |
 | current into rail_tap with the mux open and ATEST at VOUT + 0.3 V | ff_cold | -0.1255 |  | -0.1255 | -10 to 10 | nA | ldo_mux schematic |
 | fb gate resistance near 1.0 V, between the test buffer and the tester's 10 pF | ss_cold | 39.93 |  | 39.93 | at most 50 | kOhm | ldo_mux schematic |
 | rail gate resistance near 1.0 V | ss_cold | 42.09 |  | 42.09 | at most 50 | kOhm | ldo_mux schematic |
-| ATEST against the rail tap's settled value over the last clock of a 32-clock rail step, precharged by the fb step, tester at 10 pF, 50 mA. 5 mV is 25 mV on VPUMP, a quarter of the skip comparator's 0.1 V threshold error, so the tester can judge the rail within its budget | ss_hot | 1.485 |  | 1.485 | -5 to 5 | mV | core extracted, other cells schematic |
-| VPUMP - VIN on the dropout plateau at the 2% point against the rail held there from below | tt, ss_hot, ss_cold, ff_cold | -1.005 | 12.86 | 12.86 | -20 to 20 | mV | core extracted, other cells schematic |
-| VOUT's peak after the step from 1.8 V back to 2.7 V at 50 mA | tt, ss_hot, ss_cold, ff_cold | 1.794 | 1.796 | 1.816 | at most 1.85 | V | core extracted, other cells schematic |
-| vb below its ceiling at 2.7 V and 50 mA, the ceiling read from the railed vb in dropout | tt, ss_hot, ss_cold, ff_cold | 1.414 | 1.43 | 1.463 | at least 0.3 | V | core extracted, other cells schematic |
-| peak of VPUMP and both flying nodes from enable until VOUT has settled, at no load and at 50 mA | ff_cold | 5.289 |  | 5.295 | at most 5.5 | V | core extracted, other cells schematic |
-| peak of VPUMP and both flying nodes from enable until VOUT has settled, at no load and at 50 mA, at slow, cold and VIN 3.6 V | ss_cold | 5.329 |  | 5.338 | at most 5.5 | V | core extracted, other cells schematic |
-| VOUT peak to peak over 15 us with VIN held at 2.0 V, inside the lock-out's hysteresis where the regulator keeps running for dropout, at 1 and 50 mA. The lock-out starts running, as after VIN came down from above 2.4 V | tt, ss_cold | 0.00243 | 0.005235 | 0.00804 | at most 1 | mV | core extracted, other cells schematic |
-| VPUMP - VIN when rail_ok sets, in the start from en low with VPUMP at VIN, at no load and at 50 mA. rail_ok hands the gate to the start path, which draws on VPUMP, and the skip comparator holds the rail 1.6 V above VIN. The latch's set input is armed once VPUMP - VIN passes 1.22 to 1.36 V over the corners, so a set under 1.0 V means that rail_ok did not wait for the rail | tt, ss_hot, ss_cold, ff_cold | 1.317 | 1.345 | 1.378 | at least 1 | V | core extracted, other cells schematic |
-| vb peak to peak at 1 mA with the bias start-up branch off | ss_cold | 0.3638 |  | 0.3638 | at most 5 | mV | core extracted, other cells schematic |
+| ATEST against the rail tap's settled value over the last clock of a 32-clock rail step, precharged by the fb step, tester at 10 pF, 50 mA. 5 mV is 25 mV on VPUMP, a quarter of the skip comparator's 0.1 V threshold error, so the tester can judge the rail within its budget | ss_hot | 1.41 |  | 1.41 | -5 to 5 | mV | core extracted, other cells schematic |
+| VPUMP - VIN on the dropout plateau at the 2% point against the rail held there from below | tt, ss_hot, ss_cold, ff_cold | -0.5184 | 10.53 | 10.53 | -20 to 20 | mV | core extracted, other cells schematic |
+| VOUT's peak after the step from 1.8 V back to 2.7 V at 50 mA | tt, ss_hot, ss_cold, ff_cold | 1.794 | 1.796 | 1.817 | at most 1.85 | V | core extracted, other cells schematic |
+| vb below its ceiling at 2.7 V and 50 mA, the ceiling read from the railed vb in dropout | tt, ss_hot, ss_cold, ff_cold | 1.414 | 1.431 | 1.463 | at least 0.3 | V | core extracted, other cells schematic |
+| peak of VPUMP and both flying nodes from enable until VOUT has settled, at no load and at 50 mA | ff_cold | 5.294 |  | 5.445 | at most 5.5 | V | core extracted, other cells schematic |
+| peak of VPUMP and both flying nodes from enable until VOUT has settled, at no load and at 50 mA, at slow, cold and VIN 3.6 V | ss_cold | 5.329 |  | 5.336 | at most 5.5 | V | core extracted, other cells schematic |
+| VOUT peak to peak over 15 us with VIN held at 2.0 V, inside the lock-out's hysteresis where the regulator keeps running for dropout, at 1 and 50 mA. The lock-out starts running, as after VIN came down from above 2.4 V | tt, ss_cold | 0.002184 | 0.005346 | 0.008232 | at most 1 | mV | core extracted, other cells schematic |
+| VPUMP - VIN when rail_ok sets, in the start from en low with VPUMP at VIN, at no load and at 50 mA. rail_ok hands the gate to the start path, which draws on VPUMP, and the skip comparator holds the rail 1.6 V above VIN. The latch's set input is armed once VPUMP - VIN passes 1.22 to 1.36 V over the corners, so a set under 1.0 V means that rail_ok did not wait for the rail | tt, ss_hot, ss_cold, ff_cold | 1.317 | 1.346 | 1.372 | at least 1 | V | core extracted, other cells schematic |
+| vb peak to peak at 1 mA with the bias start-up branch off | ss_cold | 0.363 |  | 0.363 | at most 5 | mV | core extracted, other cells schematic |
 | VOUT error at 1 mA at slow, cold and 3.6 V | ss_cold | 0.002803 |  | 0.002803 | at most 2 | % | core extracted, other cells schematic |
 | low-frequency gain from fb to vb of ldo_ea alone, which the model's loop uses. The loop was planned for 20 to 30. Below 20 the 1 to 50 mA undershoot and the share of the servo's offset in VOUT grow, and above 30 the crossover at 50 mA rises toward the error amplifier's own pole pair and the phase margin falls | ss_cold, ff_cold | 23.83 |  | 29.19 | 20 to 30 |  | model against the transistors, core extracted |
-| model's time from en until VOUT stays within 2% of 1.8 V against the transistors' in the same start-up record, from en low with VPUMP at VIN and the load folding to zero below 0.3 V | tt, ss_hot, ss_cold, ff_cold | 0.3743 | 2.413 | 6.482 | -15 to 15 | % | core extracted, other cells schematic |
+| model's time from en until VOUT stays within 2% of 1.8 V against the transistors' in the same start-up record, from en low with VPUMP at VIN and the load folding to zero below 0.3 V | tt, ss_hot, ss_cold, ff_cold | 0.4198 | 2.425 | 6.479 | -15 to 15 | % | core extracted, other cells schematic |
 | time from enable until VPUMP - VIN reaches 90% of its settled offset in the pump deck, which sets the model's packets. Under two clock periods the rail cannot have been pumped, and the model's ready delay would be false | tt, ss_hot, ss_cold, ff_cold | 7.244 | 8.972 | 12.12 | at least 1 | us | model against the transistors, core extracted |
 | pass array with its straps, VIN 2.05 V over VOUT 1.8 V, gate at VIN + 1.6 V (extracted) | tt, ss_hot, ff_cold | 1.584 | 2.197 | 3.185 | at most 5 | Ohm | extracted core alone |
 
-Every figure above comes from the sign-off run that .ci/run made on a clean clone of commit d3ef438.
+Every figure above comes from the sign-off run that .ci/run made on a clean clone of commit ef0673a.
 <!-- end of characteristics -->
 
 ## Typical curves

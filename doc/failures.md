@@ -189,3 +189,5 @@ Each entry is a failure met while building the circuit, with its cause and the f
 **Rail tap read at the sense edge.** In the sign-off run of commit 3fcac63 the rail_tap post script stopped at ss_hot with the fb step ending after the rail step began. The record ends just after the sense step starts, and there the sel0 buffer rose 0.06 ns before sel1, so one point carried the fb code and the script took it as the fb step's end. Fix: the script takes the first stretch of each select code as its step. Run again on that sign-off run's waveform, it reads 1.47 mV.
 
 **Pump stress peak moved with the extraction's element order.** In the sign-off run of commit 029220c flying node f2 read 5.426 V at ff_cold and 50 mA in the start-up bench, where the run of commit 000a661 read 5.288 V with the same decks. The two builds had extracted ldo_core with the same capacitors in another order, and the matrix's order moved the 10 ns Gear steps enough for one driver edge to overshoot. A rerun of the same bench on the 029220c decks with the core as extracted in the 000a661 build read 5.288 V, and the first 30 us of the 029220c run's own netlist at a 0.2 ns step peaked at 5.283 V. The row's figure therefore lies up to 0.14 V above the circuit, never below it. Fix: none in the circuit. The row keeps its 10 ns step, because a 0.2 ns step through the whole start-up would take several times the bench's CPU time, and its figure is read as an upper bound.
+
+**rst_n's spike and the pump's peak moved between two sign-off builds.** In the sign-off run of commit ef0673a the re-enable runs read rst_n at most 3.6 mV above VOUT, where the run of d3ef438 read 73 to 79 mV at the same four points, and power-up at ss_cold read 72 mV against 0.05 mV. vpump_stress at ff_cold and 50 mA read 5.445 V against 5.289 V. The power-up deck is the same in both commits. The re-enable and start-up records end sooner in ef0673a, but a rerun of the old and new re-enable decks on one build at tt read the same 77 mV. The two builds' core extractions list the same elements in another order (compared here), as in the note on the pump stress peak above, so these figures follow the step sequence that the element order sets. Fix: none in the circuit. The rows keep their 10 ns steps, their limits of 0.3 V and 5.5 V hold in both runs, and the figures are read as one sample of that spread.
