@@ -200,9 +200,9 @@ The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so t
 
 The host's speed moved by more than the cuts between those runs. The mismatch run of d3ef438 at tt, sample 1, took 49.6 CPU-s alone on this machine while the cuts were being measured and 69.3 and 71.7 CPU-s alone just after the run of ef0673a. The cuts are therefore judged side by side on the same host. Run that way, the mismatch run of ef0673a took 56.1 CPU-s against 69.3 CPU-s for that of d3ef438 (19% less) and the dropout run at tt 395 CPU-s against 435 CPU-s (9% less). At tt the cut load_release, fb_step, stability_heavy, stability_light, fb_pin, function, clamp and low_vin runs took 4% to 25% less than those of d3ef438 run one after the other in the same queue. The cut start-up, re-enable and weak_pump_never records hold up to 6% fewer time points, and their CPU times in such runs stayed within the host's spread.
 
-Most time points fall on the clock's edges, about 30 on each at the truncation tolerance of 1 that the XSPICE bridges set, while the pump switches. A longer step therefore saves little, and the cuts shorten what is simulated. In ef0673a the mismatch test runs two sequences of 7 clocks a step instead of 8, the second queued by tm_start during the first, and reads 2.5 us into each sense step, so its record lasts 26.1 us instead of 30.6 us. Its short correction passes go on until one reads under 2 mV. The load_release record ends once the return's lowest VOUT lies 1 us back, the fb_step records last 12 us instead of 18 us, stability_heavy holds each load step 4 us instead of 6 us, and the weak_pump_never test starts 10 us sooner after rst_n's release. The start-up and re-enable records end after 15 and 10 us inside the band instead of 20 and 15 us. The correction passes step at 20 ns, and start with short passes in the start-up, function, stability_light, clamp and no-load fb_pin runs. The earlier attempts cut the mismatch record from 40.1 to 30.6 us, let a short pass end the mismatch correction, shortened the light-load passes from 40 to 8 us, ended the start-up, re-enable and power-up records once VOUT had held its band, and ran the model's start-up comparison on the start-up bench's own record.
+Most time points fall on the clock's edges, about 30 on each at the truncation tolerance of 1 that the XSPICE bridges set, while the pump switches. A longer step therefore saves little, and the cuts shorten what is simulated. In ef0673a the mismatch test runs two sequences of 7 clocks a step instead of 8, the second queued by tm_start during the first, and reads 2.5 us into each sense step, so its record lasts 26.1 us instead of 30.6 us. Its short correction passes go on until one reads under 2 mV. The load_release record ends once the return's lowest VOUT lies 1 us back, the fb_step records last 12 us instead of 18 us, stability_heavy holds each load step 4 us instead of 6 us, and the weak_pump_never test starts 10 us sooner after rst_n's release. The start-up and re-enable records end after 15 and 10 us inside the band instead of 20 and 15 us. The correction passes of the larger benches step at 20 ns, while re-enable and the short benches keep 10 ns, and the start-up, function, stability_light, clamp and no-load fb_pin runs start with a short pass. The earlier attempts cut the mismatch record from 40.1 to 30.6 us, let a short pass end the mismatch correction, shortened the light-load passes from 40 to 8 us, ended the start-up, re-enable and power-up records once VOUT had held its band, and ran the model's start-up comparison on the start-up bench's own record.
 
-Tried and dropped were `.options bypass=1`, with which the mismatch run's sense step never turned on, a clock source with smooth edges and no breakpoints, which gave 11% fewer time points for 14% more CPU time, 20 ns records in the power-up and re-enable benches, which read rst_n's spikes low, and short passes at VIN 2.0 V, which took longer. Every point of the block extraction's DC sweeps of the servo falls back to gmin stepping (18 to 44 s a sweep, in each start-up and model run). Neither itl2 nor rshunt removed that without moving the servo's current at its transitions, so that is the next cut to find.
+Tried and dropped were `.options bypass=1`, with which the mismatch run's sense step never turned on, a clock source with smooth edges and no breakpoints, which gave 11% fewer time points for 14% more CPU time, 20 ns records in the power-up and re-enable benches, which read rst_n's spikes low, and short passes at VIN 2.0 V, which took longer. Every point of the block extraction's DC sweeps of the servo falls back to gmin stepping (18 to 44 s a sweep, in each start-up and model run). A larger or smaller itl2 and an rshunt of 1e15 Ohm left every point on gmin stepping, and an rshunt of 1e12 Ohm left a quarter of them there but moved the servo's current by up to 25 nA at its transitions. Finding the node that defeats plain Newton there is the next cut.
 
 The table gives each bench's runs and the sum of their wall times, from the first to the last file written in each run's folder, on a machine loaded by the other runs of the sign-off.
 
