@@ -196,9 +196,9 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not at present, and signoff/pending lists it. `.ci/run` on a clean clone of commit ef0673a took 2590 s of wall time and 17049 s (284 CPU-min) of user time plus 132 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. The run of commit d3ef438 took 2383 s and 16000 s (267 CPU-min) of user time plus 111 s of system time.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not at present, and signoff/pending lists it. `.ci/run` on a clean clone of commit ef0673a took 2590 s of wall time and 17049 s (284 CPU-min) of user time plus 132 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. A second run, on a clean clone of commit 2fc4b6f, which changes only documents and signoff/pending against ef0673a, took 2482 s and 16308 s (272 CPU-min) plus 125 s, and ended green with both configurations SIGNOFF PASS. The run of commit d3ef438 took 2383 s and 16000 s (267 CPU-min) of user time plus 111 s of system time.
 
-The host's speed moved by more than the cuts between those runs. The mismatch run of d3ef438 at tt, sample 1, took 49.6 CPU-s alone on this machine while the cuts were being measured and 69.3 and 71.7 CPU-s alone just after the run of ef0673a. The cuts are therefore judged side by side on the same host. Run that way, the mismatch run of ef0673a took 56.1 CPU-s against 69.3 CPU-s for that of d3ef438 (19% less) and the dropout run at tt 395 CPU-s against 435 CPU-s (9% less). At tt the cut load_release, fb_step, stability_heavy, stability_light, fb_pin, function, clamp and low_vin runs took 4% to 25% less than those of d3ef438 run one after the other in the same queue. The cut start-up, re-enable and weak_pump_never records hold up to 6% fewer time points, and their CPU times in such runs stayed within the host's spread.
+The host's speed moved by more than the cuts between those runs. The mismatch run of d3ef438 at tt, sample 1, took 49.6 CPU-s alone on this machine while the cuts were being measured and 69.3 and 71.7 CPU-s alone just after the run of ef0673a, and 56.4 CPU-s just before the run of 2fc4b6f and 73.5 CPU-s just after it. The cuts are therefore judged side by side on the same host. Run that way, the mismatch run of ef0673a took 56.1 CPU-s against 69.3 CPU-s for that of d3ef438 (19% less) and the dropout run at tt 395 CPU-s against 435 CPU-s (9% less). At tt the cut load_release, fb_step, stability_heavy, stability_light, fb_pin, function, clamp and low_vin runs took 4% to 25% less than those of d3ef438 run one after the other in the same queue. The cut start-up, re-enable and weak_pump_never records hold up to 6% fewer time points, and their CPU times in such runs stayed within the host's spread.
 
 Most time points fall on the clock's edges, about 30 on each at the truncation tolerance of 1 that the XSPICE bridges set, while the pump switches. A longer step therefore saves little, and the cuts shorten what is simulated. In ef0673a the mismatch test runs two sequences of 7 clocks a step instead of 8, the second queued by tm_start during the first, and reads 2.5 us into each sense step, so its record lasts 26.1 us instead of 30.6 us. Its short correction passes go on until one reads under 2 mV. The load_release record ends once the return's lowest VOUT lies 1 us back, the fb_step records last 12 us instead of 18 us, stability_heavy holds each load step 4 us instead of 6 us, and the weak_pump_never test starts 10 us sooner after rst_n's release. The start-up and re-enable records end after 15 and 10 us inside the band instead of 20 and 15 us. The correction passes of the larger benches step at 20 ns, while re-enable and the short benches keep 10 ns, and the start-up, function, stability_light, clamp and no-load fb_pin runs start with a short pass. The earlier attempts cut the mismatch record from 40.1 to 30.6 us, let a short pass end the mismatch correction, shortened the light-load passes from 40 to 8 us, ended the start-up, re-enable and power-up records once VOUT had held its band, and ran the model's start-up comparison on the start-up bench's own record.
 
