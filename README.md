@@ -204,37 +204,37 @@ Most time points fall on the clock's edges, about 30 on each at the truncation t
 
 Tried and dropped were `.options bypass=1`, with which the mismatch run's sense step never turned on, a clock source with smooth edges and no breakpoints, which gave 11% fewer time points for 14% more CPU time, 20 ns records in the power-up and re-enable benches, which read rst_n's spikes low, and short passes at VIN 2.0 V, which took longer. Every point of the block extraction's DC sweeps of the servo falls back to gmin stepping (18 to 44 s a sweep, in each start-up and model run). A larger or smaller itl2 and an rshunt of 1e15 Ohm left every point on gmin stepping, and an rshunt of 1e12 Ohm left a quarter of them there but moved the servo's current by up to 25 nA at its transitions. Finding the node that defeats plain Newton there is the next cut.
 
-The table gives each bench's runs and the sum of their wall times, from the first to the last file written in each run's folder, on a machine loaded by the other runs of the sign-off.
+The table gives each bench's runs and the sum of their wall times in the three runs, from the first to the last file written in each run's folder, on a machine loaded by the other runs of the sign-off.
 
-| Bench | Runs | Wall time of its runs, ef0673a (s) | Same, d3ef438 (s) |
-|---|---|---|---|
-| mismatch | 64 | 4355 | 4508 |
-| startup | 10 | 2618 | 2459 |
-| dropout | 4 | 1677 | 1378 |
-| reenable | 4 | 1139 | 930 |
-| load_release | 4 | 858 | 882 |
-| function | 12 | 836 | 599 |
-| stability_light | 4 | 518 | 536 |
-| powerup | 2 | 518 | 402 |
-| fb_pin | 9 | 496 | 545 |
-| model | 4 | 492 | 439 |
-| clamp | 4 | 429 | 407 |
-| weak_pump_never | 1 | 418 | 382 |
-| low_vin | 4 | 357 | 316 |
-| stability_heavy | 4 | 301 | 342 |
-| ripple | 4 | 270 | 208 |
-| weak_pump_sag | 1 | 258 | 255 |
-| undershoot | 4 | 238 | 188 |
-| fb_step | 2 | 200 | 298 |
-| push | 2 | 197 | 206 |
-| flow | 1 | 103 | 81 |
-| psrr | 1 | 99 | 84 |
-| rail_tap | 1 | 98 | 87 |
-| quiescent | 1 | 64 | 52 |
-| bias_hv | 1 | 52 | 43 |
-| logic | 1 | 5 | 5 |
-| mux | 2 | 1 | 1 |
-| in all | 151 | 16597 | 15633 |
+| Bench | Runs | 2fc4b6f (s) | ef0673a (s) | d3ef438 (s) |
+|---|---|---|---|---|
+| mismatch | 64 | 4175 | 4355 | 4508 |
+| startup | 10 | 2468 | 2618 | 2459 |
+| dropout | 4 | 1691 | 1677 | 1378 |
+| reenable | 4 | 1067 | 1139 | 930 |
+| load_release | 4 | 866 | 858 | 882 |
+| function | 12 | 628 | 836 | 599 |
+| stability_light | 4 | 547 | 518 | 536 |
+| powerup | 2 | 486 | 518 | 402 |
+| fb_pin | 9 | 494 | 496 | 545 |
+| model | 4 | 475 | 492 | 439 |
+| clamp | 4 | 349 | 429 | 407 |
+| weak_pump_never | 1 | 433 | 418 | 382 |
+| low_vin | 4 | 321 | 357 | 316 |
+| stability_heavy | 4 | 291 | 301 | 342 |
+| ripple | 4 | 234 | 270 | 208 |
+| weak_pump_sag | 1 | 277 | 258 | 255 |
+| undershoot | 4 | 226 | 238 | 188 |
+| fb_step | 2 | 217 | 200 | 298 |
+| push | 2 | 203 | 197 | 206 |
+| flow | 1 | 107 | 103 | 81 |
+| psrr | 1 | 103 | 99 | 84 |
+| rail_tap | 1 | 102 | 98 | 87 |
+| quiescent | 1 | 59 | 64 | 52 |
+| bias_hv | 1 | 43 | 52 | 43 |
+| logic | 1 | 5 | 5 | 5 |
+| mux | 2 | 1 | 1 | 1 |
+| in all | 151 | 15868 | 16597 | 15633 |
 
 signoff/ldo_core.toml ran beside the main configuration, with DRC in KLayout and Magic, LVS, extraction, three runs of the core alone and the layout fault.
 
