@@ -15,6 +15,8 @@ xldo vin vss vref vout en clk tm_start tm_count7 tm_count6 tm_count5 tm_count4
 alyservoldo u_ldo(.vin, .vss, .vref, .vout, .en, .clk, .tm_start, .tm_count, .atest, .tm_fail);
 ```
 
+A transistor-level simulation that starts with en low must start VOUT and the gate (`xldo.vg`) at 0 V, either by initial conditions, which the start-up bench sets with sources that let go after 1 ns (benches/settle.ctl), or by ramping VIN from 0 V with en low. From ngspice's own operating point with en low the gate can settle at VIN, with VOUT about a threshold below VIN rather than at 0 V, a state that neither a power-up nor a disable from regulation reaches.
+
 ## Block diagram
 
 ```

@@ -156,6 +156,8 @@ Each plot is drawn by doc/plots.py (`make plots`) from the runs named in its tit
 
 Place the output capacitor next to the vout pin, since its ESR of 20 mOhm is part of the loop's compensation at full load. The reference drives gates only, so a high-impedance source up to 10 kOhm serves, and its noise reaches VOUT multiplied by 1.5. The clock runs the charge pump, so the regulator needs it whenever it is enabled. A stop of 100 us at 50 mA moves VOUT by well under a millivolt, but VPUMP then falls by about 1.5 V, and a much longer stop loses regulation. en may be high while VIN rises, because the lock-out holds the regulator off until VIN passes about 2.4 V.
 
+A transistor-level chip simulation takes the regulator from spice/alyservoldo.spice. One that starts with en low must start VOUT and the gate at 0 V, either by initial conditions or by ramping VIN from 0 V with en low. From ngspice's own operating point with en low the gate can settle at VIN, with VOUT about a threshold below VIN rather than at 0 V, a state that neither a power-up nor a disable from regulation reaches.
+
 ## Production test on ATEST
 
 A rising edge of tm_start, after it has been seen low for two clocks, starts one test sequence. The sequencer first waits for the skip comparator to report the rail, for at most 255 clocks. It then routes each source to ATEST for tm_count clocks (0 means 256), with one clock open between steps, and returns to idle. tm_fail is set if the rail was not reported within the wait, and is cleared by the next start.
