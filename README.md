@@ -198,7 +198,7 @@ The sequencer (rtl/ldo_seq.sv) runs inside every bench through ngspice's d_cosim
 
 ## CPU time
 
-The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not at present, and signoff/pending lists it. `.ci/run` on a clean clone of commit ef0673a took 2590 s of wall time and 17049 s (284 CPU-min) of user time plus 132 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. A second run, on a clean clone of commit 2fc4b6f, which changes only documents and signoff/pending against ef0673a, took 2482 s and 16308 s (272 CPU-min) plus 125 s, and ended green with both configurations SIGNOFF PASS. The run of commit d3ef438 took 2383 s and 16000 s (267 CPU-min) of user time plus 111 s of system time.
+The sign-off must stay within 30 minutes on 8 cores and 200 CPU-min in all, so that a 2-core machine still ends CI within 120 minutes. It does not at present, and signoff/pending lists it. `.ci/run` on a clean clone of commit ef0673a took 2590 s of wall time and 17049 s (284 CPU-min) of user time plus 132 s of system time, measured with /usr/bin/time around the whole script on this 8-core machine with nothing else of this project running. A second run, on a clean clone of commit 2fc4b6f, which changes only documents and signoff/pending against ef0673a, took 2482 s and 16308 s (272 CPU-min) plus 125 s, and ended green with both configurations SIGNOFF PASS. The run of commit d3ef438 took 2383 s and 16000 s (267 CPU-min) of user time plus 111 s of system time. The latest run, on a clean clone of commit 4e806e6, which changes only the README and the datasheet against 2fc4b6f, also ended green with both configurations SIGNOFF PASS, but took 6327 s and 43708 s (728 CPU-min) plus 201 s. Each of its benches took 2.5 to 3 times as long as in the run of 2fc4b6f, for example 11829 s for mismatch, 4711 s for dropout, 2726 s for reenable and 1967 s for function, and /proc/stat showed almost no steal time during it. The table below holds the three earlier runs, whose host was faster.
 
 The host's speed moved by more than the cuts between those runs. The mismatch run of d3ef438 at tt, sample 1, took 49.6 CPU-s alone on this machine while the cuts were being measured and 69.3 and 71.7 CPU-s alone just after the run of ef0673a, and 56.4 CPU-s just before the run of 2fc4b6f and 73.5 CPU-s just after it. The cuts are therefore judged side by side on the same host. Run that way, the mismatch run of ef0673a took 56.1 CPU-s against 69.3 CPU-s for that of d3ef438 (19% less) and the dropout run at tt 395 CPU-s against 435 CPU-s (9% less). At tt the cut load_release, fb_step, stability_heavy, stability_light, fb_pin, function, clamp and low_vin runs took 4% to 25% less than those of d3ef438 run one after the other in the same queue. The cut start-up, re-enable and weak_pump_never records hold up to 6% fewer time points, and their CPU times in such runs stayed within the host's spread.
 
